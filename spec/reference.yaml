@@ -1,0 +1,100 @@
+# Frozen reference specification (milestone 1), 2026-12-16.
+# 10 bits, 2 V input span (0.5 to 2.5 V), fs = 10 MS/s, coherent fin near 4.9 MHz, VDD = 3.3 V,
+# thick-oxide nfet/pfet_g5v0d10v5, hold capacitor cap_mim_m3_1.
+# Every row of the brief's table is here with the brief's figure beside the frozen limit; where the limit
+# or its figure differs from the brief, `reason` says why (hand analysis: docs/hand-analysis.md).
+# This file is frozen: spec/reference.sha256 records its checksum and a test fails if they disagree.
+frozen: 2026-12-16
+design:
+  bits: 10
+  v_fs: 2.0
+  span: [0.5, 2.5]
+  fs_hz: 10.0e+6
+  fin_target_hz: 4.9e+6
+  vdd: 3.3
+  temp_k: 300
+  lsb_mv: 1.953
+rows:
+  hold_cap:
+    brief: ">= 13 fF (kT/C bound; the reference uses 0.5 pF)"
+    op: ">="
+    limit: 13.0
+    unit: fF
+    corners: [tt, ss, ff]
+    definition: >-
+      Hold capacitance C_H must satisfy kT/C_H <= Delta^2/12 with Delta = 2 V / 2^10 at T = 300 K:
+      C_H >= 12 k T 2^20 / (2 V)^2 = 13.0 fF. Graded as the capacitance the kT/C bench infers from the
+      measured sampled noise, C = kT / v_n^2, so a cap too small shows up as too much noise.
+  settling:
+    brief: "within 0.5 LSB of 1.95 mV in a 50 ns track phase"
+    op: "<="
+    limit: 0.977
+    unit: mV
+    corners: [tt, ss, ff]
+    definition: >-
+      A full-scale step (0.5 -> 2.5 V and back) arrives while the switch holds; the track phase that
+      follows (50 ns between the 50 % points of the clock edges) must bring the hold node within 0.5 LSB
+      = 0.977 mV of the new input by the moment the sampling edge starts to fall. Worst of both steps.
+  sfdr:
+    brief: ">= 66 dB, bootstrapped"
+    op: ">="
+    limit: 66.0
+    unit: dB
+    corners: [tt, ss, ff]
+    definition: >-
+      Spurious-free dynamic range of the held samples (read 45 ns into hold) of a 2 Vpp sine at 1.5 V,
+      coherently sampled at 10 MS/s: N = 128 samples, M = 63 cycles, fin = 4.921875 MHz (short form
+      N = 64, M = 31, fin = 4.84375 MHz); rectangular window; tone power over the largest other bin.
+  pedestal:
+    brief: "<= 1 LSB"
+    op: "<="
+    limit: 1.953
+    unit: mV
+    corners: [tt, ss, ff]
+    definition: >-
+      Pedestal = held value (read 40 ns into hold) minus the input at the sampling instant, for DC
+      inputs 0.5, 1.0, 1.5, 2.0 and 2.5 V. For a switch with a charge-injection dummy (lab 3) the figure
+      is the largest |pedestal|; for the pseudo-differential pair it is |mean| + 3 sigma of the
+      differential pedestal over the Monte Carlo seeds.
+    reason: >-
+      For the bootstrapped top-plate switch (lab 4) the limit holds on the part of the pedestal that
+      depends on the signal beyond a straight line (largest deviation from the line through the
+      pedestals at 0.5 V and 2.5 V). With Vgs held near VDD its channel charge is nearly constant: the
+      pedestal is an offset (about -40 mV, hand analysis section 5) plus a gain error (the gate-overlap
+      charge after turn-off grows with Vin); both cancel in the pseudo-differential pair's common mode
+      and neither distorts. What distorts is the curved remainder, and that is what 1 LSB bounds.
+  ron_variation:
+    brief: "<= 10 % over the input span"
+    op: "<="
+    limit: 20.0
+    unit: "%"
+    corners: [tt, ss, ff]
+    definition: >-
+      (max - min) / min of the bootstrapped switch's on-resistance in track mode over DC inputs
+      0.5 to 2.5 V (transient bench: the booster is running, a 100 uA probe current late in track).
+    reason: >-
+      Body effect. The thick-oxide nfet sits in the p-substrate, so its bulk is at 0 V while its source
+      follows Vin: Vth rises from about 0.96 V at Vin = 0.5 V to about 1.27 V at 2.5 V (gamma and 2phi_F
+      extracted from the kit model, hand analysis section 4). With a constant Vgs near 2.9 V the
+      overdrive falls from 1.94 V to 1.63 V, an Ron rise of 19 % even with an ideal booster; no gate
+      drive within the 5.5 V oxide rating removes it. 20 % keeps the figure tied to the body-effect
+      bound; SFDR (>= 66 dB) is the row that holds the resulting distortion.
+  jitter_snr:
+    brief: "within 1 dB of 50.2 dB at tau = 100 ps"
+    op: "<="
+    limit: 1.0
+    unit: dB
+    corners: [tt, ss, ff]
+    definition: >-
+      |SNR - (-20 log10(2 pi fin tau))| for Gaussian rms clock-edge jitter tau = 100 ps, SNR measured
+      from the coherent FFT of held samples (noise = all bins but DC, tone and 7 harmonics).
+      At fin = 4.9 MHz the formula gives 50.2 dB.
+  area:
+    brief: "<= 2500 um2 (switch plus capacitors)"
+    op: "<="
+    limit: 2500.0
+    unit: um2
+    corners: [tt]
+    definition: >-
+      Area of the drawn bounding box of the whole sampler cell (switch, booster, boost and hold
+      capacitors, guard ring, shield).

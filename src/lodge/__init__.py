@@ -1,0 +1,1 @@
+"""lodge-sampler: graded lab set on sampling switches in SKY130."""

@@ -1,0 +1,135 @@
+"""The grading engine: validate, render, simulate each corner in one ngspice process, measure, compare, report."""
+import shutil
+import sys
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import labs, ngspice
+from .errors import LodgeError
+from .labs import CornerResult
+from .params import load_params
+from .paths import REPO, model_library, tool
+from .render import write_deck
+from .report import write_report
+from .spec import ALL_CORNERS, NO_CORNER, Row, evaluate, row_specs
+
+
+@dataclass
+class Report:
+    lab: str
+    title: str
+    params: str
+    corners: list
+    short: bool
+    rows: list[Row]
+    notes_md: str = ""
+    plots: list = field(default_factory=list)
+    wall_s: float = 0.0
+    sim_s: dict = field(default_factory=dict)
+
+    @property
+    def passed(self) -> bool:
+        return bool(self.rows) and all(r.passed for r in self.rows)
+
+
+def default_out(lab_id: str, params_path: Path) -> Path:
+    return REPO / "build" / lab_id / Path(params_path).stem
+
+
+def parse_corners(text: str) -> list[str]:
+    corners = [c.strip() for c in text.split(",") if c.strip()]
+    for c in corners:
+        if c not in ALL_CORNERS:
+            raise LodgeError(f"--corners: '{c}' is not a corner (choose from {', '.join(ALL_CORNERS)})")
+    if not corners:
+        raise LodgeError("--corners: no corner given")
+    return list(dict.fromkeys(corners))
+
+
+def _log(progress, msg):
+    if progress:
+        progress(msg)
+
+
+def simulate_corner(lab: labs.Lab, params: dict, corner: str, short: bool, out_dir: Path,
+                    timeout_s: float, progress=None, naive: bool = False,
+                    extra_context: dict | None = None) -> tuple[CornerResult, float]:
+    """Render the lab's bench for one corner, run it, measure it. Never raises for a simulation failure:
+    the corner's rows then fail with the reason as their note. extra_context overrides template values
+    (lab 7 swaps the schematic sampler for its extracted netlist this way)."""
+    run_dir = out_dir / corner
+    context = {"p": params, "corner": corner, "pdk_lib": str(model_library()), **lab.context(params, corner, short),
+               **(extra_context or {})}
+    groups = [[b] for b in lab.benches] if naive else [list(lab.benches)]
+    seconds = 0.0
+    for group in groups:
+        name = f"bench_{group[0]}.sp" if naive else "bench.sp"
+        deck = write_deck(f"{lab.folder}/{lab.template}", {**context, "benches": group}, run_dir / name)
+        _log(progress, f"[{lab.id}] {corner}: ngspice {name} ({', '.join(group)})")
+        result = ngspice.run(deck, corner, timeout_s)
+        seconds += result.seconds
+        if not result.ok:
+            _log(progress, f"[{lab.id}] {corner}: {result.reason}")
+            return CornerResult(notes={corner: result.reason}), seconds
+    _log(progress, f"[{lab.id}] {corner}: simulated in {seconds:.1f} s, measuring")
+    try:
+        return lab.measure(run_dir, params, corner, short), seconds
+    except (ValueError, LodgeError, KeyError, IndexError) as exc:
+        (run_dir / "measure-error.txt").write_text(traceback.format_exc())
+        return CornerResult(notes={corner: f"measurement failed at {corner}: {exc}"}), seconds
+
+
+def grade(lab_id: str, params_path: Path, corners=ALL_CORNERS, short: bool = False, out_dir: Path | None = None,
+          timeout_s: float | None = None, progress=None, naive: bool = False) -> Report:
+    start = time.monotonic()
+    lab = labs.get(lab_id)
+    params = load_params(lab.param_schema(), Path(params_path))
+    specs = row_specs(lab.row_data())
+    out_dir = Path(out_dir) if out_dir else default_out(lab_id, params_path)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for old in [out_dir / c for c in ALL_CORNERS] + [out_dir / "runs.jsonl"]:
+        if old.is_dir():
+            shutil.rmtree(old)
+        elif old.exists():
+            old.unlink()
+    corners = list(corners)
+    sim_s = {}
+    if lab.simulated:
+        tool("ngspice")
+        model_library()
+        timeout_s = timeout_s or lab.timeout_s
+        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            futures = {c: pool.submit(simulate_corner, lab, params, c, short, out_dir, timeout_s, progress, naive)
+                       for c in corners}
+            results = {}
+            for c, fut in futures.items():
+                results[c], sim_s[c] = fut.result()
+    else:
+        corners = [NO_CORNER]
+        results = {NO_CORNER: lab.measure(out_dir, params, NO_CORNER, short)}
+    figures, notes, extras = {}, {}, {}
+    for corner, res in results.items():
+        for fig, value in res.figures.items():
+            figures[(fig, corner)] = value
+        for key, text in res.notes.items():
+            notes[key if key == corner else (key, corner)] = text
+        for fig, extra in res.extras.items():
+            extras[(fig, corner)] = extra
+    rows = evaluate(specs, figures, corners, notes, extras)
+    plots = []
+    try:
+        plots = lab.plots(params, results, out_dir)
+    except (ValueError, KeyError, IndexError) as exc:  # a missing curve must not hide the grade
+        _log(progress, f"[{lab.id}] plots skipped: {exc}")
+    report = Report(lab=lab.id, title=lab.title, params=str(params_path), corners=corners, short=short, rows=rows,
+                    notes_md=lab.notes_md(params, results), plots=plots, sim_s=sim_s)
+    report.wall_s = time.monotonic() - start
+    write_report(report, out_dir)
+    return report
+
+
+def stderr_progress(msg: str):
+    print(msg, file=sys.stderr, flush=True)

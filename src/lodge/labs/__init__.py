@@ -1,0 +1,73 @@
+"""One module per lab: what its bench needs (context), what it measures, what it plots.
+
+Everything else (validation, rendering, running ngspice per corner, grading, reports) is shared in
+lodge.grade, so a lab module holds only what is particular to that lab.
+"""
+import importlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from ..errors import LodgeError
+from ..paths import LABS
+
+LAB_IDS = ("lab1", "lab2", "lab3", "lab4", "lab5", "lab6", "lab7")
+
+
+@dataclass
+class CornerResult:
+    """What one corner's simulation gave: figures by row name, and arrays kept for plots and notes."""
+    figures: dict = field(default_factory=dict)
+    notes: dict = field(default_factory=dict)
+    extras: dict = field(default_factory=dict)
+    data: dict = field(default_factory=dict)
+
+
+class Lab:
+    id: str = ""
+    folder: str = ""
+    title: str = ""
+    simulated: bool = True
+    timeout_s: float = 1800.0
+
+    @property
+    def path(self) -> Path:
+        return LABS / self.folder
+
+    @property
+    def spec(self) -> dict:
+        with open(self.path / "spec.yaml", encoding="utf-8") as fh:
+            return yaml.safe_load(fh)
+
+    template: str = "bench.sp.j2"
+    benches: tuple = ()  # the bench blocks of the template, run in turn by one ngspice process per corner
+
+    def param_schema(self) -> dict:
+        return self.spec["params"]
+
+    def row_data(self) -> list[dict]:
+        return self.spec["rows"]
+
+    def context(self, params: dict, corner: str, short: bool) -> dict:
+        """Numbers the template needs beyond the validated parameters (timing, derived sizes)."""
+        raise NotImplementedError
+
+    def measure(self, run_dir: Path, params: dict, corner: str, short: bool) -> CornerResult:
+        raise NotImplementedError
+
+    def plots(self, params: dict, results: dict, out_dir: Path) -> list[Path]:
+        return []
+
+    def notes_md(self, params: dict, results: dict) -> str:
+        return ""
+
+
+def get(lab_id: str) -> Lab:
+    if lab_id not in LAB_IDS:
+        raise LodgeError(f"{lab_id}: unknown lab (choose one of {', '.join(LAB_IDS)})")
+    try:
+        module = importlib.import_module(f".{lab_id}", __name__)
+    except ModuleNotFoundError:
+        raise LodgeError(f"{lab_id}: this lab is not built yet") from None
+    return module.LAB

@@ -1,0 +1,155 @@
+"""Lab 4: the bootstrapped switch. SFDR, Ron flatness, settling, pedestal and gate-oxide stress."""
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure, netlist, plots, waves
+from ..render import render_string
+from . import CornerResult, Lab
+from .timing import (AMPLITUDE, PERIOD_NS, RISE_AT_NS, TRACK_NS, VCM, VDD, clock_context, fft_plan, mim_side_um,
+                     sampling_instant_ns)
+
+SPAN = (0.5, 2.5)
+OXIDE_RATING_V = 5.5  # SkyWater device details, nfet/pfet_g5v0d10v5: |VGS| <= 5.5 V (hand analysis section 6)
+PROBE_A = 50e-6  # Ron probe: 50 uA x ~300 ohm = 15 mV, small beside the 2 V span
+PROBE_FROM_NS, PROBE_TO_NS = 30.0, 50.0  # within the track phase (10..60 ns), clear of both edges
+PEDESTAL_READ_NS = 40.0  # into hold
+PRIME_PERIODS = 2  # the boost capacitor starts empty: two periods to charge it
+SAVED_NODES = ("in", "out", "clk", "clkb", "vdd", "vss", "x1.gate", "x1.bt", "x1.bb", "x1.x", "x1.n1")
+MAX_STEP_NS = 0.2
+
+
+def static_plan(short: bool) -> dict:
+    """Input per period of the static bench: priming, two full-scale steps (settling), then DC levels with
+    a probe current (Ron) and a held value (pedestal)."""
+    step = 0.5 if short else 0.25
+    levels = [round(v, 3) for v in np.arange(SPAN[0], SPAN[1] + 1e-9, step)]
+    lo, hi = SPAN
+    periods = [lo] * PRIME_PERIODS + [hi, lo] + levels
+    return {"periods": periods, "settle_periods": [PRIME_PERIODS, PRIME_PERIODS + 1],
+            "level_periods": list(range(PRIME_PERIODS + 2, len(periods))), "levels": levels}
+
+
+def _stair_pwl(periods):
+    """The input changes 5 ns after each held value is read (1 ns edge), i.e. during hold."""
+    pts = [(0.0, periods[0])]
+    for k in range(1, len(periods)):
+        t = (k - 1) * PERIOD_NS + RISE_AT_NS + TRACK_NS + PEDESTAL_READ_NS + 5.0
+        pts += [(t, periods[k - 1]), (t + 1.0, periods[k])]
+    return pts
+
+
+def _probe_pwl(plan):
+    pts = [(0.0, 0.0)]
+    for k in plan["level_periods"]:
+        t0, t1 = k * PERIOD_NS + PROBE_FROM_NS, k * PERIOD_NS + PROBE_TO_NS
+        pts += [(t0, 0.0), (t0 + 0.5, PROBE_A), (t1, PROBE_A), (t1 + 0.5, 0.0)]
+    return pts
+
+
+def sampler_text(params: dict) -> str:
+    """The sampler subcircuit exactly as the benches simulate it (also the LVS schematic)."""
+    cb, ch = mim_side_um(params["c_boost_pf"]), mim_side_um(params["c_hold_pf"])
+    tpl = "{% import 'lab4_bootstrap/sampler.sp.j2' as blk %}{{ blk.sampler(w, l, cb, cb, ch, ch) }}"
+    return render_string(tpl, {"w": params["w_switch_um"], "l": params["l_switch_um"], "cb": cb, "ch": ch})
+
+
+class Lab4(Lab):
+    id, folder, title = "lab4", "lab4_bootstrap", "Bootstrapped sampling switch"
+    benches = ("static", "fft")
+
+    def context(self, params, corner, short):
+        plan = fft_plan(short)
+        splan = static_plan(short)
+        return {"vdd": VDD, "vcm": VCM, "amp": AMPLITUDE, "fin_hz": plan.fin_hz,
+                "cb_side_um": mim_side_um(params["c_boost_pf"]), "ch_side_um": mim_side_um(params["c_hold_pf"]),
+                "stair_pwl": _stair_pwl(splan["periods"]), "probe_pwl": _probe_pwl(splan),
+                "static_stop_ns": len(splan["periods"]) * PERIOD_NS + 10.0, "fft_stop_ns": plan.stop_ns,
+                "tran_step_ns": 1, "max_step_ns": MAX_STEP_NS, "saved": " ".join(f"v({n})" for n in SAVED_NODES),
+                "t": clock_context(params["clk_rise_ns"], params["clk_fall_ns"])}
+
+    def measure(self, run_dir, params, corner, short):
+        res = CornerResult()
+        st = waves.read(run_dir / "static.raw")
+        t, out = st["time"], st["v(out)"]
+        splan = static_plan(short)
+        lo, hi = SPAN
+        fall_s = params["clk_fall_ns"] * 1e-9
+        # Settling: the two full-scale steps, error when the sampling edge starts to fall.
+        errs = [measure.settling_error(t, out, sampling_instant_ns(k) * 1e-9 - fall_s / 2, splan["periods"][k])
+                for k in splan["settle_periods"]]
+        res.figures["settling_error_mv"] = 1e3 * max(errs)
+        # Ron: drop across the switch with and without the probe current, late in each level's track phase.
+        ron, ped = [], []
+        for k in splan["level_periods"]:
+            level = splan["periods"][k]
+            v_before = np.interp((k * PERIOD_NS + PROBE_FROM_NS - 1.0) * 1e-9, t, out)
+            v_during = np.interp((k * PERIOD_NS + PROBE_TO_NS - 1.0) * 1e-9, t, out)
+            ron.append((v_before - v_during) / PROBE_A)
+            held = np.interp((sampling_instant_ns(k) + PEDESTAL_READ_NS) * 1e-9, t, out)
+            ped.append(held - level)
+        levels = np.array(splan["levels"])
+        ron, ped = np.array(ron), np.array(ped)
+        res.figures["ron_variation_pct"] = measure.ron_variation_pct(levels, ron, lo, hi)
+        res.figures["pedestal_nonlinearity_mv"] = 1e3 * measure.endpoint_nonlinearity(levels, ped)
+        res.data.update(levels=levels, ron=ron, pedestal=ped)
+
+        fft = waves.read(run_dir / "fft.raw")
+        plan = fft_plan(short)
+        held = measure.sample_at(fft["time"], fft["v(out)"], np.array(plan.held_times_s()))
+        metrics = measure.spectral_metrics(held, plan.m)
+        res.figures["sfdr_db"] = metrics["sfdr_db"]
+        res.data.update(held=held, plan=plan, metrics=metrics)
+
+        # Gate-oxide stress of every device over both transients.
+        ports, devices = netlist.subckt_devices(sampler_text(params), "sampler")
+        port_map = {p: p for p in ports}
+        worst = {"vgs": (0.0, ""), "vgd": (0.0, ""), "vgb": (0.0, "")}
+        for w in (st, fft):
+            for dev in filter(netlist.is_fet, devices):
+                d, g, s, b = (w[f"v({netlist.instance_node(n, ports, 'x1', port_map)})"] for n in dev.pins)
+                for key, value in measure.oxide_stress(g, d, s, b).items():
+                    if value > worst[key][0]:
+                        worst[key] = (value, dev.name)
+        for key, (value, name) in worst.items():
+            res.figures[f"gate_stress_{key}_v"] = value
+            res.extras[f"gate_stress_{key}_v"] = {"device": name}
+        # Gate against input over one track phase of the FFT record, for the plot.
+        k0 = plan.skip
+        win = (fft["time"] >= k0 * PERIOD_NS * 1e-9) & (fft["time"] <= (k0 + 3) * PERIOD_NS * 1e-9)
+        res.data["gate_wave"] = {n: fft[f"v({n})"][win] for n in ("in", "x1.gate", "out", "clk")}
+        res.data["gate_wave"]["time"] = fft["time"][win]
+        return res
+
+    def plots(self, params, results, out_dir):
+        ok = {c: r.data for c, r in results.items() if "ron" in r.data}
+        if not ok:
+            return []
+        out = [plots.ron_curves({c: (d["levels"], d["ron"]) for c, d in ok.items()}, out_dir / "ron_vs_vin.png",
+                                span=SPAN, title="Bootstrapped switch Ron(Vin), track mode")]
+        corner, first = next(iter(ok.items()))
+        out.append(plots.spectra({f"bootstrapped, {corner}": first["held"]}, first["plan"], out_dir / "spectrum.png"))
+        gw = first["gate_wave"]
+        out.append(plots.xy({"input": (gw["time"] * 1e9, gw["in"]), "bootstrapped gate": (gw["time"] * 1e9, gw["x1.gate"]),
+                             "hold node": (gw["time"] * 1e9, gw["out"]), "clock": (gw["time"] * 1e9, gw["clk"])},
+                            out_dir / "gate_vs_input.png", "time (ns)", "V",
+                            f"Gate against input, three periods ({corner})", markers=False,
+                            hlines={f"oxide rating {OXIDE_RATING_V} V": OXIDE_RATING_V}))
+        return out
+
+    def notes_md(self, params, results):
+        lines = ["## Pedestal and Ron at each DC level (shown, the graded figures are above)", "",
+                 "| corner | Vin (V) | Ron (ohm) | pedestal (mV) |", "|---|---|---|---|"]
+        for c, r in results.items():
+            d = r.data
+            if "ron" not in d:
+                continue
+            for v, ron, ped in zip(d["levels"], d["ron"], d["pedestal"]):
+                lines.append(f"| {c} | {v:.2f} | {ron:.1f} | {1e3 * ped:.2f} |")
+        lines += ["", "The pedestal is an offset plus a gain error (both removed by the pseudo-differential pair "
+                  "or by calibration); the graded figure is its departure from the straight line through its "
+                  "end points (frozen pedestal row, reason in spec/reference.yaml)."]
+        return "\n".join(lines)
+
+
+LAB = Lab4()

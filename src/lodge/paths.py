@@ -1,0 +1,34 @@
+"""Where things are: the repository, the labs, the frozen specification, the process kit."""
+import os
+import shutil
+from pathlib import Path
+
+from .errors import LodgeError
+
+REPO = Path(__file__).resolve().parents[2]
+LABS = REPO / "labs"
+REFERENCE_SPEC = REPO / "spec" / "reference.yaml"
+REFERENCE_CHECKSUM = REPO / "spec" / "reference.sha256"
+CASES = REPO / "tests" / "cases"
+
+
+def pdk_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / "sky130A").is_dir():
+        raise LodgeError(f"PDK_ROOT={root}: no sky130A kit there (set PDK_ROOT to the folder holding sky130A)")
+    return root
+
+
+def model_library() -> Path:
+    """The combined sky130 library: it parses in ~4 s where libs.tech/ngspice's takes 13-21 s."""
+    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise LodgeError(f"{lib}: model library missing from the kit")
+    return lib
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if path is None:
+        raise LodgeError(f"{name}: not found on PATH (install it or add it to PATH)")
+    return path

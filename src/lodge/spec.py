@@ -1,0 +1,121 @@
+"""Specifications as data: the frozen reference table (spec/reference.yaml) and each lab's spec.yaml.
+
+A lab row either points at a frozen row (`ref:`), taking its limit, unit, operator and the brief's figure
+from there, or carries its own limit with a `reason` (hand analysis) when no brief figure stands behind it.
+"""
+import hashlib
+import math
+from dataclasses import dataclass, field
+
+import yaml
+
+from .errors import LodgeError
+from .paths import REFERENCE_CHECKSUM, REFERENCE_SPEC
+
+OPS = {"<=": lambda v, lim: v <= lim, ">=": lambda v, lim: v >= lim}
+ALL_CORNERS = ("tt", "ss", "ff")
+NO_CORNER = "-"  # rows that no process corner changes (lab 1's arithmetic)
+
+
+@dataclass(frozen=True)
+class RowSpec:
+    figure: str
+    op: str
+    limit: float
+    unit: str
+    corners: tuple
+    brief: str | None
+    reason: str | None = None
+    definition: str | None = None
+
+
+@dataclass
+class Row:
+    figure: str
+    corner: str
+    value: float | None
+    limit: float
+    op: str
+    unit: str
+    brief: str | None
+    passed: bool
+    note: str | None = None
+    extra: dict = field(default_factory=dict)
+
+    def as_json(self) -> dict:
+        out = {"figure": self.figure, "corner": self.corner, "value": self.value, "limit": self.limit,
+               "op": self.op, "unit": self.unit, "brief": self.brief, "pass": self.passed}
+        if self.note:
+            out["note"] = self.note
+        out.update(self.extra)
+        return out
+
+
+def load_reference() -> dict:
+    with open(REFERENCE_SPEC, encoding="utf-8") as fh:
+        return yaml.safe_load(fh)
+
+
+def reference_checksum() -> str:
+    return hashlib.sha256(REFERENCE_SPEC.read_bytes()).hexdigest()
+
+
+def recorded_checksum() -> str:
+    return REFERENCE_CHECKSUM.read_text().split()[0]
+
+
+def row_specs(rows: list[dict], reference: dict | None = None) -> list[RowSpec]:
+    reference = reference or load_reference()
+    frozen = reference["rows"]
+    out = []
+    for raw in rows:
+        ref = raw.get("ref")
+        if ref is not None:
+            if ref not in frozen:
+                raise LodgeError(f"spec row '{raw['figure']}': ref '{ref}' is not a row of spec/reference.yaml")
+            base = frozen[ref]
+            merged = {"op": base["op"], "limit": base["limit"], "unit": base["unit"], "brief": base["brief"],
+                      "corners": base["corners"], "definition": base["definition"], "reason": base.get("reason")}
+            for key in ("corners", "definition", "reason"):
+                if key in raw:
+                    merged[key] = raw[key]
+            # A lab may grade a frozen row's figure differently only with its own written reason.
+            for key in ("op", "limit", "unit"):
+                if key in raw and raw[key] != merged[key]:
+                    if not raw.get("reason"):
+                        raise LodgeError(f"spec row '{raw['figure']}': changes the frozen {key} without a reason")
+                    merged[key] = raw[key]
+        else:
+            if not raw.get("reason"):
+                raise LodgeError(f"spec row '{raw['figure']}': a limit with no brief figure needs a reason")
+            merged = {"op": raw["op"], "limit": raw["limit"], "unit": raw["unit"], "brief": raw.get("brief"),
+                      "corners": raw.get("corners", list(ALL_CORNERS)), "definition": raw.get("definition"),
+                      "reason": raw["reason"]}
+        if merged["op"] not in OPS:
+            raise LodgeError(f"spec row '{raw['figure']}': op must be <= or >=")
+        out.append(RowSpec(figure=raw["figure"], op=merged["op"], limit=float(merged["limit"]),
+                           unit=merged["unit"], corners=tuple(merged["corners"]), brief=merged["brief"],
+                           reason=merged["reason"], definition=merged["definition"]))
+    return out
+
+
+def evaluate(specs: list[RowSpec], figures: dict, corners: list[str], notes: dict | None = None,
+             extras: dict | None = None) -> list[Row]:
+    """One row per (figure, corner). A figure that was not measured (None, NaN) fails; it never passes."""
+    notes, extras = notes or {}, extras or {}
+    rows = []
+    for spec in specs:
+        for corner in spec.corners:
+            if corner != NO_CORNER and corner not in corners:
+                continue
+            value = figures.get((spec.figure, corner))
+            note = notes.get((spec.figure, corner)) or notes.get(corner)
+            if value is not None and not math.isfinite(value):
+                note = note or f"measured {value}: not a number"
+                value = None
+            passed = bool(value is not None and OPS[spec.op](value, spec.limit))
+            if value is None and not note:
+                note = "not measured"
+            rows.append(Row(spec.figure, corner, None if value is None else float(value), spec.limit, spec.op,
+                            spec.unit, spec.brief, passed, note, extras.get((spec.figure, corner), {})))
+    return rows
