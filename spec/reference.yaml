@@ -2,7 +2,7 @@
 # 10 bits, 2 V input span (0.5 to 2.5 V), fs = 10 MS/s, coherent fin near 4.9 MHz, VDD = 3.3 V,
 # thick-oxide nfet/pfet_g5v0d10v5, hold capacitor cap_mim_m3_1.
 # Every row of the brief's table is here with the brief's figure beside the frozen limit; where the limit
-# or its figure differs from the brief, `reason` says why (hand analysis: docs/hand-analysis.md).
+# or its figure differs from the brief (brief_limit is the brief's number), `reason` says why (hand analysis: docs/hand-analysis.md).
 # This file is frozen: spec/reference.sha256 records its checksum and a test fails if they disagree.
 frozen: 2026-12-16
 design:
@@ -17,6 +17,7 @@ design:
 rows:
   hold_cap:
     brief: ">= 13 fF (kT/C bound; the reference uses 0.5 pF)"
+    brief_limit: 13.0
     op: ">="
     limit: 13.0
     unit: fF
@@ -27,6 +28,7 @@ rows:
       measured sampled noise, C = kT / v_n^2, so a cap too small shows up as too much noise.
   settling:
     brief: "within 0.5 LSB of 1.95 mV in a 50 ns track phase"
+    brief_limit: 0.977
     op: "<="
     limit: 0.977
     unit: mV
@@ -37,6 +39,7 @@ rows:
       = 0.977 mV of the new input by the moment the sampling edge starts to fall. Worst of both steps.
   sfdr:
     brief: ">= 66 dB, bootstrapped"
+    brief_limit: 66.0
     op: ">="
     limit: 66.0
     unit: dB
@@ -47,6 +50,7 @@ rows:
       N = 64, M = 31, fin = 4.84375 MHz); rectangular window; tone power over the largest other bin.
   pedestal:
     brief: "<= 1 LSB"
+    brief_limit: 1.953
     op: "<="
     limit: 1.953
     unit: mV
@@ -65,6 +69,7 @@ rows:
       and neither distorts. What distorts is the curved remainder, and that is what 1 LSB bounds.
   ron_variation:
     brief: "<= 10 % over the input span"
+    brief_limit: 10.0
     op: "<="
     limit: 20.0
     unit: "%"
@@ -73,14 +78,17 @@ rows:
       (max - min) / min of the bootstrapped switch's on-resistance in track mode over DC inputs
       0.5 to 2.5 V (transient bench: the booster is running, a 100 uA probe current late in track).
     reason: >-
-      Body effect. The thick-oxide nfet sits in the p-substrate, so its bulk is at 0 V while its source
-      follows Vin: Vth rises from about 0.96 V at Vin = 0.5 V to about 1.27 V at 2.5 V (gamma and 2phi_F
-      extracted from the kit model, hand analysis section 4). With a constant Vgs near 2.9 V the
-      overdrive falls from 1.94 V to 1.63 V, an Ron rise of 19 % even with an ideal booster; no gate
-      drive within the 5.5 V oxide rating removes it. 20 % keeps the figure tied to the body-effect
-      bound; SFDR (>= 66 dB) is the row that holds the resulting distortion.
+      Body effect (hand analysis section 5). The thick-oxide nfet sits in the p-substrate, so its bulk
+      is at 0 V while its source follows Vin: Vth rises from 0.95 V at Vin = 0.5 V to 1.25 V at 2.5 V
+      (kit model, tt, W = 10 um, L = 0.5 um). With the gate boosted by a constant Vgs the overdrive falls
+      by those 0.29 V and, to first order, Ron rises by (Vgs - 0.95)/(Vgs - 1.25) - 1. The largest Vgs
+      the 5.5 V oxide rating allows on the switch gate at Vin = 2.5 V is 3.0 V, which gives 16.7 %; the
+      booster's charge sharing leaves Vgs near 2.85 V, which gives 18.3 %. No gate drive within the
+      rating reaches the brief's 10 % with the bulk at ground; the limit is set at 20 %, just above the
+      booster's body-effect floor, and SFDR (>= 66 dB) is the row that holds the distortion it causes.
   jitter_snr:
     brief: "within 1 dB of 50.2 dB at tau = 100 ps"
+    brief_limit: 1.0
     op: "<="
     limit: 1.0
     unit: dB
@@ -91,6 +99,7 @@ rows:
       At fin = 4.9 MHz the formula gives 50.2 dB.
   area:
     brief: "<= 2500 um2 (switch plus capacitors)"
+    brief_limit: 2500.0
     op: "<="
     limit: 2500.0
     unit: um2

@@ -6,14 +6,13 @@ import numpy as np
 from .. import measure, netlist, plots, waves
 from ..render import render_string
 from . import CornerResult, Lab
-from .timing import (AMPLITUDE, PERIOD_NS, RISE_AT_NS, TRACK_NS, VCM, VDD, clock_context, fft_plan, mim_side_um,
-                     sampling_instant_ns)
+from .timing import (AMPLITUDE, PERIOD_NS, VCM, VDD, clock_context, fft_plan, held_level_values, mim_side_um,
+                     sampling_instant_ns, staircase_pwl)
 
 SPAN = (0.5, 2.5)
 OXIDE_RATING_V = 5.5  # SkyWater device details, nfet/pfet_g5v0d10v5: |VGS| <= 5.5 V (hand analysis section 6)
 PROBE_A = 50e-6  # Ron probe: 50 uA x ~300 ohm = 15 mV, small beside the 2 V span
 PROBE_FROM_NS, PROBE_TO_NS = 30.0, 50.0  # within the track phase (10..60 ns), clear of both edges
-PEDESTAL_READ_NS = 40.0  # into hold
 PRIME_PERIODS = 2  # the boost capacitor starts empty: two periods to charge it
 SAVED_NODES = ("in", "out", "clk", "clkb", "vdd", "vss", "x1.gate", "x1.bt", "x1.bb", "x1.x", "x1.n1")
 MAX_STEP_NS = 0.2
@@ -28,15 +27,6 @@ def static_plan(short: bool) -> dict:
     periods = [lo] * PRIME_PERIODS + [hi, lo] + levels
     return {"periods": periods, "settle_periods": [PRIME_PERIODS, PRIME_PERIODS + 1],
             "level_periods": list(range(PRIME_PERIODS + 2, len(periods))), "levels": levels}
-
-
-def _stair_pwl(periods):
-    """The input changes 5 ns after each held value is read (1 ns edge), i.e. during hold."""
-    pts = [(0.0, periods[0])]
-    for k in range(1, len(periods)):
-        t = (k - 1) * PERIOD_NS + RISE_AT_NS + TRACK_NS + PEDESTAL_READ_NS + 5.0
-        pts += [(t, periods[k - 1]), (t + 1.0, periods[k])]
-    return pts
 
 
 def _probe_pwl(plan):
@@ -63,7 +53,7 @@ class Lab4(Lab):
         splan = static_plan(short)
         return {"vdd": VDD, "vcm": VCM, "amp": AMPLITUDE, "fin_hz": plan.fin_hz,
                 "cb_side_um": mim_side_um(params["c_boost_pf"]), "ch_side_um": mim_side_um(params["c_hold_pf"]),
-                "stair_pwl": _stair_pwl(splan["periods"]), "probe_pwl": _probe_pwl(splan),
+                "stair_pwl": staircase_pwl(splan["periods"]), "probe_pwl": _probe_pwl(splan),
                 "static_stop_ns": len(splan["periods"]) * PERIOD_NS + 10.0, "fft_stop_ns": plan.stop_ns,
                 "tran_step_ns": 1, "max_step_ns": MAX_STEP_NS, "saved": " ".join(f"v({n})" for n in SAVED_NODES),
                 "t": clock_context(params["clk_rise_ns"], params["clk_fall_ns"])}
@@ -80,16 +70,14 @@ class Lab4(Lab):
                 for k in splan["settle_periods"]]
         res.figures["settling_error_mv"] = 1e3 * max(errs)
         # Ron: drop across the switch with and without the probe current, late in each level's track phase.
-        ron, ped = [], []
+        ron = []
         for k in splan["level_periods"]:
-            level = splan["periods"][k]
             v_before = np.interp((k * PERIOD_NS + PROBE_FROM_NS - 1.0) * 1e-9, t, out)
             v_during = np.interp((k * PERIOD_NS + PROBE_TO_NS - 1.0) * 1e-9, t, out)
             ron.append((v_before - v_during) / PROBE_A)
-            held = np.interp((sampling_instant_ns(k) + PEDESTAL_READ_NS) * 1e-9, t, out)
-            ped.append(held - level)
         levels = np.array(splan["levels"])
-        ron, ped = np.array(ron), np.array(ped)
+        ron = np.array(ron)
+        ped = held_level_values(t, out, splan["level_periods"]) - levels
         res.figures["ron_variation_pct"] = measure.ron_variation_pct(levels, ron, lo, hi)
         res.figures["pedestal_nonlinearity_mv"] = 1e3 * measure.endpoint_nonlinearity(levels, ped)
         res.data.update(levels=levels, ron=ron, pedestal=ped)
@@ -105,12 +93,16 @@ class Lab4(Lab):
         ports, devices = netlist.subckt_devices(sampler_text(params), "sampler")
         port_map = {p: p for p in ports}
         worst = {"vgs": (0.0, ""), "vgd": (0.0, ""), "vgb": (0.0, "")}
+        per_device = {}
         for w in (st, fft):
             for dev in filter(netlist.is_fet, devices):
                 d, g, s, b = (w[f"v({netlist.instance_node(n, ports, 'x1', port_map)})"] for n in dev.pins)
                 for key, value in measure.oxide_stress(g, d, s, b).items():
+                    per_device.setdefault(dev.name, {}).setdefault(key, 0.0)
+                    per_device[dev.name][key] = max(per_device[dev.name][key], value)
                     if value > worst[key][0]:
                         worst[key] = (value, dev.name)
+        res.data["stress"] = per_device
         for key, (value, name) in worst.items():
             res.figures[f"gate_stress_{key}_v"] = value
             res.extras[f"gate_stress_{key}_v"] = {"device": name}
@@ -146,6 +138,13 @@ class Lab4(Lab):
                 continue
             for v, ron, ped in zip(d["levels"], d["ron"], d["pedestal"]):
                 lines.append(f"| {c} | {v:.2f} | {ron:.1f} | {1e3 * ped:.2f} |")
+        first = next((r.data for r in results.values() if "stress" in r.data), None)
+        if first:
+            corner = next(c for c, r in results.items() if "stress" in r.data)
+            lines += ["", f"## Oxide stress per device ({corner}, both transients; rating 5.5 V)", "",
+                      "| device | max abs Vgs (V) | max abs Vgd (V) | max abs Vgb (V) |", "|---|---|---|---|"]
+            for name, st in first["stress"].items():
+                lines.append(f"| {name} | {st['vgs']:.2f} | {st['vgd']:.2f} | {st['vgb']:.2f} |")
         lines += ["", "The pedestal is an offset plus a gain error (both removed by the pseudo-differential pair "
                   "or by calibration); the graded figure is its departure from the straight line through its "
                   "end points (frozen pedestal row, reason in spec/reference.yaml)."]

@@ -14,6 +14,7 @@ RISE_AT_NS = 10.0
 FS_HZ = 1e9 / PERIOD_NS
 FIN_TARGET_HZ = 4.9e6
 HELD_READ_NS = 45.0
+PEDESTAL_READ_NS = 40.0  # a DC level's held value is read 40 ns into hold; the next level arrives 5 ns later
 VDD = 3.3
 VCM = 1.5  # centre of the 0.5-2.5 V input span
 AMPLITUDE = 1.0  # full scale: 2 V peak to peak
@@ -56,3 +57,19 @@ def clock_context(rise_ns: float, fall_ns: float) -> dict:
 def mim_side_um(c_pf: float) -> float:
     """Side of a square cap_mim_m3_1 of capacitance c_pf: C = 2.0 fF/um2 (W+0.15)(L+0.15) (kit model)."""
     return round((c_pf * 1000.0 / 2.0) ** 0.5 - 0.15, 3)
+
+
+def staircase_pwl(periods: list) -> list:
+    """PWL points (ns, V) of an input that holds periods[k] through period k's track phase and changes to
+    periods[k+1] during hold, 5 ns after the held value was read (1 ns edge)."""
+    pts = [(0.0, periods[0])]
+    for k in range(1, len(periods)):
+        t = sampling_instant_ns(k - 1) + PEDESTAL_READ_NS + 5.0
+        pts += [(t, periods[k - 1]), (t + 1.0, periods[k])]
+    return pts
+
+
+def held_level_values(t, v, periods_idx):
+    """Held value PEDESTAL_READ_NS into the hold of each listed period."""
+    import numpy as np
+    return np.array([np.interp((sampling_instant_ns(k) + PEDESTAL_READ_NS) * 1e-9, t, v) for k in periods_idx])

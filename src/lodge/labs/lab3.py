@@ -1,0 +1,105 @@
+"""Lab 3: charge injection and clock feedthrough, with dummy switches, and the Monte Carlo of pedestal."""
+import numpy as np
+
+from .. import measure, plots, waves
+from . import CornerResult, Lab
+from .timing import (VDD, clock_context, held_level_values, mim_side_um, sampling_instant_ns, staircase_pwl)
+
+LEVELS = (0.5, 1.0, 1.5, 2.0, 2.5)
+PRIME = 1  # one period before the first level (the clocks start in track)
+MC_LEVELS = (0.5, 1.5, 2.5)
+SEEDS_FULL = tuple(range(1, 31))  # 30 fixed seeds
+SEEDS_SHORT = (1, 2, 3, 4, 5, 6, 7, 8)  # CI: the first eight of the same seeds
+FT_BEFORE_NS, FT_AFTER_NS = 5.0, 40.0  # feedthrough step: hold node before the sampling edge and into hold
+MAX_STEP_NS = 0.2
+
+
+def _periods(levels):
+    return [levels[0]] * PRIME + list(levels)
+
+
+class Lab3(Lab):
+    id, folder, title = "lab3", "lab3_injection", "Charge injection and clock feedthrough with dummy switches"
+    benches = ("nominal", "montecarlo")
+
+    def context(self, params, corner, short):
+        lev, mc = _periods(LEVELS), _periods(MC_LEVELS)
+        return {"vdd": VDD, "ch_side_um": mim_side_um(params["c_hold_pf"]),
+                "stair_pwl": staircase_pwl(lev), "mc_pwl": staircase_pwl(mc),
+                "nominal_stop_ns": len(lev) * 100.0 + 10.0, "mc_stop_ns": len(mc) * 100.0 + 10.0,
+                "seeds": SEEDS_SHORT if short else SEEDS_FULL, "tran_step_ns": 1, "max_step_ns": MAX_STEP_NS,
+                "t": clock_context(params["clk_rise_ns"], params["clk_fall_ns"])}
+
+    def measure(self, run_dir, params, corner, short):
+        res = CornerResult()
+        nom = waves.read(run_dir / "nominal.raw")
+        t = nom["time"]
+        idx = list(range(PRIME, PRIME + len(LEVELS)))
+        levels = np.array(LEVELS)
+        ped = held_level_values(t, nom["v(out_l)"], idx) - levels
+        ped_nd = held_level_values(t, nom["v(out_nd)"], idx) - levels
+        res.figures["pedestal_mv"] = 1e3 * measure.peak_abs(ped)
+        # Clock feedthrough: the step each off device (with its dummy) puts on its hold node at a sampling edge.
+        k = PRIME
+        ft = {}
+        for name, node in (("nmos", "v(out_fn)"), ("pmos", "v(out_fp)")):
+            before = np.interp((sampling_instant_ns(k) - FT_BEFORE_NS) * 1e-9, t, nom[node])
+            after = np.interp((sampling_instant_ns(k) + FT_AFTER_NS) * 1e-9, t, nom[node])
+            ft[name] = after - before
+        res.data.update(levels=levels, pedestal=ped, pedestal_no_dummy=ped_nd, feedthrough=ft)
+
+        # Monte Carlo: differential pedestal of the pair at each level, per seed.
+        seeds = SEEDS_SHORT if short else SEEDS_FULL
+        mc_idx = list(range(PRIME, PRIME + len(MC_LEVELS)))
+        diff = []
+        for seed in seeds:
+            w = waves.read(run_dir / f"mc_{seed}.raw")
+            held_p = held_level_values(w["time"], w["v(out_p)"], mc_idx)
+            held_m = held_level_values(w["time"], w["v(out_m)"], mc_idx)
+            diff.append(held_p - held_m)
+        diff = np.array(diff)  # seeds x levels, V
+        stats = [measure.mean_plus_3sigma(diff[:, j]) for j in range(len(MC_LEVELS))]
+        worst = int(np.argmax([s[0] for s in stats]))
+        res.figures["pedestal_mc_mean_3sigma_mv"] = 1e3 * stats[worst][0]
+        res.extras["pedestal_mc_mean_3sigma_mv"] = {
+            "level_v": MC_LEVELS[worst], "mean_mv": round(1e3 * stats[worst][1], 6),
+            "sigma_mv": round(1e3 * stats[worst][2], 6), "seeds": len(seeds),
+            "worst_seed": int(seeds[int(np.argmax(np.abs(diff[:, worst])))])}
+        res.data.update(mc_diff=diff, mc_stats=stats, seeds=seeds)
+        return res
+
+    def plots(self, params, results, out_dir):
+        ok = {c: r.data for c, r in results.items() if "pedestal" in r.data}
+        if not ok:
+            return []
+        curves = {f"with dummies, {c}": (d["levels"], 1e3 * d["pedestal"]) for c, d in ok.items()}
+        curves |= {f"no dummies, {c}": (d["levels"], 1e3 * d["pedestal_no_dummy"]) for c, d in ok.items()}
+        out = [plots.xy(curves, out_dir / "pedestal_vs_vin.png", "Vin (V)", "pedestal (mV)",
+                        "Pedestal against input level", hlines={"+1 LSB": 1.953, "-1 LSB": -1.953})]
+        corner, d = next(iter(ok.items()))
+        j = int(np.argmax([s[0] for s in d["mc_stats"]]))
+        out.append(plots.histogram(1e3 * d["mc_diff"][:, j], out_dir / "mc_histogram.png",
+                                   "differential pedestal (mV)",
+                                   f"Pseudo-differential pair, {len(d['seeds'])} seeds, Vin = {MC_LEVELS[j]} V, {corner}",
+                                   limit=1.953))
+        return out
+
+    def notes_md(self, params, results):
+        lines = ["## Measured figures (shown; the graded rows are above)", "",
+                 "| corner | Vin (V) | pedestal with dummies (mV) | without dummies (mV) |", "|---|---|---|---|"]
+        extra = ["", "| corner | signal-dependent part, max - min (mV) | clock feedthrough NMOS+dummy (mV) | "
+                 "PMOS+dummy (mV) | MC mean (mV) | MC sigma (mV) |", "|---|---|---|---|---|---|"]
+        for c, r in results.items():
+            d = r.data
+            if "pedestal" not in d:
+                continue
+            for v, p, q in zip(d["levels"], d["pedestal"], d["pedestal_no_dummy"]):
+                lines.append(f"| {c} | {v:.1f} | {1e3 * p:.3f} | {1e3 * q:.3f} |")
+            j = int(np.argmax([s[0] for s in d["mc_stats"]]))
+            extra.append(f"| {c} | {1e3 * np.ptp(d['pedestal']):.3f} | {1e3 * d['feedthrough']['nmos']:.3f} | "
+                         f"{1e3 * d['feedthrough']['pmos']:.3f} | {1e3 * d['mc_stats'][j][1]:.4f} | "
+                         f"{1e3 * d['mc_stats'][j][2]:.4f} |")
+        return "\n".join(lines + extra)
+
+
+LAB = Lab3()
