@@ -4,22 +4,16 @@ import json
 import re
 
 import pytest
+import yaml
 
 from conftest import CORNERS, OUT, case_path, failed_figures, grade_case
 from lodge.cli import main
 from lodge.grade import grade
+from lodge.paths import CASES
 
-# (lab, planted case, the row the issue names)
-PLANTED = [
-    ("lab1", "wrong_lecture_figure", "c_min_b12_vfs0.5"),
-    ("lab2", "wrong_narrow_switch", "settling_error_mv"),
-    ("lab2", "wrong_weak_pmos", "ron_max_ohm"),
-    ("lab3", "wrong_full_dummy", "pedestal_mv"),
-    ("lab3", "wrong_no_dummy", "pedestal_mv"),
-    ("lab4", "wrong_small_boost", "sfdr_db"),
-    ("lab4", "wrong_small_boost", "ron_variation_pct"),
-    ("lab4", "wrong_slow_edge", "sfdr_db"),
-]
+# (lab, planted case, the row the issue names), for the labs this file covers
+PLANTED = [(p["lab"], p["case"], p["row"]) for p in yaml.safe_load((CASES / "planted.yaml").read_text())
+           if p["lab"] in ("lab1", "lab2", "lab3", "lab4")]
 
 
 def test_lab1_reference_passes_and_lecture_copy_fails_only_its_row():

@@ -54,6 +54,18 @@ def _cmd_demo(args) -> int:
     return 0 if run_demo(parse_corners(args.corners), args.short, Path(args.out) if args.out else None) else 1
 
 
+def _cmd_bench(args) -> int:
+    from .bench import run_bench
+    run_bench(short=args.short)
+    return 0
+
+
+def _cmd_datasheet(args) -> int:
+    from .datasheet import write_datasheet
+    write_datasheet()
+    return 0
+
+
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="lodge", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -81,6 +93,13 @@ def build_parser() -> argparse.ArgumentParser:
     d = sub.add_parser("demo", help="grade every lab's reference solution")
     common(d)
     d.set_defaults(func=_cmd_demo)
+
+    b = sub.add_parser("bench", help="time grouped against naive ngspice runs, and class throughput")
+    b.add_argument("--short", action="store_true")
+    b.set_defaults(func=_cmd_bench)
+
+    ds = sub.add_parser("datasheet", help="regenerate labs/lab4_bootstrap/datasheet.md from a full grade")
+    ds.set_defaults(func=_cmd_datasheet)
 
     c = sub.add_parser("grade-class", help="grade every parameter file in a folder")
     c.add_argument("lab")

@@ -1,0 +1,10 @@
+# Every planted wrong answer and the row that must catch it (the issues' contract). tests/test_labs.py and
+# tests/test_layout.py assert each; the CI summary prints each as caught or MISSED.
+- {lab: lab1, case: wrong_lecture_figure, row: c_min_b12_vfs0.5}
+- {lab: lab2, case: wrong_narrow_switch, row: settling_error_mv}
+- {lab: lab2, case: wrong_weak_pmos, row: ron_max_ohm}
+- {lab: lab3, case: wrong_full_dummy, row: pedestal_mv}
+- {lab: lab3, case: wrong_no_dummy, row: pedestal_mv}
+- {lab: lab4, case: wrong_small_boost, row: sfdr_db}
+- {lab: lab4, case: wrong_small_boost, row: ron_variation_pct}
+- {lab: lab4, case: wrong_slow_edge, row: sfdr_db}
