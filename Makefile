@@ -10,7 +10,11 @@ $(STAMP): requirements.txt pyproject.toml
 	@$(PY) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Python 3.11 is required, found " + sys.version'
 	$(PY) -m venv $(VENV)
 	$(BIN)/pip install --quiet --disable-pip-version-check -r requirements.txt
-	$(BIN)/pip install --quiet --disable-pip-version-check --no-deps --no-build-isolation -e .
+	@# The package runs from src/ (a .pth path entry) and the console command is a two-line launcher:
+	@# no build back-end (setuptools/wheel) has to be fetched from the registry for our own code.
+	$(BIN)/python -c 'import site; open(site.getsitepackages()[0] + "/lodge-src.pth", "w").write("$(CURDIR)/src\n")'
+	printf '#!%s\nimport sys\nfrom lodge.cli import main\nsys.exit(main())\n' "$(CURDIR)/$(BIN)/python" > $(BIN)/lodge
+	chmod +x $(BIN)/lodge
 	@touch $@
 
 # Grade every lab's reference solution at tt, ss and ff; reports under build/demo/.
