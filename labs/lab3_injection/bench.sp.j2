@@ -49,8 +49,13 @@ Vft_lo ftlo 0 0
 {{ dev.pfet("MDPF", "out_fp", "dclk", "out_fp", "vdd", p.dummy_wp_um, p.dummy_lp_um) }}
 {% endif %}
 {{ dev.mim("CHFP", "out_fp", "vss", ch_side_um, ch_side_um) }}
+* The same two devices without dummies, for comparison.
+{{ dev.nfet("MNF0", "out_fn0", "clk", "fthi", "vss", p.wn_um, p.ln_um) }}
+{{ dev.mim("CHFN0", "out_fn0", "vss", ch_side_um, ch_side_um) }}
+{{ dev.pfet("MPF0", "out_fp0", "clkb", "ftlo", "vdd", p.wp_um, p.lp_um) }}
+{{ dev.mim("CHFP0", "out_fp0", "vss", ch_side_um, ch_side_um) }}
 * The hold nodes of the off devices start at their source voltage (no channel ever sets them).
-.ic v(out_fn)={{ vdd }} v(out_fp)=0
+.ic v(out_fn)={{ vdd }} v(out_fp)=0 v(out_fn0)={{ vdd }} v(out_fp0)=0
 
 * ---- Monte Carlo: a pseudo-differential pair, two identical halves on the same input levels.
 Vmc mcin 0 PWL({% for tv in mc_pwl %}{{ tv[0] }}n {{ tv[1] }} {% endfor %})
@@ -60,7 +65,7 @@ Vmc mcin 0 PWL({% for tv in mc_pwl %}{{ tv[0] }}n {{ tv[1] }} {% endfor %})
 .control
 {% if "nominal" in benches %}
 tran {{ tran_step_ns }}n {{ nominal_stop_ns }}n 0 {{ max_step_ns }}n
-write nominal.raw v(lev) v(out_l) v(out_nd) v(out_fn) v(out_fp)
+write nominal.raw v(lev) v(out_l) v(out_nd) v(out_fn) v(out_fp) v(out_fn0) v(out_fp0)
 {% endif %}
 {% if "montecarlo" in benches %}
 alterparam mc_mm_switch=1

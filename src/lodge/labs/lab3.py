@@ -42,7 +42,8 @@ class Lab3(Lab):
         # Clock feedthrough: the step each off device (with its dummy) puts on its hold node at a sampling edge.
         k = PRIME
         ft = {}
-        for name, node in (("nmos", "v(out_fn)"), ("pmos", "v(out_fp)")):
+        for name, node in (("nmos", "v(out_fn)"), ("pmos", "v(out_fp)"), ("nmos_alone", "v(out_fn0)"),
+                           ("pmos_alone", "v(out_fp0)")):
             before = np.interp((sampling_instant_ns(k) - FT_BEFORE_NS) * 1e-9, t, nom[node])
             after = np.interp((sampling_instant_ns(k) + FT_AFTER_NS) * 1e-9, t, nom[node])
             ft[name] = after - before
@@ -88,7 +89,8 @@ class Lab3(Lab):
         lines = ["## Measured figures (shown; the graded rows are above)", "",
                  "| corner | Vin (V) | pedestal with dummies (mV) | without dummies (mV) |", "|---|---|---|---|"]
         extra = ["", "| corner | signal-dependent part, max - min (mV) | clock feedthrough NMOS+dummy (mV) | "
-                 "PMOS+dummy (mV) | MC mean (mV) | MC sigma (mV) |", "|---|---|---|---|---|---|"]
+                 "PMOS+dummy (mV) | NMOS alone (mV) | PMOS alone (mV) | MC mean (mV) | MC sigma (mV) |",
+                 "|---|---|---|---|---|---|---|---|"]
         for c, r in results.items():
             d = r.data
             if "pedestal" not in d:
@@ -97,7 +99,8 @@ class Lab3(Lab):
                 lines.append(f"| {c} | {v:.1f} | {1e3 * p:.3f} | {1e3 * q:.3f} |")
             j = int(np.argmax([s[0] for s in d["mc_stats"]]))
             extra.append(f"| {c} | {1e3 * np.ptp(d['pedestal']):.3f} | {1e3 * d['feedthrough']['nmos']:.3f} | "
-                         f"{1e3 * d['feedthrough']['pmos']:.3f} | {1e3 * d['mc_stats'][j][1]:.4f} | "
+                         f"{1e3 * d['feedthrough']['pmos']:.3f} | {1e3 * d['feedthrough']['nmos_alone']:.3f} | "
+                         f"{1e3 * d['feedthrough']['pmos_alone']:.3f} | {1e3 * d['mc_stats'][j][1]:.4f} | "
                          f"{1e3 * d['mc_stats'][j][2]:.4f} |")
         return "\n".join(lines + extra)
 
