@@ -83,7 +83,7 @@ rows:
       (kit model, tt, W = 10 um, L = 0.5 um). With the gate boosted by a constant Vgs the overdrive falls
       by those 0.29 V and, to first order, Ron rises by (Vgs - 0.95)/(Vgs - 1.25) - 1. The largest Vgs
       the 5.5 V oxide rating allows on the switch gate at Vin = 2.5 V is 3.0 V, which gives 16.7 %; the
-      booster's charge sharing leaves Vgs near 2.85 V, which gives 18.3 %. No gate drive within the
+      booster's charge sharing leaves Vgs near 2.92 V, which gives 17.6 %. No gate drive within the
       rating reaches the brief's 10 % with the bulk at ground; the limit is set at 20 %, just above the
       booster's body-effect floor, and SFDR (>= 66 dB) is the row that holds the distortion it causes.
   jitter_snr:

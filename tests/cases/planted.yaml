@@ -8,3 +8,10 @@
 - {lab: lab4, case: wrong_small_boost, row: sfdr_db}
 - {lab: lab4, case: wrong_small_boost, row: ron_variation_pct}
 - {lab: lab4, case: wrong_slow_edge, row: sfdr_db}
+- {lab: lab7, case: wrong_open_gate, row: lvs_match}
+- {lab: lab7, case: wrong_poly_spacing, row: drc_magic_errors}
+- {lab: lab7, case: wrong_poly_spacing, row: drc_klayout_errors}
+- {lab: lab7, case: wrong_switch_width, row: lvs_match}
+- {lab: lab7, case: wrong_short, row: lvs_match}
+- {lab: lab7, case: wrong_no_guard_ring, row: guard_ring_count}
+- {lab: lab7, case: wrong_no_shield, row: shield_pct}

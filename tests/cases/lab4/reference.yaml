@@ -1,7 +1,7 @@
 # Lab 4 reference solution: the bootstrapped sampler of labs/lab4_bootstrap/datasheet.md.
 w_switch_um: 10
 l_switch_um: 0.5
-c_boost_pf: 0.4
+c_boost_pf: 0.5
 c_hold_pf: 0.5
 clk_rise_ns: 0.1
 clk_fall_ns: 0.1

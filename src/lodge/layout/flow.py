@@ -1,0 +1,168 @@
+"""`lodge layout lab7 PARAMS`: draw, build, check, extract and re-simulate the bootstrapped sampler.
+
+    params --sampler.build--> Cell --magic_writer--> build.tcl --Magic--> sampler.mag, sampler.gds
+    then, side by side (separate processes): Magic DRC, KLayout DRC, KLayout rule checks and area,
+    KLayout picture, lab 4's benches on the schematic (pre-layout), and LVS -> extraction -> lab 4's
+    benches on the extracted netlist (post-layout).
+
+Every generated file lands in out_dir (under build/). The post-layout rows are measured only when LVS
+passes: an extraction of a layout that is not the schematic is not the circuit the figures belong to, so
+those rows are then None (they fail) with the LVS verdict as their note.
+"""
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import labs
+from ..errors import LodgeError
+from ..grade import Report, default_out, simulate_corner
+from ..params import load_params
+from ..paths import model_library, tool
+from ..report import fmt, write_report
+from ..spec import NO_CORNER, evaluate, row_specs
+from . import checks, drc, lvs, magic_writer, pex, picture, sampler, tools
+
+POST = "post_"  # a post-layout row is lab 4's figure of the same name after this prefix
+OUTPUTS = ("layout", "drc_magic", "drc_klayout", "checks", "picture", "lvs", "pex", "pre", "post")
+
+
+def _log(progress, msg):
+    if progress:
+        progress(f"[lab7] {msg}")
+
+
+def build_layout(p: dict, work: Path, progress=None) -> tuple[sampler.Built, Path, Path]:
+    """Draw the cell and have Magic build it; returns (built, .mag, .gds)."""
+    built = sampler.build(p)
+    work.mkdir(parents=True, exist_ok=True)
+    mag, gds = work / "sampler.mag", work / "sampler.gds"
+    for old in work.glob("*.mag"):  # generated subcells are named by parameter hash: start clean
+        old.unlink()
+    _log(progress, f"Magic: building {len(built.cell.rects)} rectangles")
+    tools.magic(magic_writer.tcl_script(built.cell, mag, gds), work, "build", "Magic layout build")
+    tools.require(mag, work / "build.log", "Magic layout build")
+    tools.require(gds, work / "build.log", "Magic layout build")
+    return built, mag, gds
+
+
+def _post_layout(lab4, lab4_params, mag, schematic_text, corners, short, out_dir, progress):
+    """LVS, then (only on a pass) extraction and lab 4's benches on it. Returns (lvs, results, note, secs)."""
+    result = lvs.run_lvs(mag, schematic_text, "sampler", out_dir / "lvs")
+    _log(progress, f"LVS: {result.reason}")
+    if not result.passed:
+        return result, {}, f"not simulated: LVS failed ({result.reason}), so the extraction is not trusted", {}
+    netlist = pex.extract(mag, out_dir / "pex")
+    missing = [n for n in sampler.INNER if n not in pex.node_names(netlist)]
+    if missing:
+        return result, {}, f"not simulated: node(s) {', '.join(missing)} lost in extraction", {}
+    _log(progress, "extraction: R and C done, simulating the extracted netlist")
+    results, secs = {}, {}
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futs = {c: pool.submit(simulate_corner, lab4, lab4_params, c, short, out_dir / "post", lab4.timeout_s,
+                               progress, extra_context={"sampler_netlist": netlist}) for c in corners}
+        for c, f in futs.items():
+            results[c], secs[c] = f.result()
+    return result, results, None, secs
+
+
+def layout(lab_id: str, params_path: Path, corners, short: bool, out_dir: Path | None, progress=None) -> Report:
+    start = time.monotonic()
+    lab = labs.get(lab_id)
+    if lab.id != "lab7":
+        raise LodgeError(f"{lab_id}: only lab7 is a layout lab")
+    lab4 = labs.get("lab4")
+    params_path = Path(params_path)
+    p = load_params(lab.param_schema(), params_path)
+    specs = row_specs(lab.row_data())
+    corners = list(corners)
+    out_dir = Path(out_dir) if out_dir else default_out(lab_id, params_path)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name in OUTPUTS:
+        if (out_dir / name).is_dir():
+            shutil.rmtree(out_dir / name)
+    for tool_name in ("magic", "netgen", "klayout", "ngspice"):
+        tool(tool_name)
+    model_library()
+    lab4_params = lab.lab4_params(p)
+
+    built, mag, gds = build_layout({**p, "_source": str(params_path)}, out_dir / "layout", progress)
+    schematic_text = lvs.schematic(p, built.mims)
+    png = out_dir / "layout.png"
+    # Separate processes, run side by side; the pool only waits for them (the tools do the work).
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        f_mdrc = pool.submit(drc.magic_drc, mag, out_dir / "drc_magic")
+        f_kdrc = pool.submit(drc.klayout_drc, gds, "sampler", out_dir / "drc_klayout")
+        f_chk = pool.submit(checks.run_checks, gds, out_dir / "checks")
+        f_png = pool.submit(picture.picture, gds, png, out_dir / "picture")
+        f_post = pool.submit(_post_layout, lab4, lab4_params, mag, schematic_text, corners, short, out_dir,
+                             progress)
+        f_pre = {c: pool.submit(simulate_corner, lab4, lab4_params, c, short, out_dir / "pre", lab4.timeout_s,
+                                progress) for c in corners}
+        mdrc, kdrc, chk = f_mdrc.result(), f_kdrc.result(), f_chk.result()
+        _log(progress, f"DRC: Magic {mdrc.count}, KLayout {kdrc.count}; guard rings {chk.guard_rings}, "
+                       f"shield {fmt(chk.shield_pct, '%')}, area {chk.area_um2:.1f} um2")
+        f_png.result()
+        lvs_result, post, post_note, post_s = f_post.result()
+        pre = {c: f.result()[0] for c, f in f_pre.items()}
+
+    figures = {("drc_magic_errors", NO_CORNER): mdrc.count, ("drc_klayout_errors", NO_CORNER): kdrc.count,
+               ("lvs_match", NO_CORNER): 1.0 if lvs_result.passed else 0.0,
+               ("area_um2", NO_CORNER): chk.area_um2, ("guard_ring_count", NO_CORNER): chk.guard_rings,
+               ("shield_pct", NO_CORNER): chk.shield_pct}
+    notes = {("drc_magic_errors", NO_CORNER): mdrc.summary(), ("drc_klayout_errors", NO_CORNER): kdrc.summary(),
+             ("lvs_match", NO_CORNER): None if lvs_result.passed else lvs_result.reason,
+             ("guard_ring_count", NO_CORNER): "; ".join(n for n in chk.notes if "out" in n or "vss" in n) or None,
+             ("shield_pct", NO_CORNER): "; ".join(n for n in chk.notes if "gate" in n or "vss" in n) or None}
+    notes = {k: v for k, v in notes.items() if v}
+    extras = {}
+    for c in corners:
+        if post_note:
+            notes[c] = post_note
+            continue
+        res = post[c]
+        for fig, value in res.figures.items():
+            figures[(POST + fig, c)] = value
+        for fig, extra in res.extras.items():
+            extras[(POST + fig, c)] = extra
+        if c in res.notes:
+            notes[c] = res.notes[c]
+    rows = evaluate(specs, figures, corners, notes, extras)
+    report = Report(lab=lab.id, title=lab.title, params=str(params_path), corners=corners, short=short, rows=rows,
+                    notes_md=notes_md(p, built, mdrc, kdrc, lvs_result, chk, pre, post, post_note, corners),
+                    plots=[png], sim_s=post_s)
+    report.wall_s = time.monotonic() - start
+    write_report(report, out_dir)
+    return report
+
+
+def notes_md(p, built, mdrc, kdrc, lvs_result, chk, pre, post, post_note, corners) -> str:
+    w_cb, l_cb = built.mims["CB"]
+    w_ch, l_ch = built.mims["CH"]
+    x0, y0, x1, y1 = chk.bbox_um
+    lines = ["## Layout", "",
+             f"Drawn cell {x1 - x0:.2f} x {y1 - y0:.2f} um = {chk.area_um2:.1f} um2 (GDS bounding box). "
+             f"Boost capacitor CB {w_cb} x {l_cb} um, hold capacitor CH {w_ch} x {l_ch} um (cap_mim_m3_1); "
+             f"main switch {p['switch_fingers']} finger(s) of {p['w_switch_um'] / p['switch_fingers']:.3g} um.",
+             "",
+             f"DRC: Magic drc(full) {mdrc.count} error(s){': ' + mdrc.summary() if mdrc.count else ''}; "
+             f"KLayout sky130A_mr.drc (feol, beol, offgrid) {kdrc.count}"
+             f"{': ' + kdrc.summary() if kdrc.count else ''}.",
+             f"LVS (netgen, kit setup, against lab 4's sampler subcircuit): {lvs_result.reason}.",
+             f"Guard ring: {chk.guard_rings} closed vss p-tap ring(s) around the hold capacitor. "
+             f"Shield: {chk.gate_shielded_um2:.2f} of {chk.gate_wiring_um2:.2f} um2 of gate-net metal under vss "
+             f"metal ({fmt(chk.shield_pct, '%')}).",
+             "", "## Pre- and post-layout (lab 4's benches; post = extracted R+C netlist)", ""]
+    if post_note:
+        lines += [f"Post-layout: {post_note}.", ""]
+    lines += ["| figure | corner | pre-layout | post-layout | post - pre |", "|---|---|---|---|---|"]
+    for c in corners:
+        figs = pre[c].figures
+        for fig in figs:
+            a = figs.get(fig)
+            b = post[c].figures.get(fig) if c in post else None
+            diff = fmt(b - a) if a is not None and b is not None else "—"
+            lines.append(f"| {fig} | {c} | {fmt(a)} | {fmt(b)} | {diff} |")
+    lines += ["", "Extraction: devices and resistors from Magic's extresist, capacitances from its plain "
+              "extraction (lodge.layout.pex says why)."]
+    return "\n".join(lines)

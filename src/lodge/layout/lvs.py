@@ -1,0 +1,100 @@
+"""LVS: Magic extracts the layout, netgen compares it with lab 4's schematic subcircuit (pins and device
+sizes) under the kit's setup file.
+
+netgen exits 0 whatever it finds, so the verdict comes from its report: a pass needs "Circuits match
+uniquely", no property errors, no failed pin matching, and no black box other than the kit's own device
+classes (with SPICE input, netgen holds every kit device as an empty placeholder cell and compares its
+properties; an own cell left as a black box would hide its contents)."""
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import LodgeError
+from ..labs import lab4, lab7
+from ..paths import pdk_root, tool
+from . import tools
+
+KIT_DEVICE_PREFIX = "sky130_fd_pr__"
+
+EXTRACT_LVS = """load {cell}
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+@dataclass
+class LvsResult:
+    passed: bool
+    reason: str
+    report: Path
+
+
+def schematic(p: dict, mims: dict) -> str:
+    """Lab 4's sampler subcircuit (lab4.sampler_text), the one the benches simulate. Lab 4's macro draws both
+    MIMs square; a lab-7 layout may give them another aspect ratio at the same capacitance, so the MIM
+    lines take the W and L that lab 7's aspect parameters ask for (sampler.mim_sides_um). Every other
+    line, the switch included, is lab 4's text unchanged."""
+    from .sampler import mim_sides_um
+    text = lab4.sampler_text(lab7.LAB.lab4_params(p))
+    want = {"CB": mim_sides_um(p["c_boost_pf"], p["cb_aspect"]), "CH": mim_sides_um(p["c_hold_pf"], p["ch_aspect"])}
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        name = words[0][1:] if words and words[0].upper().startswith("X") else ""
+        if name in want and p[{"CB": "cb_aspect", "CH": "ch_aspect"}[name]] != 1:
+            w, l_ = want[name]
+            line = re.sub(r"\bW=\S+", f"W={w}", line)
+            line = re.sub(r"\bL=\S+", f"L={l_}", line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def extract(mag: Path, work: Path) -> Path:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / mag.name).write_bytes(mag.read_bytes())
+    tools.magic(EXTRACT_LVS.format(cell=mag.stem, out="layout.spice"), work, "extract_lvs", "Magic extraction (LVS)")
+    return tools.require(work / "layout.spice", work / "extract_lvs.log", "Magic extraction (LVS)")
+
+
+def setup_file() -> Path:
+    setup = pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    if not setup.is_file():
+        raise LodgeError(f"{setup}: netgen setup file missing from the kit")
+    return setup
+
+
+def run_lvs(mag: Path, schematic_text: str, top: str, work: Path) -> LvsResult:
+    layout = extract(mag, work)
+    sch = work / "schematic.spice"
+    sch.write_text(schematic_text)
+    report = work / "lvs.out"
+    if report.exists():
+        report.unlink()
+    tools.run([tool("netgen"), "-batch", "lvs", f"{layout.name} {top}", f"{sch.name} {top}", str(setup_file()),
+               report.name], work, "netgen.log", what="netgen")
+    tools.require(report, work / "netgen.log", "netgen")
+    return parse_report(report.read_text(), report)
+
+
+def parse_report(text: str, report: Path) -> LvsResult:
+    final = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    if not final:
+        raise LodgeError(f"{report}: netgen wrote no final result")
+    boxes = set(re.findall(r"cell (\S+) and Circuit 2 cell \S+ are black boxes", text))
+    boxes |= set(re.findall(r"cell (\S+) is a black box", text))
+    own_boxes = sorted(b for b in boxes if not b.startswith(KIT_DEVICE_PREFIX))
+    reasons = []
+    if "Circuits match uniquely" not in final[-1]:
+        reasons.append(f"netlists do not match ({final[-1].strip().rstrip('.')})")
+    if "Property errors were found" in text or "match uniquely with property errors" in text:
+        props = re.findall(r"^\s*(\w+) circuit1: (\S+)\s+circuit2: (\S+)", text, re.M)
+        detail = ", ".join(f"{k} {a} vs {b}" for k, a, b in props[:3])
+        reasons.append("property errors" + (f" ({detail}, layout vs schematic)" if detail else ""))
+    if re.search(r"failed pin matching|pin lists are not equivalent|Pin mismatch", text, re.I):
+        reasons.append("pins do not match")
+    if own_boxes:
+        reasons.append(f"black boxes: {', '.join(own_boxes)}")
+    return LvsResult(passed=not reasons, reason="; ".join(reasons) or "circuits match uniquely", report=report)

@@ -15,7 +15,7 @@ tt) as the hand analysis's parameters; every other number follows from them by h
 | pedestal | <= 1 LSB | <= 1.953 mV | lab 3: max abs pedestal with dummies, and MC mean + 3 sigma; lab 4: pedestal's departure from its end-point line | revised definition for the bootstrapped switch (section 6) |
 | ron_variation | <= 10 % | <= 20 % | (max - min)/min of Ron over 0.5-2.5 V | revised: body effect (section 5) |
 | jitter_snr | within 1 dB of 50.2 dB | <= 1.0 dB | abs(SNR - formula) at tau = 100 ps | confirmed (50.23 dB) |
-| area | <= 2500 um2 | <= 2500 um2 | drawn bounding box of the laid-out sampler | confirmed (capacitors 450 um2 of it) |
+| area | <= 2500 um2 | <= 2500 um2 | drawn bounding box of the laid-out sampler | confirmed (capacitors 500 um2 of it) |
 
 ## 1. Resolution, LSB and quantisation noise
 
@@ -88,13 +88,16 @@ span. In the square law Ron is proportional to 1 / (Vgs - Vth), so
 |---|---|
 | 3.3 V (ideal booster, gate reaches 5.8 V: over the oxide rating) | 14.3 % |
 | 3.0 V (the largest the 5.5 V rating allows at Vin = 2.5 V, section 7) | 16.7 % |
-| 2.85 V (the reference booster after charge sharing with the gate node) | 18.3 % |
+| 2.92 V (the reference booster, 0.5 pF, after charge sharing with the gate node) | 17.6 % |
 
 The brief's 10 % cannot be met by any gate drive within the oxide rating while the bulk is grounded
 (a deep-n-well isolated p-well tied to the source would remove the body effect; it is out of this
 term's scope). The frozen limit is **20 %**: just above the reference booster's body-effect floor. The
-simulated reference measures 17.1 % (tt), 18.6 % (ss), 15.6 % (ff); the small-boost planted answer
-(boost capacitor / 10) measures about 1000 %.
+simulated reference measures 15.6 % (tt), 17.0 % (ss), 14.3 % (ff) before layout and 16.3 %, 17.8 %,
+14.9 % after extraction (lab 7); the small-boost planted answer (boost capacitor / 10) measures about 1000 %.
+The layout adds about 16 fF from the boosted nodes to fixed ones (routing, the gate shield, the n-well on
+bt), which costs about 0.14 V of gate drive: that is why the reference boost capacitor is 0.5 pF and not
+the 0.4 pF that passes before layout (0.4 pF measured 20.6 % at ss after extraction).
 
 Definition: Ron is measured in track mode with the booster running (transient): at each DC level
 (0.5 to 2.5 V in 0.25 V steps, 0.5 V in the short form), 50 uA is drawn from the hold node late in the
@@ -120,15 +123,15 @@ Pseudo-differential pair (Monte Carlo, lab 3): both halves sample the same input
 differential pedestal is zero and what remains is mismatch. sigma(Vth) = 8.2 mV um / sqrt(W L) is 5.8 mV
 for the 4/0.5 NMOS; the dummies' and the MIM's mismatch add. The row holds |mean| + 3 sigma <= 1 LSB.
 
-Bootstrapped switch (lab 4), revised definition. With Vgs held near 2.85 V the channel charge is
+Bootstrapped switch (lab 4), revised definition. With Vgs held near 2.9 V the channel charge is
 Cox W L (Vgs - Vth(Vin)) = 28 fC at 0.5 V and 24 fC at 2.5 V, and after turn-off the gate keeps falling
 from Vin + Vth to 0 through the overlap capacitance, which adds a charge proportional to Vin. So the
-pedestal is an offset (the simulation: -41 mV) plus a gain error (-10 mV over the span, 0.5 %),
+pedestal is an offset (the simulation: -42 mV) plus a gain error (-10 mV over the span, 0.5 %),
 both linear in Vin to first order. Offset and gain error cancel in the pseudo-differential pair's common
 mode or are calibrated, and neither distorts. A top-plate switch of this size cannot bring the raw
 pedestal under 1 LSB (that is the bottom-plate sampler of next term). The frozen pedestal row therefore
 holds, for the bootstrapped switch, the pedestal's departure from the straight line through its values
-at 0.5 V and 2.5 V to 1 LSB: that curved remainder is what distorts. Simulated: 0.29 mV (tt).
+at 0.5 V and 2.5 V to 1 LSB: that curved remainder is what distorts. Simulated: 0.36 mV (tt).
 
 ## 7. Gate-oxide stress of the bootstrapped gate (lab 4 gate_stress rows)
 
@@ -139,11 +142,13 @@ operating voltages where the SPICE models are valid as |V_DS| <= 11 V, **|V_GS| 
 
 The boosted gate reaches Vin + VDD Cb/(Cb + Cp), where Cp is the gate node's and the top plate's
 capacitance to ground. An ideal booster would put the gate at 2.5 + 3.3 = 5.8 V, 0.3 V over the rating,
-across the switch's oxide to the grounded substrate. The reference boost capacitor, 0.4 pF, against
-about 65 fF of gate and n-well capacitance, keeps Vgs near 2.85 V and the gate at **5.34 V** at Vin = 2.5 V
-(simulated: |Vgb| 5.34 V at tt, ss and ff), 0.16 V under the rating. The protection device MPR (gate at
+across the switch's oxide to the grounded substrate. The reference boost capacitor, 0.5 pF, against
+about 65 fF of gate and top-plate capacitance, keeps Vgs near 2.92 V and the gate at **5.42 V** at
+Vin = 2.5 V (simulated |Vgb| 5.42 V at tt, ss and ff before layout, 5.29 V after extraction, whose extra
+capacitance on the boosted nodes takes gate drive away), 0.08 V under the rating. A larger boost
+capacitor would flatten Ron further and cross the rating: 0.5 pF sits between the two limits. The protection device MPR (gate at
 VDD) sits between the boosted gate and the pull-down MOF, so MOF's oxide never sees more than VDD
-(simulated 3.30 V) and MPR's gate-drain sees 5.34 - 3.3 = 2.0 V in track (3.5 V simulated at most, during
+(simulated 3.30 V) and MPR's gate-drain sees 5.42 - 3.3 = 2.1 V in track (3.5 V simulated at most, during
 the edges). The three pfets have their n-wells on the top plate, the highest node, so no junction
 forward-biases and their oxide sees about VDD (3.7 V at most, simulated). The largest |Vgs| of all,
 4.0 V, is on MXN when the coupling of the clock edges pulls node x about 0.7 V below ground for a
@@ -159,9 +164,9 @@ formula at the simulated fin); the sample count that makes the estimate's own sp
 
 ## 9. Area (row area)
 
-The capacitors alone: 0.5 pF = 250 um2 and 0.4 pF = 200 um2 of MIM, plus their enclosure and spacing.
+The capacitors alone: two 0.5 pF MIMs, 250 um2 each, plus their enclosure and spacing.
 The eleven devices of the sampler (the switch 10/0.5 um and booster devices of 1 to 8 um) with guard
 rings take a few hundred um2. 2500 um2 leaves room for routing, the hold capacitor's guard ring and the
-gate shield: confirmed.
+gate shield: confirmed (the lab-7 reference layout draws 1126 um2).
 
 Labs 5 and 6 (noise and jitter) have their own hand analysis: [hand-analysis-noise.md](hand-analysis-noise.md).

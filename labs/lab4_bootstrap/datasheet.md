@@ -10,13 +10,13 @@ VDD = 3.3 V, fs = 10 MS/s (50 ns track, 50 ns hold), input 0.5 to 2.5 V (2 Vpp a
 
 | figure | tt | ss | ff | limit | brief | worst margin |
 |---|---|---|---|---|---|---|
-| sfdr_db (dB) | 70.58 | 70.18 | 70.75 | >= 66 | >= 66 dB, bootstrapped | +4.18 dB (ss) |
-| ron_variation_pct (%) | 17.07 | 18.6 | 15.6 | <= 20 | <= 10 % over the input span | +1.4 % (ss) |
-| settling_error_mv (mV) | 5.035e-05 | 5.405e-05 | 4.676e-05 | <= 0.977 | within 0.5 LSB of 1.95 mV in a 50 ns track phase | +0.977 mV (ss) |
-| pedestal_nonlinearity_mv (mV) | 0.2946 | 0.2493 | 0.3497 | <= 1.953 | <= 1 LSB | +1.6 mV (ff) |
-| gate_stress_vgs_v (V) | 4.003 | 4.006 | 4 | <= 5.5 | — | +1.49 V (ss) |
-| gate_stress_vgd_v (V) | 3.972 | 3.977 | 3.966 | <= 5.5 | — | +1.52 V (ss) |
-| gate_stress_vgb_v (V) | 5.337 | 5.339 | 5.336 | <= 5.5 | — | +0.161 V (ss) |
+| sfdr_db (dB) | 70.26 | 70.07 | 70.21 | >= 66 | >= 66 dB, bootstrapped | +4.07 dB (ss) |
+| ron_variation_pct (%) | 15.6 | 16.95 | 14.28 | <= 20 | <= 10 % over the input span | +3.05 % (ss) |
+| settling_error_mv (mV) | 4.003e-05 | 4.291e-05 | 3.723e-05 | <= 0.977 | within 0.5 LSB of 1.95 mV in a 50 ns track phase | +0.977 mV (ss) |
+| pedestal_nonlinearity_mv (mV) | 0.3647 | 0.313 | 0.4256 | <= 1.953 | <= 1 LSB | +1.53 mV (ff) |
+| gate_stress_vgs_v (V) | 4.012 | 4.014 | 4.01 | <= 5.5 | — | +1.49 V (ss) |
+| gate_stress_vgd_v (V) | 3.977 | 3.981 | 3.971 | <= 5.5 | — | +1.52 V (ss) |
+| gate_stress_vgb_v (V) | 5.424 | 5.425 | 5.423 | <= 5.5 | — | +0.075 V (ss) |
 
 ## Devices
 
@@ -31,10 +31,10 @@ VDD = 3.3 V, fs = 10 MS/s (50 ns track, 50 ns hold), input 0.5 to 2.5 V (2 Vpp a
 | XMXN | nfet_g5v0d10v5 | x clk bb vss | 4 | 0.5 |
 | XMPR | nfet_g5v0d10v5 | gate vdd n1 vss | 8 | 0.5 |
 | XMOF | nfet_g5v0d10v5 | n1 clkb vss vss | 8 | 0.5 |
-| XCB | cap_mim_m3_1 | bt bb | 13.992 | 13.992 |
+| XCB | cap_mim_m3_1 | bt bb | 15.661 | 15.661 |
 | XCH | cap_mim_m3_1 | out vss | 15.661 | 15.661 |
 
-Capacitors: C = 2.0 fF/um2 (W + 0.15)(L + 0.15); boost 0.4 pF, hold 0.5 pF.
+Capacitors: C = 2.0 fF/um2 (W + 0.15)(L + 0.15); boost 0.5 pF, hold 0.5 pF.
 
 ## Schematic (SPICE subcircuit; layout and LVS use this text)
 
@@ -49,7 +49,7 @@ XMXP x gate bt bt sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 XMXN x clk bb vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR gate vdd n1 vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMOF n1 clkb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCB bt bb sky130_fd_pr__cap_mim_m3_1 W=13.992 L=13.992
+XCB bt bb sky130_fd_pr__cap_mim_m3_1 W=15.661 L=15.661
 XCH out vss sky130_fd_pr__cap_mim_m3_1 W=15.661 L=15.661
 .ends sampler
 ```
@@ -58,13 +58,13 @@ XCH out vss sky130_fd_pr__cap_mim_m3_1 W=15.661 L=15.661
 
 | device | max abs Vgs (V) | max abs Vgd (V) | max abs Vgb (V) |
 |---|---|---|---|
-| XMSW | 2.88 | 3.47 | 5.34 |
-| XMIN | 2.88 | 2.97 | 5.34 |
-| XMBG | 3.30 | 3.63 | 3.30 |
-| XMCP | 3.49 | 3.71 | 3.71 |
-| XMTG | 3.30 | 3.46 | 3.30 |
-| XMXP | 3.71 | 3.46 | 3.71 |
-| XMXN | 4.00 | 3.97 | 3.30 |
+| XMSW | 2.96 | 3.55 | 5.42 |
+| XMIN | 2.96 | 3.05 | 5.42 |
+| XMBG | 3.30 | 3.66 | 3.30 |
+| XMCP | 3.49 | 3.72 | 3.72 |
+| XMTG | 3.38 | 3.46 | 3.38 |
+| XMXP | 3.72 | 3.46 | 3.72 |
+| XMXN | 4.01 | 3.98 | 3.30 |
 | XMPR | 3.52 | 3.49 | 3.30 |
 | XMOF | 3.30 | 3.30 | 3.30 |
 
