@@ -15,3 +15,5 @@
 - {lab: lab7, case: wrong_short, row: lvs_match}
 - {lab: lab7, case: wrong_no_guard_ring, row: guard_ring_count}
 - {lab: lab7, case: wrong_no_shield, row: shield_pct}
+- {lab: lab5, case: wrong_small_cap, row: noise_c_equiv_ff}
+- {lab: lab6, case: wrong_tau_unit, row: jitter_snr_error_db}

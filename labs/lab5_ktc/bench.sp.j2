@@ -1,0 +1,106 @@
+{%- import 'common/devices.j2' as dev -%}
+{{ dev.header("Lab 5: kT/C noise of a sampling switch, corner " ~ corner, pdk_lib, corner) }}
+* The library above is a run-time copy of the kit's (build/, made by lodge.labs.lab5): the same files
+* but a models_fet.spice with tnoimod = 0. With the kit's tnoimod = 1 the .noise of an on switch at
+* Vgs >= 2.5 V is NaN (docs/hand-analysis-noise.md section 2). Transient analysis ignores tnoimod.
+
+{{ dev.accuracy() }}
+* 26.85 C = 300.00 K: the temperature of every kT/C figure in this lab set.
+.option temp=26.85
+
+* Bench sizes the transient from the static bench's results, in the .control block below:
+* na, nt = trnoise amplitude and time step; the clock is laid on the trnoise grid of nt.
+.param na=0 nt=1p tdel=1n tedge=0.1n tpw=1n tper=3n
+Vdd vdd 0 {{ vdd }}
+Vss vss 0 0
+
+* ---- Static bench (track mode, gate held at VDD, DC input): .noise on switch + hold capacitor.
+Vin nin 0 DC {{ vin }} AC 1
+{{ dev.nfet("MN", "nout", "vdd", "nin", "vss", p.w_switch_um, p.l_switch_um) }}
+{{ dev.mim("CN", "nout", "vss", c_side_um, c_side_um) }}
+* Ron at the same bias: a replica switch with {{ probe_mv }} mV across it.
+Vrin rin 0 DC {{ vin }}
+Vprobe rp rin DC {{ probe_mv }}m
+{{ dev.nfet("MR", "rp", "vdd", "rin", "vss", p.w_switch_um, p.l_switch_um) }}
+
+* ---- Clocked bench: the switch's thermal noise as a trnoise source in series with it (transient
+* devices make no noise), sampled onto the hold capacitor every clock period.
+Vt tin 0 DC {{ vin }}
+Vnoise tx tin DC 0 trnoise({na} {nt} 0 0)
+Vclk clk 0 PULSE(0 {{ vdd }} {tdel} {tedge} {tedge} {tpw} {tper})
+{{ dev.nfet("MT", "tout", "clk", "tx", "vss", p.w_switch_um, p.l_switch_um) }}
+{{ dev.mim("CT", "tout", "vss", c_side_um, c_side_um) }}
+
+.control
+let kt = {{ kt }}
+let ch = {{ c_hold_f }}
+{% if "noise" in benches or "transient" in benches %}
+op
+let ron = {{ probe_mv }}m / abs(i(vprobe))
+set ron_v = "$&ron"
+* Sweep from 1e-4 to 1e4 times 1/(2 pi Ron C_H): flat at the start, far past convergence at the end.
+let fc_h = 1 / (2 * pi * ron * ch)
+let fstart = fc_h / 1e4
+let fstop = fc_h * 1e4
+set fstart_v = "$&fstart"
+set fstop_v = "$&fstop"
+noise v(nout) Vin dec {{ points_per_decade }} $fstart_v $fstop_v
+setplot noise1
+write noise_spectrum.raw onoise_spectrum
+* Noise resistance: the resistance whose 4kTR equals the flat low-frequency output density.
+let s0 = onoise_spectrum[0] * onoise_spectrum[0]
+let rn = s0 / (4 * kt)
+set rn_v = "$&rn"
+setplot noise2
+* trnoise sizing (hand analysis section 3): NT = Ron C_H / {{ nt_per_tau }}, NA = sqrt(2 kT Ron / NT),
+* so that the source's low-frequency density is 4 kT Ron, the thermal noise of the switch's resistance.
+* (noise_scale is 1; a test sets it to 0 to prove that a noiseless bench fails.)
+let ron = $ron_v
+let rn = $rn_v
+let tau = ron * ch
+* NT rounded down to three significant digits: alterparam passes numbers as text of six digits, and
+* the clock period (a whole number of NT) must reach the netlist exactly, or the read-out instants
+* that Python computes from it drift against the simulated clock over thousands of periods.
+let ntraw = tau / {{ nt_per_tau }}
+let ndec = floor(log10(ntraw)) - 2
+let ntv = floor(ntraw / 10^ndec) * 10^ndec
+let nav = {{ noise_scale }} * sqrt(2 * kt * ron / ntv)
+* Clock on the trnoise grid, every edge half a step off it (no two breakpoints close together):
+* edges of {{ edge_nt }} NT (0-100 %), track {{ track_nt }} NT and hold {{ hold_nt }} NT between 50 % points.
+let tdelv = {{ delay_nt }} * ntv
+let tedgev = {{ edge_nt }} * ntv
+let tpwv = ({{ track_nt }} - {{ edge_nt }}) * ntv
+let tperv = ({{ track_nt }} + {{ hold_nt }}) * ntv
+let tstopv = tdelv + {{ periods }} * tperv
+* Round trip through the text alterparam sees, so that sizing.raw holds the very numbers simulated.
+set ntv_v = "$&ntv"
+set nav_v = "$&nav"
+set tdel_v = "$&tdelv"
+set tedge_v = "$&tedgev"
+set tpw_v = "$&tpwv"
+set tper_v = "$&tperv"
+set tstop_v = "$&tstopv"
+let ntv = $ntv_v
+let nav = $nav_v
+let tdelv = $tdel_v
+let tedgev = $tedge_v
+let tpwv = $tpw_v
+let tperv = $tper_v
+let tstopv = $tstop_v
+write sizing.raw onoise_total inoise_total ron rn tau ntv nav tdelv tedgev tpwv tperv tstopv
+{% endif %}
+{% if "transient" in benches %}
+alterparam na = $nav_v
+alterparam nt = $ntv_v
+alterparam tdel = $tdel_v
+alterparam tedge = $tedge_v
+alterparam tpw = $tpw_v
+alterparam tper = $tper_v
+reset
+setseed {{ seed }}
+save v(tout) v(clk)
+tran $ntv_v $tstop_v 0 $ntv_v
+write held.raw v(tout) v(clk)
+{% endif %}
+.endc
+.end

@@ -1,0 +1,209 @@
+"""Noise and jitter helpers for labs 5 and 6: pure functions on numbers and numpy arrays.
+
+Each one is tested in tests/test_noise.py on a synthetic signal with a known answer. Nothing here runs a
+simulator; labs 5 and 6 hand in arrays and get numbers back (as in lodge.measure).
+"""
+import math
+
+import numpy as np
+from scipy import integrate
+
+from .measure import BOLTZMANN, T_ROOM
+
+
+# ---------------------------------------------------------------- variance and its own uncertainty
+def variance_with_error(values) -> tuple[float, float]:
+    """Sample variance (ddof = 1) and its standard error for Gaussian data, s^2 sqrt(2/(N-1))."""
+    x = np.asarray(values, dtype=float)
+    n = len(x)
+    if n < 3:
+        raise ValueError("a variance needs at least three samples")
+    var = float(np.var(x, ddof=1))
+    return var, var * math.sqrt(2.0 / (n - 1))
+
+
+def rms_relative_error(n: int) -> float:
+    """Relative standard error of an rms estimate from n Gaussian samples: half that of the variance,
+    sqrt(2/(n-1))/2 = 1/sqrt(2(n-1))."""
+    if n < 3:
+        raise ValueError("need at least three samples")
+    return 1.0 / math.sqrt(2.0 * (n - 1))
+
+
+def lag1_correlation(values) -> float:
+    """Correlation of successive samples (about the mean): near 0 for independent samples."""
+    x = np.asarray(values, dtype=float) - np.mean(values)
+    den = float(np.dot(x, x))
+    if den == 0.0:
+        return float("nan")
+    return float(np.dot(x[:-1], x[1:]) / den)
+
+
+def effective_samples(n: int, rho: float) -> float:
+    """Number of independent samples worth the same as n samples of an AR(1) sequence with lag-1
+    correlation rho (for a variance estimate): n (1 - rho^2)/(1 + rho^2). Negative rho counts as 0."""
+    r2 = max(rho, 0.0) ** 2
+    return n * (1.0 - r2) / (1.0 + r2)
+
+
+# ---------------------------------------------------------------- kT/C and .noise spectra
+def c_from_noise_f(v_rms: float, temp_k: float = T_ROOM) -> float:
+    """The capacitance whose kT/C equals a measured sampled noise: C = kT / v_n^2 (farad).
+    Zero or non-finite noise gives NaN (never a huge, passing capacitance)."""
+    if not (math.isfinite(v_rms) and v_rms > 0.0):
+        return float("nan")
+    return BOLTZMANN * temp_k / v_rms ** 2
+
+
+def noise_resistance(psd_v2_per_hz: float, temp_k: float = T_ROOM) -> float:
+    """The resistance whose thermal noise 4kTR equals a one-sided voltage PSD (V^2/Hz)."""
+    return psd_v2_per_hz / (4.0 * BOLTZMANN * temp_k)
+
+
+def half_power_frequency(freq, psd) -> float:
+    """First frequency where a low-pass noise PSD falls to half its first (low-frequency) value,
+    log-interpolated: the corner 1/(2 pi R C) of a single-pole RC."""
+    f, s = np.asarray(freq, dtype=float), np.asarray(psd, dtype=float)
+    if not np.all(np.isfinite(s)):
+        raise ValueError("noise spectrum holds NaN or inf")
+    target = s[0] / 2.0
+    below = np.nonzero(s < target)[0]
+    if s[0] <= 0.0 or len(below) == 0 or below[0] == 0:
+        raise ValueError("noise spectrum never falls to half its low-frequency value within the sweep")
+    k = below[0]
+    lf0, lf1 = math.log10(f[k - 1]), math.log10(f[k])
+    ls0, ls1, lt = math.log10(s[k - 1]), math.log10(s[k]), math.log10(target)
+    return 10 ** (lf0 + (ls0 - lt) / (ls0 - ls1) * (lf1 - lf0))
+
+
+def rms_up_to(freq, running_rms, f_stop: float) -> float:
+    """Value of a running rms integral (lodge.measure.integrated_noise) at f_stop (log interpolation in f).
+    f_stop beyond the sweep is an error, not the last value."""
+    f = np.asarray(freq, dtype=float)
+    if f_stop > f[-1] * (1 + 1e-9) or f_stop < f[0]:
+        raise ValueError(f"integration limit {f_stop:.3g} Hz outside the sweep {f[0]:.3g}-{f[-1]:.3g} Hz")
+    return float(np.interp(math.log10(f_stop), np.log10(f), np.asarray(running_rms, dtype=float)))
+
+
+def lorentzian_rms_fraction(f_over_fc: float) -> float:
+    """Fraction of the total rms of a single-pole (RC) white-noise spectrum found below f:
+    sqrt((2/pi) atan(f/fc)). 10 fc: 0.968, 100 fc: 0.9968, 1000 fc: 0.99968."""
+    return math.sqrt(2.0 / math.pi * math.atan(f_over_fc))
+
+
+# ---------------------------------------------------------------- trnoise sizing
+def trnoise_amplitude(r_ohm: float, nt_s: float, temp_k: float = T_ROOM) -> float:
+    """rms NA of ngspice's trnoise(NA NT 0 0) whose low-frequency one-sided PSD equals 4kTR.
+
+    trnoise draws an independent Gaussian value of rms NA every NT and interpolates linearly between them;
+    that process has a two-sided PSD NA^2 NT sinc^4(f NT), one-sided 2 NA^2 NT at low frequency. Setting
+    2 NA^2 NT = 4kTR gives NA = sqrt(2kTR/NT)."""
+    return math.sqrt(2.0 * BOLTZMANN * temp_k * r_ohm / nt_s)
+
+
+def trnoise_rc_variance_ratio(nt_over_tau: float) -> float:
+    """Variance of trnoise (sized by trnoise_amplitude) through a single-pole RC of time constant tau,
+    over the white-noise answer kT/C: int 2 NT sinc^4(f NT) / (1 + (2 pi f tau)^2) df / (NT / (2 tau)).
+    The sinc^4 roll-off of linear interpolation removes noise the RC would pass: about 1 - 0.46 NT/tau."""
+    x = float(nt_over_tau)
+    if x <= 0:
+        raise ValueError("NT/tau must be positive")
+
+    def g(f):  # tau = 1
+        return 2.0 * x * np.sinc(f * x) ** 4 / (1.0 + (2.0 * math.pi * f) ** 2)
+
+    edges = np.concatenate(([0.0], np.logspace(-4, 3, 141) / x))
+    total = sum(integrate.quad(g, a, b, limit=200)[0] for a, b in zip(edges[:-1], edges[1:]))
+    return total / (x / 2.0)
+
+
+def turn_off_variance_ratio(fall_over_tau: float, vov_v: float, vdd_v: float) -> float:
+    """Held variance over kT/C when a noise source of fixed density 4kT Ron (the trnoise model) drives a
+    switch whose gate falls linearly from vdd_v to 0 in fall_over_tau time constants tau = Ron C.
+
+    The channel resistance follows R = Ron vov / (vov - (vdd - vg)) (square law, linear region) and is
+    infinite once the overdrive is gone. The variance obeys d(s^2)/dt = -2 s^2/(R C) + 2 kT Ron/(R^2 C^2):
+    as R rises the fixed source's share falls (a real channel's noise rises with R and keeps kT/C), so a
+    slow edge loses variance. Returns s^2(end of edge) / (kT/C)."""
+    if fall_over_tau <= 0:
+        return 1.0
+    if not 0 < vov_v <= vdd_v:
+        raise ValueError("need 0 < overdrive <= VDD")
+    t_off = fall_over_tau * vov_v / vdd_v  # the channel is gone when vdd - vg = vov
+
+    def rhs(t, s):
+        r = vov_v / (vov_v - vdd_v * t / fall_over_tau)
+        return [-2.0 * s[0] / r + 2.0 / r ** 2]
+
+    sol = integrate.solve_ivp(rhs, (0.0, t_off * (1 - 1e-9)), [1.0], rtol=1e-10, atol=1e-12,
+                              max_step=t_off / 200)
+    return float(sol.y[0, -1])
+
+
+def interpolated_rms_fraction() -> float:
+    """rms of linearly interpolated independent unit samples, read at random instants: sqrt(2/3)
+    (pdk-facts: trnoise read at a fine time step shows sqrt(2/3) of its set value)."""
+    return math.sqrt(2.0 / 3.0)
+
+
+# ---------------------------------------------------------------- jittered clocks (lab 6)
+def jittered_edges(nominal_s, tau_s: float, seed: int, grid_s: float = 1e-15) -> np.ndarray:
+    """Edge instants with independent Gaussian errors of rms tau_s (numpy default_rng(seed)), rounded to
+    a grid of grid_s (default 1 fs, the resolution pwl_text writes). The rounding adds a uniform error of
+    rms grid/sqrt(12): 0.3 fs by default, nothing beside any jitter of interest."""
+    t = np.asarray(nominal_s, dtype=float)
+    if tau_s < 0:
+        raise ValueError("jitter must not be negative")
+    rng = np.random.default_rng(seed)
+    jittered = t + rng.normal(0.0, 1.0, size=t.shape) * tau_s
+    return np.round(jittered / grid_s) * grid_s if grid_s else jittered
+
+
+def clock_pwl(rise_mid_s, fall_mid_s, rise_s: float, fall_s: float, v_low: float, v_high: float,
+              t_end_s: float) -> list[tuple[float, float]]:
+    """PWL points (t, v) of a clock that starts low, rises with its 50 % point at each rise_mid_s and falls
+    with its 50 % point at each fall_mid_s (linear edges of 0-100 % duration rise_s, fall_s). Edges must
+    alternate rise, fall, rise, ... and must not overlap; a ValueError says where they do."""
+    rises, falls = np.asarray(rise_mid_s, dtype=float), np.asarray(fall_mid_s, dtype=float)
+    if len(rises) != len(falls):
+        raise ValueError("as many falling as rising edges are needed")
+    pts = [(0.0, v_low)]
+    for r, f in zip(rises, falls):
+        for t0, t1, va, vb in ((r - rise_s / 2, r + rise_s / 2, v_low, v_high),
+                               (f - fall_s / 2, f + fall_s / 2, v_high, v_low)):
+            if t0 <= pts[-1][0]:
+                raise ValueError(f"clock edges overlap near t = {t0 * 1e9:.3f} ns")
+            pts += [(t0, va), (t1, vb)]
+    if t_end_s > pts[-1][0]:
+        pts.append((t_end_s, v_low))
+    return pts
+
+
+def pwl_text(points, complement_of: float | None = None, per_line: int = 4) -> str:
+    """SPICE PWL body '(t1 v1 t2 v2 ...)', times in whole femtoseconds, volts; per_line pairs a line.
+    complement_of=VDD writes VDD - v (the inverted clock with the same edges)."""
+    pairs = []
+    for t, v in points:
+        val = v if complement_of is None else complement_of - v
+        pairs.append(f"{round(t * 1e15)}f {val:.6g}")  # whole femtoseconds: exact, equal times stay equal
+    lines = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return "(" + "\n+ ".join(lines) + ")"
+
+
+def jitter_snr_spread_db(n: int, excluded_bins: int = 8) -> float:
+    """Standard deviation (dB) of an SNR measured from one coherent record of n samples when the noise
+    is sampling jitter on a sine: e_k = x'(t_k) d_k with d_k independent N(0, tau^2).
+
+    The noise power is sum_k c_k^2 d_k^2 with c_k = A w cos(phi_k); over a coherent record sum c^4 /
+    (sum c^2)^2 = 3/(2n), so the relative variance of the power is 2 * 3/(2n) = 3/n. Removing
+    excluded_bins of the n/2 bins (tone and harmonics) keeps the fraction 1 - 2 excluded_bins / n of
+    that power, with the variance scaled by the same count. In dB: (10/ln 10) sqrt(3/n_kept)."""
+    kept = n * (1.0 - 2.0 * excluded_bins / n)
+    return 10.0 / math.log(10.0) * math.sqrt(3.0 / kept)
+
+
+def expected_jitter_snr_db(fin_hz: float, tau_s: float, n: int, excluded_bins: int = 8) -> float:
+    """-20 log10(2 pi fin tau) plus the small bias of measuring it on n samples while excluding
+    excluded_bins of the n/2 bins from the noise: the excluded bins carry their share of white noise."""
+    base = -20.0 * math.log10(2.0 * math.pi * fin_hz * tau_s)
+    return base - 10.0 * math.log10(1.0 - 2.0 * excluded_bins / n)

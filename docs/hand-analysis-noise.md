@@ -1,0 +1,244 @@
+# Hand analysis: kT/C noise (lab 5) and clock jitter (lab 6)
+
+All figures at T = 300 K (kT = 4.1419e-21 J); benches at `.option temp=26.85` (= 300.00 K). Specification:
+10 bits over 2 V (Delta = 1.953 mV), fs = 10 MS/s, coherent fin near 4.9 MHz. Numbers marked *measured* come
+from `lodge grade lab5|lab6 tests/cases/labN/reference.yaml` (commands in section 8); the functions named
+are in `src/lodge/noise.py` and `src/lodge/measure.py`, each tested on synthetic signals in
+`tests/test_noise.py`.
+
+## 1. The kT/C budget and the lab-5 bench
+
+A resistor R charging C: the density 4kTR through the low pass 1/(1 + j 2 pi f R C) integrates to
+
+    v_n^2 = 4kTR * 1/(4RC) = kT/C            (noise bandwidth pi/2 * fc = 1/(4RC), fc = 1/(2 pi R C))
+
+independent of R. At C_H = 0.5 pF: **v_n = 91.0 uV rms**. At 13 fF: 564.5 uV; at 10 fF: 643.6 uV.
+
+Quantisation noise of 10 bits over 2 V: Delta/sqrt(12) = 1.953 mV / 3.464 = **563.8 uV**. kT/C <= Delta^2/12
+gives C >= 12 kT 2^20 / (2 V)^2 = **13.03 fF**, the frozen row `hold_cap` (>= 13 fF). Lab 5 grades it as the
+capacitance the measured noise implies, C = kT/v_n^2 (`noise.c_from_noise_f`), so that a capacitor too
+small shows as too much noise, and a noise of zero or NaN gives no capacitance at all (NaN, a fail).
+
+Bench choices:
+
+- **DC input 0.5 V**, gate at 3.3 V: Vgs = 2.8 V, the bottom of the input span. This is where the kit's
+  `.noise` fails (section 2) and where a plain NMOS has its lowest Ron (widest noise bandwidth).
+- **Switch W/L = 1/0.5 um** (reference). kT/C does not depend on the switch; the switch's drain junction
+  and gate overlap add to the hold node. The measured node capacitance C_node = 1/(2 pi Ron fc) is
+  500.8 fF with W = 1 um against 509.7 fF with W = 10 um (0.5 pF MIM), and 11.0 fF against 19.9 fF with a
+  10 fF MIM (*measured*). With W = 10 um a 10 fF capacitor would read as 20 fF and pass the 13 fF bound
+  honestly; the narrow switch keeps the planted 10 fF case a 10 fF node.
+
+## 2. Step 1: `.noise`, the tnoimod fix, convergence
+
+**The fix.** With the kit's `tnoimod = 1`, `.noise` of the on switch at Vgs = 2.8 V returns
+`onoise_total = -nan` (*measured*, W = 10 um, tt; pdk-facts.md: NaN at Vgs >= 2.5 V, low below). With
+`tnoimod = 0` (BSIM4's charge-based channel noise, S_id = 4kT mu_eff |Q_inv| / L_eff^2) it reads
+94.1 uV against kT/C = 91.0 uV. The engineering reason for the change: `tnoimod` selects only the
+thermal-noise model; it changes no DC, AC or transient quantity, so the copy simulates the same devices
+and the transient (step 2) is unaffected. The copy is made at run time by `lodge.labs.lab5.tnoimod0_library()`
+in `build/models/sky130-tnoimod0/`: the kit's `models_fet.spice` with every `tnoimod = 1` replaced by
+`tnoimod = 0` (373 models), and a `sky130.lib.spice` whose includes point into `$PDK_ROOT` for every other
+file. It is the corner's one `.lib` line.
+
+**What `.noise` should give.** The output density is flat, S(0) = 4kT Rn (Rn, the *noise resistance*, from
+the flat part), up to the pole fc = 1/(2 pi Ron C_node). Integrated:
+
+    v_ac^2 = S(0) * pi/2 * fc = (kT / C_node) * (Rn / Ron)
+
+For a resistor Rn = Ron. For the kit's channel at Vds = 0 it is not (*measured*, table 2):
+
+| W/L (um) | corner | Ron (ohm) | Rn (ohm) | Rn/Ron | sqrt(Rn/Ron) - 1 | .noise vs kT/C_H (0.5 pF) |
+|---|---|---|---|---|---|---|
+| 10/0.5 | tt | 248.8 | 267.0 | 1.073 | +3.6 % | +3.1 % |
+| 10/0.5 | ss | 261.9 | 276.4 | 1.055 | +2.7 % | +2.2 % |
+| 10/0.5 | ff | 236.5 | 258.0 | 1.091 | +4.4 % | +4.0 % |
+| 1/0.5 | tt | 2622.1 | 2856.7 | 1.089 | +4.4 % | +4.4 % |
+| 1/0.5 | ss | 2854.4 | 3154.6 | 1.105 | +5.1 % | +5.1 % |
+| 1/0.5 | ff | 2419.2 | 2605.6 | 1.077 | +3.8 % | +3.8 % |
+| 0.42/0.5 | tt | 6142.2 | 6841.4 | 1.114 | +5.5 % | +5.6 % |
+| 0.42/0.5 | ss | 6922.6 | 8247.0 | 1.191 | +9.1 % | +9.2 % |
+| 0.42/0.5 | ff | 5512.3 | 5824.8 | 1.057 | +2.8 % | +2.9 % |
+
+The prediction sqrt(Rn/Ron) * sqrt(C_H/C_node) matches the integrated `.noise` to 0.1 % (W = 1 um, tt:
+kT/C_node = 90.94 uV, times sqrt(1.089) = 94.93 uV; *measured* 95.01 uV to 1000 fc, 94.93 uV ngspice
+`onoise_total`). The excess Rn/Ron is the kit's noise model, not the bench: a resistor would give Rn = Ron
+exactly. We take it to come from the charge-based noise equation using the inversion charge of the
+capacitance model while the DC conductance comes from the I-V model (with its own mobility and series
+resistance terms), which need not agree at Vds = 0; we have not traced it through the model equations.
+It grows as the device narrows. We report it (Rn per corner in every lab-5 report); we do not correct it. The row `noise_ac_vs_ktc_pct <= 10 %` holds it
+(+2.7 % to +9.1 %) and the parasitic capacitance (-0.1 % at W = 1 um, -1 % at W = 10 um).
+
+**Convergence.** A single pole's rms integrated to m fc is sqrt((2/pi) atan(m)) of the total
+(`noise.lorentzian_rms_fraction`): 96.78 % at 10 fc, 99.68 % at 100 fc, 99.968 % at 1000 fc. The graded
+figure is the integral to 1000 fc; the sweep runs 1e-4 to 1e4 times 1/(2 pi Ron C_H), so 1000 fc is inside
+it with a decade to spare. The row `noise_ac_tail_pct` = what 100 fc to 1000 fc adds, <= 1 %: a single pole
+adds 0.29 %; the reference reads 0.29 % (*measured*, all corners): converged. Integrals at 10, 100 and
+1000 fc (W = 1 um, tt, *measured*): 91.96, 94.73, 95.01 uV. With a 10 fF MIM the decade adds 2.9 %: the
+drain junction behind the kit's body resistors (rbodymod = 1) adds a second, slower-falling noise path that
+matters once the MIM is as small as the junction; that spectrum has not converged at 1000 fc and the row
+fails.
+
+## 3. Step 2: sizing the trnoise source
+
+**Density of trnoise.** `trnoise(NA NT 0 0)` is an independent Gaussian value of rms NA every NT, linear in
+between. A train of impulses of rms weight NA, one every NT, has the two-sided density NA^2/NT; linear
+interpolation convolves it with a triangle of base 2 NT, whose transform is NT sinc^2(f NT). The result:
+two-sided density NA^2 NT sinc^4(f NT), **one-sided 2 NA^2 NT** at low frequency. Setting it equal to
+4kT Ron:
+
+    NA = sqrt(2 kT Ron / NT)                   (noise.trnoise_amplitude)
+
+Read at a fine time step, linear interpolation between independent values shows sqrt(2/3) NA rms
+(pdk-facts.md; `noise.interpolated_rms_fraction`, tested): that is why the source is sized by its density,
+never by its rms.
+
+**Time step.** NT = tau/20 with tau = Ron C_H (Ron from the replica in step 1), rounded down to three
+significant digits in the `.control` block (alterparam passes six digits; the clock period, a whole number
+of NT, then reaches the netlist exactly). Reference, 0.5 pF: Ron = 2622 / 2854 / 2419 ohm (tt/ss/ff),
+tau = 1.311 / 1.427 / 1.210 ns, fc = 121 / 112 / 132 MHz, **NT = 65.5 / 71.3 / 60.4 ps**. Then
+
+    NA = sqrt(2 kT Ron / (Ron C_H / 20)) = sqrt(40 kT / C_H) = 6.32 * 91.0 uV = **0.576 mV**
+
+at every corner (Ron cancels; *measured* 0.576 mV).
+
+**What NT costs in accuracy.** Through the RC the variance is kT/C times
+int 2 NT sinc^4(f NT) / (1 + (2 pi f tau)^2) df / (NT/(2 tau)) (`noise.trnoise_rc_variance_ratio`;
+about 1 - 0.46 NT/tau): 0.977 at NT = tau/20, i.e. **-1.15 % in rms**. Tested against an exact discrete
+simulation of interpolated noise through an RC.
+
+**Turn-off.** The source has the fixed density 4kT Ron; the real channel's noise grows as its resistance
+R(t) rises during turn-off, and keeps kT/C whatever the edge. With the fixed source the variance follows
+d(s^2)/dt = -2 s^2/(RC) + 2 kT Ron/(R^2 C^2) and falls while R rises (`noise.turn_off_variance_ratio`,
+square-law R(t), overdrive 1.85 V). For an edge of tau/10 (2 NT, the bench's): **-0.9 % in rms**; for one tau:
+-8 %; for 3 tau: -20 %. Early runs with 0.1 ns edges on a 0.13 ns tau (W = 10 um) read 5 % low: that is
+this effect, and why the bench's clock runs in units of tau. The clock's edges sit half a trnoise step off
+the trnoise grid (breakpoints never within NT/2 of each other).
+
+**Timing.** The student's `track_tau` and `hold_tau` set the clock in tau; the reference's 8 tau of track
+leaves successive samples correlated by exp(-8) = 3e-4 (measured lag-1 correlations -0.07 to +0.05 with
+1000 samples, whose own spread is 1/sqrt(1000) = 0.03). Every sample costs about 100 (track_tau + hold_tau)
+simulator steps (20 NT per tau, about five steps per NT), whatever the sizes.
+
+Expected held-sample rms, reference: kT/C_H * (1 - 0.002 parasitic) * 0.977 * 0.982 -> sqrt: **-2.2 %**, i.e.
+89.0 uV.
+
+## 4. Sample count and the transient row's tolerance
+
+For N independent Gaussian samples the variance estimate has relative standard error sqrt(2/(N-1))
+(`noise.variance_with_error`, tested by repeating synthetic records), the rms half of it, 1/sqrt(2(N-1))
+(`noise.rms_relative_error`):
+
+| N | s.e. of variance | s.e. of rms | 3 s.e. of rms |
+|---|---|---|---|
+| 1000 (short form) | 4.47 % | 2.24 % | 6.71 % |
+| 4000 (full form) | 2.24 % | 1.12 % | 3.35 % |
+
+`noise_tran_vs_ktc_pct <= 9 %`: 3 s.e. at the short form (6.7 %) plus the known bias of section 3 (2.2 %).
+The equivalent capacitance then carries twice the rms error: 4.5 % at N = 1000, so the planted 10 fF case
+(C_node 11.0 fF, read 9.6-11.0 fF) lies four standard errors (tt) to six (ss, ff) below 13 fF.
+
+## 5. Lab 5 results (*measured*)
+
+`lodge grade lab5 tests/cases/lab5/reference.yaml --short` (N = 1000) and the same without `--short`
+(N = 4000); uV rms, +- one standard error:
+
+| corner | kT/C_H | .noise to 1000 fc | ngspice onoise_total | held rms, N = 1000 | held rms, N = 4000 | C_equiv N = 1000 / 4000 |
+|---|---|---|---|---|---|---|
+| tt | 91.02 | 95.01 (+4.4 %) | 94.93 | 90.37 +- 2.02 | 89.13 +- 1.00 | 507 / 521 fF |
+| ss | 91.02 | 95.69 (+5.1 %) | 95.61 | 92.06 +- 2.06 | 91.38 +- 1.02 | 489 / 496 fF |
+| ff | 91.02 | 94.47 (+3.8 %) | 94.39 | 88.80 +- 1.99 | 90.55 +- 1.01 | 525 / 505 fF |
+
+At N = 4000 the three corners average 90.35 uV, -0.7 % from kT/C_H (expected -2.2 %, with a standard error
+of 0.65 % for a three-corner mean): the transient reproduces kT/C, not the `.noise` figure, because the
+source was sized from Ron, not Rn (the `.noise` excess of section 2 belongs to the model's noise equation,
+not to the resistance that the transient's switch has). Seeds are fixed per corner (5101, 5102, 5103).
+
+Planted `wrong_small_cap` (10 fF MIM, node 11.0 fF), short form: held rms 612.8 / 657.5 / 655.8 uV
+(kT/C_H = 643.6 uV, Delta/sqrt(12) = 563.8 uV), C_equiv 11.03 / 9.58 / 9.63 fF: **`noise_c_equiv_ff` fails at
+every corner**; `noise_ac_tail_pct` fails too (2.85-3.00 %, section 2); the two kT/C comparisons pass (the
+bench itself is right). A bench with the noise source off (`test_noiseless_bench_fails`, `noise_scale` 0):
+the held samples have no spread; `noise_c_equiv_ff` and `noise_tran_vs_ktc_pct` fail as NaN with a note,
+never as a huge passing capacitance (`lab5.noise_figures` refuses a noise below half the node's own
+sqrt(kT/C_node)).
+
+## 6. Jitter: the formula, the record, its spread
+
+A sine A sin(2 pi fin t) sampled at t_k + d_k, d_k ~ N(0, tau^2) independent: the error
+e_k = 2 pi fin A cos(phi_k) d_k has power (2 pi fin A tau)^2 / 2 against A^2/2 for the tone:
+
+    SNR = -20 log10(2 pi fin tau) = **50.23 dB at 4.9 MHz, 100 ps**
+
+(`measure.jitter_snr_db`). Records (coherent, M odd, `measure.coherent_tone`): short N = 1024, M = 501,
+fin = 4.892578 MHz, formula 50.25 dB; full N = 2048, M = 1003, fin = 4.897461 MHz, formula 50.24 dB.
+
+**Spread of one record's SNR.** The noise power is sum_k c_k^2 d_k^2, c_k = 2 pi fin A cos(phi_k). Its
+variance over its mean squared is 2 tau^4 sum c^4 / (tau^2 sum c^2)^2 = 2 (3N/8)/(N/2)^2 = 3/N: relative
+spread sqrt(3/N), in dB **4.343 sqrt(3/N)** (`noise.jitter_snr_spread_db`; the 8 excluded bins trim N by
+16): 0.237 dB at N = 1024, 0.167 dB at N = 2048, 0.118 dB at N = 4096. A Monte Carlo of 300 synthetic
+records (test) finds 0.23 dB at N = 1024. Because the jitter error is white, the 16 of N bins that the SNR
+excludes (DC, tone, 7 harmonics, both sides) remove their share of it: the expected SNR is
++0.07 dB above the formula at N = 1024 and +0.03 dB at 2048 (`noise.expected_jitter_snr_db`). N = 1024:
+3 sigma = 0.71 dB, N = 2048: 0.50 dB; both well under the 1 dB tolerance, and 1 dB is 4.2 sigma at the
+short form.
+
+**Edge times.** Edges are written in whole femtoseconds (rounding error 0.3 fs rms, nothing). Two clocks'
+independently drawn edges once landed 2e-18 s apart, and edges a few ps apart stopped a 410 us run with
+"timestep too small": each sampler's clock is therefore shifted by 8 ns from the previous one's, so that no
+two clocks' edges come within nanoseconds (8 ns is 7.6 sigma of the difference of two 1 ns jitters, the
+schema's largest). A shifted sampling instant changes the tone's phase in the record, not its SNR; the
+shift costs simulator time (each clock's edges are now separate breakpoints), which is why the short form
+runs only the graded sampler and the floor.
+
+**The sampler.** The lab-2 transmission gate (10/0.5 NMOS, 30/0.5 PMOS, 0.5 pF): two devices per sampler
+where the lab-4 booster has nine, and the bench carries two (short) to five (full) samplers over 1000-2000
+clock periods. Its distortion (SFDR 43.7 dB) lands in the harmonic bins the SNR excludes; its floor with an
+exact clock is 78.6 / 76.0 / 81.1 dB (tt/ss/ff, *measured*), which lowers a 50.2 dB SNR by
+10 log10(1 + 10^(-(78.6-50.2)/10)) = 0.006 dB (0.01 dB at ss). At small tau the sweep meets this floor:
+at 10 ps (formula 70.2 dB) the floor is 6-11 dB away and pulls the measurement down by 0.3-1 dB.
+
+## 7. Lab 6 results (*measured*)
+
+Short form, `lodge grade lab6 tests/cases/lab6/reference.yaml --short`, N = 1024, formula 50.25 dB:
+
+| corner | SNR measured | ideal sampler at the same edges | \|SNR - formula\| (graded) | floor (exact clock) |
+|---|---|---|---|---|
+| tt | 50.02 dB | 50.02 dB | 0.227 dB | 78.56 dB |
+| ss | 50.01 dB | 50.02 dB | 0.238 dB | 76.00 dB |
+| ff | 50.03 dB | 50.02 dB | 0.219 dB | 81.08 dB |
+
+The corners share the seed, hence the draw: an ideal sampler at the very same edges reads 50.02 dB, so this
+draw lies 0.29 dB (1.2 sigma of section 6) below the expected 50.31 dB, and the transmission gate and the
+simulator change the SNR by 0.01 dB or less. Planted `wrong_tau_unit` (`jitter_tau_ps: 0.1`, the ns figure
+in the ps key): the jitter alone would allow 110 dB, so the held samples show the switch's floor,
+|SNR - 50.25| = 28.3 / 25.7 / 30.8 dB at tt / ss / ff: **`jitter_snr_error_db` fails at every corner**.
+
+Full form, `lodge grade lab6 tests/cases/lab6/reference.yaml`, N = 2048 (formula 50.24 dB at 100 ps), with the
+sweep (`snr_vs_tau.png`):
+
+| tau | formula | ideal sampler, same edges | measured tt | measured ss | measured ff |
+|---|---|---|---|---|---|
+| 0 (floor) | - | 250 dB | 78.55 dB | 75.99 dB | 81.06 dB |
+| 10 ps | 70.24 dB | 70.34 dB | 69.72 dB | 69.26 dB | 69.97 dB |
+| 30 ps | 60.69 dB | 60.48 dB | 60.44 dB | 60.38 dB | 60.46 dB |
+| 100 ps (graded) | 50.24 dB | 50.46 dB | 50.42 dB | 50.41 dB | 50.44 dB |
+| 300 ps | 40.69 dB | 40.59 dB | 40.59 dB | 40.59 dB | 40.59 dB |
+
+Graded |SNR - formula|: 0.184 / 0.170 / 0.198 dB (tt / ss / ff). At 10 ps the floor is 5.7-10.7 dB below the
+jitter noise and adds its power: 70.34 dB combined with 78.55 / 75.99 / 81.06 dB gives 69.73 / 69.27 /
+69.98 dB, as measured to 0.01 dB. At 30 ps and above the measurement sits on the ideal sampler's value
+within 0.05 dB; the ideal sampler itself lies within 0.22 dB (1.3 sigma at N = 2048) of the formula.
+
+## 8. Commands and wall times (*measured*)
+
+| command | machine | wall time |
+|---|---|---|
+| `taskset -c 0,1 lodge grade lab5 tests/cases/lab5/reference.yaml --short` | 2 cores | 48 s |
+| `taskset -c 0,1 lodge grade lab5 tests/cases/lab5/wrong_small_cap.yaml --short` | 2 cores | 71 s |
+| `lodge grade lab5 tests/cases/lab5/reference.yaml` (full, N = 4000) | 8 cores | 97 s |
+| `taskset -c 0,1 lodge grade lab6 tests/cases/lab6/reference.yaml --short` | 2 cores | 64 s |
+| `taskset -c 0,1 lodge grade lab6 tests/cases/lab6/wrong_tau_unit.yaml --short` | 2 cores | 66 s |
+| `lodge grade lab6 tests/cases/lab6/reference.yaml` (full, N = 2048, sweep) | 8 cores | 472-512 s |
+
+The full lab 6 is the slow one: five samplers, each clock's edges their own simulator breakpoints, over
+2048 periods at reltol 1e-5. Its cost grows as (samplers) x N.

@@ -1,0 +1,96 @@
+# Lab 5: kT/C noise of a sampling switch
+
+```
+lodge grade lab5 my_params.yaml [--corners tt,ss,ff] [--short] [--out DIR]
+```
+
+Exit status 0: every row passes; 1: a row fails; 2: bad parameter file or a tool failure.
+
+## Why this lab needs two steps
+
+A switch of on-resistance Ron charging a hold capacitor C_H leaves a thermal noise of variance kT/C_H on
+it, whatever Ron is: the resistor's density 4kT Ron, through the RC low pass of noise bandwidth
+1/(4 Ron C_H), gives kT/C_H. At 300 K and 0.5 pF that is 91.0 uV rms.
+
+ngspice's transient analysis gives devices no noise. A clocked switch alone therefore holds perfectly
+quiet samples, and a bench that measures their spread reads zero and "passes" any capacitor. This lab
+measures the noise honestly:
+
+1. **Static bench, `.noise`.** The switch is on (gate at 3.3 V), the input a DC level of 0.5 V, the hold
+   capacitor its load. `.noise` gives the output noise density; the grader integrates it and checks the
+   total against kT/C_H. The density's flat part gives the switch's noise resistance Rn = S(0)/(4kT); a
+   replica switch with 1 mV across it gives its Ron.
+2. **Clocked bench, `trnoise`.** The same switch, clocked, with a `trnoise` voltage source in series
+   with it: the switch's thermal noise, made explicit so that the transient can see it. The source is
+   sized from step 1 (below). Over 1000 (short form) or 4000 clock periods the grader reads the held
+   value at the end of each hold phase and takes the rms of those samples.
+
+Both steps run in one ngspice process per corner; the `.control` block sizes the source from the
+`.noise` result (`alterparam`, `reset`), so the models load once.
+
+## The `.noise` fix (read this)
+
+As shipped, the kit's FET models have `tnoimod = 1`; with it, `.noise` of an on switch at Vgs >= 2.5 V
+returns NaN (and below that reads low). The lab therefore loads, for this corner, a run-time copy of the
+kit's library whose FET model file has `tnoimod = 0` (the charge-based channel noise model). The copy is
+written by the grader under `build/models/sky130-tnoimod0/` (never committed); every other model file is
+the kit's, where it lies. The reason, with the measurement, is in docs/hand-analysis-noise.md section 2.
+Transient analysis does not use `tnoimod`, so step 2 simulates exactly the kit's devices.
+
+A NaN or zero noise is never a pass: every noise row fails on it.
+
+## Sizing the trnoise source
+
+`trnoise(NA NT 0 0)` draws an independent Gaussian value of rms NA every NT and interpolates linearly
+between them. Its one-sided density at low frequency is 2 NA^2 NT. The bench sets
+
+- NT = Ron C_H / 20 (well below the time constant: the interpolation's sinc^4 roll-off then removes only
+  2.3 % of the variance), rounded down to three significant digits;
+- NA = sqrt(2 kT Ron / NT), so that 2 NA^2 NT = 4 kT Ron, the thermal noise of the switch's resistance.
+
+(Read at a fine time step the source shows sqrt(2/3) NA rms, not NA: that is the linear interpolation,
+and it is why the source is sized by its density, not its rms.)
+
+The clock's edges last 2 NT = tau/10 and sit half a step off the trnoise grid. A noise source of fixed
+density through a channel that is switching off loses variance while the channel's resistance rises;
+with a tau/10 edge the loss is 0.9 % of the rms, with an edge of one tau it would be 8 %.
+
+## Parameters
+
+| key | unit | range | meaning |
+|---|---|---|---|
+| `w_switch_um` | um | 0.42-100 | NMOS switch width (nfet_g5v0d10v5) |
+| `l_switch_um` | um | 0.5-10 | NMOS switch length |
+| `c_hold_pf` | pF | 0.005-2 | hold capacitor (cap_mim_m3_1, square) |
+| `track_tau` | tau | 3-20 | track phase between the clock's 50 % points, in tau = Ron C_H |
+| `hold_tau` | tau | 1-10 | hold phase, in tau |
+
+Timing is given in time constants because the bench runs on the switch's own time scale: the trnoise step
+is tau/20, so a clock period of P tau costs about 100 P simulator steps per sample whatever the sizes. A
+track phase of k tau leaves successive samples correlated by exp(-k); the report prints the measured
+lag-1 correlation. The number of samples and the seeds are fixed by the grader (short form: 1000
+samples; full: 4000; one fixed seed per corner).
+
+The reference (`tests/cases/lab5/reference.yaml`) uses a narrow switch, W/L = 1/0.5 um, and 0.5 pF. kT/C
+does not depend on the switch; a narrow one adds about 1 fF of junction and overlap capacitance to the
+hold node where W = 10 um adds about 10 fF.
+
+## Rows
+
+| figure | limit | what it is |
+|---|---|---|
+| `noise_c_equiv_ff` | >= 13 fF (frozen row `hold_cap`) | kT / v_n^2 from the held samples: the capacitance the measured noise implies. 13 fF is kT/C <= Delta^2/12 for 10 bits over 2 V (Delta/sqrt(12) = 564 uV). |
+| `noise_ac_vs_ktc_pct` | <= 10 % | `.noise` total (to 1000 fc) against sqrt(kT/C_H) |
+| `noise_ac_tail_pct` | <= 1 % | what the decade 100 fc - 1000 fc adds to the `.noise` total: the integral has converged (a single pole adds 0.29 %). The report lists the integral at 10, 100 and 1000 fc. |
+| `noise_tran_vs_ktc_pct` | <= 9 % | held-sample rms against sqrt(kT/C_H); 9 % = three standard errors of an rms from 1000 samples (3 x 2.24 %) plus the bench's 2.2 % known low bias |
+
+fc is where the `.noise` density falls to half its flat value (1/(2 pi Ron C_node)). A noise that is zero,
+NaN, or below half the kT/C of the hold node's own capacitance is not a measurement and fails every row.
+
+## What to hand in and look at
+
+The report lists, per corner, kT/C_H, the `.noise` integral at 10, 100 and 1000 fc, ngspice's own
+`onoise_total`, the held-sample rms with its standard error and lag-1 correlation, Ron, Rn, fc, the hold
+node's whole capacitance, NT and NA; plots of the integrated noise against f/fc and a histogram of the
+held samples. Questions: why does the `.noise` figure sit a few percent above kT/C_H while the transient
+does not (hint: Rn/Ron)? What happens to the held noise if the hold capacitor is 10 fF?
