@@ -42,24 +42,28 @@ def summarize(stream=sys.stdout) -> bool:
     for key, row in load_reference()["rows"].items():
         print(f"{key:<14} brief {row['brief'][:44]:<44} frozen {row['op']} {row['limit']:g} {row['unit']}"
               + (" (revised)" if row["limit"] != row["brief_limit"] else ""), file=stream)
-    print("\n== References (short form), worst corner per figure ==", file=stream)
-    print(f"{'lab':<5} {'figure':<28} {'corner':<6} {'measured':>10} {'limit':>12}  {'brief':<24} result", file=stream)
+    print("\n== References (short form): each lab, then its rows that carry a brief figure (worst corner) ==",
+          file=stream)
     for lab_dir in sorted(p for p in TEST_OUT.glob("lab*") if p.is_dir()):
         report, wall = _report(lab_dir.name, "reference")
         if report is None:
             continue
+        rows = report["rows"]
+        passed = sum(r["pass"] for r in rows)
+        ok &= passed == len(rows)
+        least = min((r for r in rows if r["limit"]), key=lambda r: _margin(r) / abs(r["limit"]), default=rows[0])
+        print(f"{lab_dir.name:<5} {'PASS' if passed == len(rows) else 'FAIL'} {passed}/{len(rows)} rows in {_cell(wall)} s; "
+              f"least relative margin {least['figure']} {least['corner']} {_cell(least['value'])} {least['op']} "
+              f"{_cell(least['limit'])} {least['unit']}", file=stream)
         worst = {}
-        for r in report["rows"]:  # one line per figure: its corner with the least margin
-            family = r["figure"].split("_b")[0] if r["corner"] == "-" else r["figure"]  # lab 1: one line a table
-            if family not in worst or _margin(r) < _margin(worst[family]):
-                worst[family] = r
+        for r in rows:
+            if r["brief"] and r["corner"] != "-" or not r["pass"] or r["figure"].startswith(("drc", "lvs", "area")):
+                if r["figure"] not in worst or _margin(r) < _margin(worst[r["figure"]]):
+                    worst[r["figure"]] = r
         for r in worst.values():
-            verdict = "PASS" if r["pass"] else "FAIL"
-            ok &= r["pass"]
-            corner = r["corner"]
-            print(f"{lab_dir.name:<5} {r['figure'][:28]:<28} {corner:<6} {_cell(r['value']):>10} "
-                  f"{r['op'] + ' ' + _cell(r['limit']):>12}  {(r['brief'] or '—')[:24]:<24} {verdict}", file=stream)
-        print(f"{lab_dir.name:<5} {'(wall time)':<28} {'':<6} {_cell(wall):>10} s", file=stream)
+            print(f"      {r['figure'][:30]:<30} {r['corner']:<3} {_cell(r['value']):>10} {r['op']} "
+                  f"{_cell(r['limit']):<8} {r['unit']:<6} brief: {(r['brief'] or '-')[:30]:<30} "
+                  f"{'PASS' if r['pass'] else 'FAIL'}", file=stream)
     print("\n== Planted faults ==", file=stream)
     for p in yaml.safe_load((CASES / "planted.yaml").read_text()):
         report, wall = _report(p["lab"], p["case"])
