@@ -299,3 +299,16 @@ def test_planted_fault_fails_its_row(name):
             assert r.value is None and "LVS failed" in r.note
     if name == "wrong_switch_width":
         assert "property errors" in row(rep, "lvs_match").note and "w 8 vs 10" in row(rep, "lvs_match").note
+
+
+def test_merged_extraction_does_not_depend_on_magics_element_order():
+    """Magic lists parasitics in hash order, which changes between runs: the merged netlist must not."""
+    ports = " ".join(pex.PORTS)
+    rc = (f".subckt sampler {ports}\nX0 out gate.t1 in vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5\n"
+          "R0 gate.t1 gate 12.5\nR1 out.t0 out 3.1\n.ends\n")
+    caps = ["C0 gate vss 1.5f", "C1 out in 0.2f", "C2 bt bb 22.4f", "C3 in gate 0.9f"]
+    c_a = f".subckt sampler {ports}\n" + "\n".join(caps) + "\n.ends\n"
+    c_b = f".subckt sampler {ports}\n" + "\n".join(reversed(caps)) + "\n.ends\n"
+    rc_b = rc.replace("R0 gate.t1 gate 12.5\nR1 out.t0 out 3.1", "R7 out out.t0 3.1\nR3 gate gate.t1 12.5")
+    assert pex.merge(rc, c_a) == pex.merge(rc_b, c_b)
+    assert "C0 bb bt 22.4f" in pex.merge(rc, c_a)

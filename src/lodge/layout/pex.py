@@ -100,11 +100,24 @@ def merge(rc_text: str, c_text: str, name: str = "sampler") -> str:
         if ln[0].upper() != "C":
             continue
         w = ln.split()
-        caps.append(f"{w[0]} {place(w[1])} {place(w[2])} {w[3]}")
+        caps.append(("C", place(w[1]), place(w[2]), w[3]))
+    # Magic writes parasitics in hash-table order, which changes from run to run; element order changes the
+    # simulator's matrix order and so the last digits of every figure. Sort and renumber: same layout, same
+    # netlist, same report.
+    devices = sorted(ln for ln in keep if ln[0].upper() == "X")
+    resistors = [("R", *ln.split()[1:4]) for ln in keep if ln[0].upper() == "R"]
+    keep = devices + _numbered(resistors)
+    caps = _numbered(caps)
     head = [f"* {name}: devices and resistors from Magic extresist, capacitors from the plain extraction",
             f"* ({len(keep)} devices and resistors, {len(caps)} capacitors; lodge.layout.pex)",
             f".subckt {name} {' '.join(PORTS)}"]
     return "\n".join(head + keep + caps + [f".ends {name}", ""])
+
+
+def _numbered(elements: list[tuple]) -> list[str]:
+    """Two-terminal elements (kind, node, node, value), in a canonical order, named kind0, kind1, ..."""
+    canon = sorted((kind, *sorted((a, b)), value) for kind, a, b, value in elements)
+    return [f"{kind}{k} {a} {b} {value}" for k, (kind, a, b, value) in enumerate(canon)]
 
 
 def extract(mag: Path, work: Path) -> str:
