@@ -1,4 +1,4 @@
-"""Lab 5 (kT/C with a trnoise source sized from .noise): row logic, the run-time model copy, the rendered deck,
+"""Lab 5 (kT/C with a transient noise source sized from .noise): row logic, the run-time model copy, the rendered deck,
 and (marked sim) the reference, the planted small capacitor and a noiseless bench at tt, ss, ff."""
 import math
 import re
@@ -100,7 +100,7 @@ def test_rendered_deck_loads_the_models_once_from_the_copy():
     assert count_model_loads(deck) == 1
     lib_lines = [ln for ln in deck.splitlines() if ln.lower().startswith(".lib")]
     assert lib_lines == [f".lib {lab5.tnoimod0_library()} tt"]
-    assert "trnoise(" in deck and "setseed" in deck and ".option temp=26.85" in deck
+    assert "trrandom(2 " in deck and "setseed" in deck and ".option temp=26.85" in deck
     assert not [ln for ln in deck.splitlines() if ln.strip().lower().startswith("source ")]
 
 
@@ -133,7 +133,7 @@ def test_small_capacitor_fails_the_noise_row():
 
 @pytest.mark.sim
 def test_noiseless_bench_fails():
-    """The same bench with the trnoise amplitude at zero: the held samples carry no noise and must fail."""
+    """The same bench with the noise source's amplitude at zero: the held samples carry no noise and must fail."""
     params = load_params(LAB.param_schema(), case_path("lab5", "reference"))
     res, _ = simulate_corner(LAB, params, "tt", True, OUT / "lab5" / "noiseless", 1800.0,
                              extra_context={"noise_scale": 0})

@@ -93,6 +93,17 @@ def test_same_parameters_same_report(tmp_path):
 
 
 @pytest.mark.sim
+@pytest.mark.parametrize("lab", ["lab5", "lab6"])
+def test_random_benches_repeat_exactly(tmp_path, lab):
+    """Labs with random sources (seeded noise source, Python-drawn jittered edges) give the same figures
+    on a second run."""
+    again = grade(lab, case_path(lab, "reference"), ["tt"], True, tmp_path)
+    first = {r.figure: r for r in grade_case(lab, "reference").rows if r.corner == "tt"}
+    for r in again.rows:
+        assert r.value == first[r.figure].value, r.figure
+
+
+@pytest.mark.sim
 def test_monte_carlo_is_reproducible(tmp_path):
     a = grade("lab3", case_path("lab3", "reference"), ["tt"], True, tmp_path / "a")
     first = grade_case("lab3", "reference")

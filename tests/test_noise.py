@@ -112,45 +112,52 @@ def test_lorentzian_fractions():
     assert tail == pytest.approx(0.287, abs=0.005)  # the single-pole value behind noise_ac_tail_pct
 
 
-# ---------------------------------------------------------------- trnoise sizing
-def test_interpolated_white_noise_reads_sqrt_two_thirds():
-    rng = np.random.default_rng(4)
-    samples = rng.normal(0, 1, 20001)
-    t_fine = np.linspace(0, 20000, 400001)
-    y = np.interp(t_fine, np.arange(20001), samples)
-    assert np.std(y) == pytest.approx(noise.interpolated_rms_fraction(), rel=0.02)
-
-
-def test_trnoise_rc_variance_ratio():
-    assert noise.trnoise_rc_variance_ratio(1e-3) == pytest.approx(1.0, abs=1e-3)
-    assert noise.trnoise_rc_variance_ratio(0.05) == pytest.approx(1 - 0.46 * 0.05, abs=2e-3)
-    assert noise.trnoise_rc_variance_ratio(1.0) < 0.7
+# ---------------------------------------------------------------- noise source sizing
+def test_held_source_rc_variance_ratio():
+    assert noise.held_source_rc_variance_ratio(1e-4) == pytest.approx(1.0, abs=1e-4)
+    assert noise.held_source_rc_variance_ratio(0.05, 0.0) == pytest.approx(1.0, abs=1e-3)  # at a boundary
+    assert noise.held_source_rc_variance_ratio(0.05, 1.0) == pytest.approx(noise.held_source_rc_variance_ratio(0.05, 0.0))
+    assert noise.held_source_rc_variance_ratio(0.05) == pytest.approx(1 - 0.05 / 2, abs=1e-3)  # mid-step
     with pytest.raises(ValueError):
-        noise.trnoise_rc_variance_ratio(0)
+        noise.held_source_rc_variance_ratio(0)
+    with pytest.raises(ValueError):
+        noise.held_source_rc_variance_ratio(0.05, 1.5)
 
 
-def test_trnoise_sizing_through_rc_gives_ktc():
-    """Synthesise trnoise exactly as ngspice makes it (Gaussian values of rms NA every NT, linear between),
-    filter it with an exact RC, and find kT/C times the sinc^4 ratio."""
+def test_held_source_phase_average_is_the_spectral_answer():
+    """Averaged over the phase, the variance must equal the held source's spectrum NA^2 NT sinc^2(f NT)
+    through the RC: int 2 x sinc^2(f x) / (1 + (2 pi f)^2) df / (x/2) (tau = 1). Two routes, one number."""
+    from scipy import integrate
+    for x in (0.05, 0.2, 1.0):
+        phases = np.linspace(0, 1, 2001)
+        closed = np.trapezoid([noise.held_source_rc_variance_ratio(x, p) for p in phases], phases)
+        g = lambda f: 2 * x * np.sinc(f * x) ** 2 / (1 + (2 * math.pi * f) ** 2)  # noqa: E731
+        edges = np.concatenate(([0.0], np.logspace(-4, 3, 141) / x))
+        spectral = sum(integrate.quad(g, a, b, limit=200)[0] for a, b in zip(edges[:-1], edges[1:])) / (x / 2)
+        assert closed == pytest.approx(spectral, rel=2e-4)
+
+
+def test_noise_source_sizing_through_rc_gives_ktc():
+    """Synthesise the source exactly as ngspice's TRRANDOM makes it (a Gaussian value of rms NA held for
+    each NT), filter it with an exact RC, read it at step boundaries and mid-step, and find kT/C times the
+    closed-form ratio at each phase."""
     r, c = 2622.0, 0.5e-12
     tau = r * c
     for ratio in (0.05, 0.2):
         nt = tau * ratio
-        na = noise.trnoise_amplitude(r, nt)
+        na = noise.white_source_amplitude(r, nt)
         rng = np.random.default_rng(5)
         n_nt = 400000
-        pts = rng.normal(0, na, n_nt + 1)
-        # Exact response of dv/dt = (u - v)/tau to an input linear over each step of NT.
-        a = math.exp(-ratio)
-        b1 = 1 - (1 - a) / ratio  # weight of u(k+1)
-        b0 = (1 - a) / ratio - a  # weight of u(k)
+        u = rng.normal(0, na, n_nt)
+        a, a_h = math.exp(-ratio), math.exp(-ratio / 2)
         v = np.empty(n_nt + 1)
         v[0] = 0.0
         for k in range(n_nt):
-            v[k + 1] = a * v[k] + b0 * pts[k] + b1 * pts[k + 1]
-        var = np.var(v[1000:])
-        expected = KT / c * noise.trnoise_rc_variance_ratio(ratio)
-        assert var == pytest.approx(expected, rel=0.04)
+            v[k + 1] = a * v[k] + (1 - a) * u[k]
+        mid = a_h * v[:-1] + (1 - a_h) * u  # half a step into each held value
+        for samples, phase in ((v[1000:], 0.0), (mid[1000:], 0.5)):
+            expected = KT / c * noise.held_source_rc_variance_ratio(ratio, phase)
+            assert np.var(samples) == pytest.approx(expected, rel=0.02)
 
 
 def test_turn_off_loss_of_a_fixed_density_source():
@@ -161,7 +168,7 @@ def test_turn_off_loss_of_a_fixed_density_source():
     # fast edge, first order: with u = Ron/R falling linearly from 1 to 0 over the channel's last
     # t_on = 0.1 * 1.85/3.3 tau, d(s^2)/dt ~ -2 u (1 - u) / tau, a loss of 2 t_on / 6 = 0.0187
     assert r[1] == pytest.approx(0.982, abs=0.003)
-    # a slow edge (3 tau) holds well under kT/C: the trnoise model needs fast turn-off
+    # a slow edge (3 tau) holds well under kT/C: the fixed-density source model needs fast turn-off
     assert r[-1] < 0.8
     with pytest.raises(ValueError):
         noise.turn_off_variance_ratio(0.1, 4.0, 3.3)

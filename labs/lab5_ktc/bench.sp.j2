@@ -9,7 +9,7 @@
 .option temp=26.85
 
 * Bench sizes the transient from the static bench's results, in the .control block below:
-* na, nt = trnoise amplitude and time step; the clock is laid on the trnoise grid of nt.
+* na, nt = noise source amplitude and time step; the clock is laid on the source's grid of nt.
 .param na=0 nt=1p tdel=1n tedge=0.1n tpw=1n tper=3n
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
@@ -23,10 +23,14 @@ Vrin rin 0 DC {{ vin }}
 Vprobe rp rin DC {{ probe_mv }}m
 {{ dev.nfet("MR", "rp", "vdd", "rin", "vss", p.w_switch_um, p.l_switch_um) }}
 
-* ---- Clocked bench: the switch's thermal noise as a trnoise source in series with it (transient
-* devices make no noise), sampled onto the hold capacitor every clock period.
+* ---- Clocked bench: the switch's thermal noise as a transient noise source in series with it
+* (transient devices make no noise), sampled onto the hold capacitor every clock period.
+* TRRANDOM type 2: a Gaussian value of rms na held for nt, then the next. Not trnoise: ngspice 45 draws
+* trnoise from a generator that neither setseed nor rndseed reseeds (two runs with one seed differ,
+* measured), and the grade must repeat exactly; TRRANDOM draws from the seeded generator
+* (docs/hand-analysis-noise.md section 3).
 Vt tin 0 DC {{ vin }}
-Vnoise tx tin DC 0 trnoise({na} {nt} 0 0)
+Vnoise tx tin DC 0 trrandom(2 {nt} 0 {na} 0)
 Vclk clk 0 PULSE(0 {{ vdd }} {tdel} {tedge} {tedge} {tpw} {tper})
 {{ dev.nfet("MT", "tout", "clk", "tx", "vss", p.w_switch_um, p.l_switch_um) }}
 {{ dev.mim("CT", "tout", "vss", c_side_um, c_side_um) }}
@@ -52,7 +56,7 @@ let s0 = onoise_spectrum[0] * onoise_spectrum[0]
 let rn = s0 / (4 * kt)
 set rn_v = "$&rn"
 setplot noise2
-* trnoise sizing (hand analysis section 3): NT = Ron C_H / {{ nt_per_tau }}, NA = sqrt(2 kT Ron / NT),
+* Noise source sizing (hand analysis section 3): NT = Ron C_H / {{ nt_per_tau }}, NA = sqrt(2 kT Ron / NT),
 * so that the source's low-frequency density is 4 kT Ron, the thermal noise of the switch's resistance.
 * (noise_scale is 1; a test sets it to 0 to prove that a noiseless bench fails.)
 let ron = $ron_v
@@ -65,7 +69,7 @@ let ntraw = tau / {{ nt_per_tau }}
 let ndec = floor(log10(ntraw)) - 2
 let ntv = floor(ntraw / 10^ndec) * 10^ndec
 let nav = {{ noise_scale }} * sqrt(2 * kt * ron / ntv)
-* Clock on the trnoise grid, every edge half a step off it (no two breakpoints close together):
+* Clock on the noise source's grid, every edge half a step off it (no two breakpoints close together):
 * edges of {{ edge_nt }} NT (0-100 %), track {{ track_nt }} NT and hold {{ hold_nt }} NT between 50 % points.
 let tdelv = {{ delay_nt }} * ntv
 let tedgev = {{ edge_nt }} * ntv

@@ -91,34 +91,33 @@ def lorentzian_rms_fraction(f_over_fc: float) -> float:
     return math.sqrt(2.0 / math.pi * math.atan(f_over_fc))
 
 
-# ---------------------------------------------------------------- trnoise sizing
-def trnoise_amplitude(r_ohm: float, nt_s: float, temp_k: float = T_ROOM) -> float:
-    """rms NA of ngspice's trnoise(NA NT 0 0) whose low-frequency one-sided PSD equals 4kTR.
+# ---------------------------------------------------------------- noise source sizing
+def white_source_amplitude(r_ohm: float, nt_s: float, temp_k: float = T_ROOM) -> float:
+    """rms NA of ngspice's TRRANDOM(2 NT 0 NA 0) whose low-frequency one-sided PSD equals 4kTR.
 
-    trnoise draws an independent Gaussian value of rms NA every NT and interpolates linearly between them;
-    that process has a two-sided PSD NA^2 NT sinc^4(f NT), one-sided 2 NA^2 NT at low frequency. Setting
-    2 NA^2 NT = 4kTR gives NA = sqrt(2kTR/NT)."""
+    The source holds an independent Gaussian value of rms NA for each step NT; that process has a
+    two-sided PSD NA^2 NT sinc^2(f NT), one-sided 2 NA^2 NT at low frequency. Setting 2 NA^2 NT = 4kTR gives
+    NA = sqrt(2kTR/NT)."""
     return math.sqrt(2.0 * BOLTZMANN * temp_k * r_ohm / nt_s)
 
 
-def trnoise_rc_variance_ratio(nt_over_tau: float) -> float:
-    """Variance of trnoise (sized by trnoise_amplitude) through a single-pole RC of time constant tau,
-    over the white-noise answer kT/C: int 2 NT sinc^4(f NT) / (1 + (2 pi f tau)^2) df / (NT / (2 tau)).
-    The sinc^4 roll-off of linear interpolation removes noise the RC would pass: about 1 - 0.46 NT/tau."""
-    x = float(nt_over_tau)
-    if x <= 0:
-        raise ValueError("NT/tau must be positive")
+def held_source_rc_variance_ratio(nt_over_tau: float, phase: float = 0.5) -> float:
+    """Variance of a single-pole RC (time constant tau) driven by the held white source (sized by
+    white_source_amplitude), read `phase` (0 to 1) of the way into a step of the source, over kT/C.
 
-    def g(f):  # tau = 1
-        return 2.0 * x * np.sinc(f * x) ** 4 / (1.0 + (2.0 * math.pi * f) ** 2)
-
-    edges = np.concatenate(([0.0], np.logspace(-4, 3, 141) / x))
-    total = sum(integrate.quad(g, a, b, limit=200)[0] for a, b in zip(edges[:-1], edges[1:]))
-    return total / (x / 2.0)
+    With x = NT/tau, a = exp(-x) and a_p = exp(-phase x): at the step boundaries the output's variance is
+    NA^2 (1 - a)/(1 + a); `phase` into a step it is a_p^2 of that plus (1 - a_p)^2 NA^2 (the new held value
+    is independent of the output so far). With NA^2 = 2kTR/NT, over kT/C: (2/x)[a_p^2 (1-a)/(1+a) + (1-a_p)^2].
+    The bench opens the switch half a step into the source's grid (phase 0.5): about 1 - x/2 there."""
+    x, p = float(nt_over_tau), float(phase)
+    if x <= 0 or not 0.0 <= p <= 1.0:
+        raise ValueError("NT/tau must be positive and the phase within a step")
+    a, a_p = math.exp(-x), math.exp(-p * x)
+    return (2.0 / x) * (a_p ** 2 * (1.0 - a) / (1.0 + a) + (1.0 - a_p) ** 2)
 
 
 def turn_off_variance_ratio(fall_over_tau: float, vov_v: float, vdd_v: float) -> float:
-    """Held variance over kT/C when a noise source of fixed density 4kT Ron (the trnoise model) drives a
+    """Held variance over kT/C when a noise source of fixed density 4kT Ron (the bench's model) drives a
     switch whose gate falls linearly from vdd_v to 0 in fall_over_tau time constants tau = Ron C.
 
     The channel resistance follows R = Ron vov / (vov - (vdd - vg)) (square law, linear region) and is
@@ -138,12 +137,6 @@ def turn_off_variance_ratio(fall_over_tau: float, vov_v: float, vdd_v: float) ->
     sol = integrate.solve_ivp(rhs, (0.0, t_off * (1 - 1e-9)), [1.0], rtol=1e-10, atol=1e-12,
                               max_step=t_off / 200)
     return float(sol.y[0, -1])
-
-
-def interpolated_rms_fraction() -> float:
-    """rms of linearly interpolated independent unit samples, read at random instants: sqrt(2/3)
-    (pdk-facts: trnoise read at a fine time step shows sqrt(2/3) of its set value)."""
-    return math.sqrt(2.0 / 3.0)
 
 
 # ---------------------------------------------------------------- jittered clocks (lab 6)

@@ -1,12 +1,13 @@
-"""Lab 5: kT/C noise of a sampling switch, with a trnoise source sized from .noise.
+"""Lab 5: kT/C noise of a sampling switch, with a transient noise source sized from .noise.
 
 ngspice's transient devices make no noise, so a clocked switch alone holds noiseless samples and a
 naive kT/C bench reads zero. Step 1 (static, track mode): .noise of the on switch and its hold capacitor
 gives the integrated output noise (checked against kT/C) and the switch's noise resistance. Step 2
-(clocked): a trnoise source sized from step 1 sits in series with the switch; the variance of the held
+(clocked): a white Gaussian noise source (ngspice TRRANDOM, held steps; trnoise cannot be seeded in
+ngspice 45, hand analysis section 3) sized from step 1 sits in series with the switch; the variance of the held
 samples over many clock periods is compared with kT/C and with step 1.
 
-Every step runs in one ngspice process per corner: the .control block sizes the trnoise source from the
+Every step runs in one ngspice process per corner: the .control block sizes the noise source from the
 .noise result with alterparam and reset (models load once). The kit's FET models are loaded from a
 run-time copy with tnoimod = 0 (reason: hand analysis section 2), written below build/ by this module.
 """
@@ -28,12 +29,12 @@ from .timing import VDD, mim_side_um
 VIN = 0.5  # V, DC input of both benches: bottom of the 0.5-2.5 V span, Vgs = 2.8 V (hand analysis 1)
 PROBE_MV = 1.0  # across the replica switch for Ron: far below Vdsat, far above abstol
 POINTS_PER_DECADE = 20
-NT_PER_TAU = 20  # trnoise step NT = Ron C_H / 20: sinc^4 loss 2.3 % of the variance (hand analysis 3)
+NT_PER_TAU = 20  # noise step NT = Ron C_H / 20: read mid-step, 2.5 % of the variance lost (hand analysis 3)
 EDGE_NT = 2  # clock edges of 2 NT = tau/10: turn-off fast against tau (hand analysis 3)
-DELAY_NT = 4.5  # first edge half a step off the trnoise grid
+DELAY_NT = 4.5  # first edge half a step off the noise source's grid
 SKIP = 2  # clock periods before the first graded sample
 N_SHORT, N_FULL = 1000, 4000  # held samples (hand analysis 4: rms known to 2.2 % and 1.1 %)
-SEEDS = {"tt": 5101, "ss": 5102, "ff": 5103}  # fixed trnoise seeds, one per corner
+SEEDS = {"tt": 5101, "ss": 5102, "ff": 5103}  # fixed noise seeds, one per corner
 CONVERGED_AT = 1000.0  # the .noise figure integrates to 1000 x the measured corner frequency
 TAIL_FROM = 100.0  # convergence: what 100 fc .. 1000 fc adds
 KT = measure.BOLTZMANN * measure.T_ROOM
@@ -99,7 +100,7 @@ def n_samples(short: bool) -> int:
 
 
 def timing_nt(params: dict) -> dict:
-    """Clock timing in trnoise steps NT (NT = tau/NT_PER_TAU): the student gives track and hold in units of
+    """Clock timing in noise steps NT (NT = tau/NT_PER_TAU): the student gives track and hold in units of
     tau = Ron C_H, the bench rounds them to whole steps."""
     track = max(EDGE_NT + 1, round(params["track_tau"] * NT_PER_TAU))
     hold = max(EDGE_NT + 1, round(params["hold_tau"] * NT_PER_TAU))
@@ -107,7 +108,7 @@ def timing_nt(params: dict) -> dict:
 
 
 def held_times(sizing: dict, n: int) -> np.ndarray:
-    """End of the hold phase of periods SKIP .. SKIP+n-1, one trnoise step before the next rising edge
+    """End of the hold phase of periods SKIP .. SKIP+n-1, one noise step before the next rising edge
     starts (the clock's numbers as simulated, read back from sizing.raw)."""
     k = np.arange(SKIP, SKIP + n)
     return sizing["tdelv"] + (k + 1) * sizing["tperv"] - sizing["ntv"]
@@ -157,7 +158,7 @@ def noise_figures(v_ac: float, v_tran: float, c_h: float, c_node: float = float(
 
 
 class Lab5(Lab):
-    id, folder, title = "lab5", "lab5_ktc", "kT/C noise with a trnoise source sized from .noise"
+    id, folder, title = "lab5", "lab5_ktc", "kT/C noise with a transient noise source sized from .noise"
     benches = ("noise", "transient")
 
     def context(self, params, corner, short):
@@ -264,7 +265,7 @@ class Lab5(Lab):
             lines += ["", f"{n} held samples: the rms is known to {100 * noise.rms_relative_error(n):.2f} % "
                       f"(1 sigma, sqrt(2/(N-1))/2); the transient row's 9 % tolerance is hand analysis section 4."]
         lines += ["", "Step 1 loads the kit's FET models from a run-time copy with tnoimod = 0: as shipped "
-                  "(tnoimod = 1) .noise of an on switch at Vgs >= 2.5 V is NaN. Step 2 sizes the trnoise source from "
+                  "(tnoimod = 1) .noise of an on switch at Vgs >= 2.5 V is NaN. Step 2 sizes the noise source from "
                   "step 1's Ron: NT = Ron C_H / 20 and NA = sqrt(2 kT Ron / NT), so that its low-frequency density is "
                   "4 kT Ron. The kit's channel noise at Vds = 0 is a little above that (Rn, from the flat part "
                   "of the .noise density, over Ron): the .noise figure carries that excess, the transient does not. "

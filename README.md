@@ -42,7 +42,7 @@ units, ranges, no unknown keys) before anything is rendered, in a sandboxed Jinj
 | 2 | `labs/lab2_switch` | NMOS switch against transmission gate: Ron(Vin), tracking bandwidth, settling, coherent-FFT SFDR |
 | 3 | `labs/lab3_injection` | pedestal with and without half-width dummies, clock feedthrough, 30-seed Monte Carlo of a pseudo-differential pair |
 | 4 | `labs/lab4_bootstrap` | the bootstrapped switch (transistor level): SFDR, Ron flatness, settling, pedestal, gate-oxide stress; datasheet |
-| 5 | `labs/lab5_ktc` | kT/C noise: `.noise` against kT/C, then a `trnoise` source sized from it, variance of held samples |
+| 5 | `labs/lab5_ktc` | kT/C noise: `.noise` against kT/C, then a seeded transient noise source sized from it (TRRANDOM: `trnoise` cannot be seeded in ngspice 45), variance of held samples |
 | 6 | `labs/lab6_jitter` | SNR with Gaussian clock-edge jitter from Python-generated PWL clocks against -20 log10(2 pi fin tau) |
 | 7 | `labs/lab7_layout` | least-area layout of the lab-4 sampler: Magic Tcl written by Python, DRC, LVS, extraction, post-layout figures |
 

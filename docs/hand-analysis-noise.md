@@ -79,19 +79,23 @@ drain junction behind the kit's body resistors (rbodymod = 1) adds a second, slo
 matters once the MIM is as small as the junction; that spectrum has not converged at 1000 fc and the row
 fails.
 
-## 3. Step 2: sizing the trnoise source
+## 3. Step 2: sizing the transient noise source
 
-**Density of trnoise.** `trnoise(NA NT 0 0)` is an independent Gaussian value of rms NA every NT, linear in
-between. A train of impulses of rms weight NA, one every NT, has the two-sided density NA^2/NT; linear
-interpolation convolves it with a triangle of base 2 NT, whose transform is NT sinc^2(f NT). The result:
-two-sided density NA^2 NT sinc^4(f NT), **one-sided 2 NA^2 NT** at low frequency. Setting it equal to
-4kT Ron:
+**Which source.** The brief names `trnoise`. In ngspice 45 `trnoise` draws from a generator that
+neither `setseed N` nor `set rndseed=N` (in .spiceinit or the system spinit) reseeds:
+two runs of the same deck with the same seed give different samples (*measured* on a 1 kohm / 1 pF
+bench: `np.array_equal` false every time). A grade must repeat to the last digit (same file, same
+report), so the bench uses ngspice's other transient noise source, `TRRANDOM(2 NT 0 NA 0)`, which draws
+from the seeded generator (*measured*: identical runs). It is the same thing for this purpose: white
+Gaussian noise in series with the switch, sized from step 1. The one difference is its shape: TRRANDOM
+holds each value for NT, where trnoise interpolates linearly.
 
-    NA = sqrt(2 kT Ron / NT)                   (noise.trnoise_amplitude)
+**Density.** An independent Gaussian value of rms NA held for each NT: a train of impulses of rms weight
+NA, one every NT (two-sided density NA^2/NT), convolved with a rectangle of width NT, whose transform is
+NT sinc(f NT). The result: two-sided density NA^2 NT sinc^2(f NT), **one-sided 2 NA^2 NT** at low
+frequency. Setting it equal to 4kT Ron:
 
-Read at a fine time step, linear interpolation between independent values shows sqrt(2/3) NA rms
-(pdk-facts.md; `noise.interpolated_rms_fraction`, tested): that is why the source is sized by its density,
-never by its rms.
+    NA = sqrt(2 kT Ron / NT)                   (noise.white_source_amplitude)
 
 **Time step.** NT = tau/20 with tau = Ron C_H (Ron from the replica in step 1), rounded down to three
 significant digits in the `.control` block (alterparam passes six digits; the clock period, a whole number
@@ -102,25 +106,29 @@ tau = 1.311 / 1.427 / 1.210 ns, fc = 121 / 112 / 132 MHz, **NT = 65.5 / 71.3 / 6
 
 at every corner (Ron cancels; *measured* 0.576 mV).
 
-**What NT costs in accuracy.** Through the RC the variance is kT/C times
-int 2 NT sinc^4(f NT) / (1 + (2 pi f tau)^2) df / (NT/(2 tau)) (`noise.trnoise_rc_variance_ratio`;
-about 1 - 0.46 NT/tau): 0.977 at NT = tau/20, i.e. **-1.15 % in rms**. Tested against an exact discrete
-simulation of interpolated noise through an RC.
+**What NT costs in accuracy.** Through the RC (x = NT/tau, a = exp(-x)) the output's variance at the
+steps' boundaries is NA^2 (1 - a)/(1 + a); phase p into a step it is a_p^2 of that plus (1 - a_p)^2 NA^2
+with a_p = exp(-p x), because the new held value is independent of the output so far. Over kT/C:
+(2/x)[a_p^2 (1-a)/(1+a) + (1-a_p)^2] (`noise.held_source_rc_variance_ratio`). The switch opens half a step
+into a held value (the clock edges sit half a step off the grid): 0.975 at NT = tau/20, i.e.
+**-1.24 % in rms**. Tested against an exact discrete simulation of held noise through an RC read at both
+phases, and, averaged over the phase, against the spectral integral of NA^2 NT sinc^2(f NT) through the
+RC (two routes, one number).
 
 **Turn-off.** The source has the fixed density 4kT Ron; the real channel's noise grows as its resistance
 R(t) rises during turn-off, and keeps kT/C whatever the edge. With the fixed source the variance follows
 d(s^2)/dt = -2 s^2/(RC) + 2 kT Ron/(R^2 C^2) and falls while R rises (`noise.turn_off_variance_ratio`,
 square-law R(t), overdrive 1.85 V). For an edge of tau/10 (2 NT, the bench's): **-0.9 % in rms**; for one tau:
 -8 %; for 3 tau: -20 %. Early runs with 0.1 ns edges on a 0.13 ns tau (W = 10 um) read 5 % low: that is
-this effect, and why the bench's clock runs in units of tau. The clock's edges sit half a trnoise step off
-the trnoise grid (breakpoints never within NT/2 of each other).
+this effect, and why the bench's clock runs in units of tau. The clock's edges sit half a step off the
+noise source's grid (breakpoints never within NT/2 of each other).
 
 **Timing.** The student's `track_tau` and `hold_tau` set the clock in tau; the reference's 8 tau of track
 leaves successive samples correlated by exp(-8) = 3e-4 (measured lag-1 correlations -0.07 to +0.05 with
 1000 samples, whose own spread is 1/sqrt(1000) = 0.03). Every sample costs about 100 (track_tau + hold_tau)
 simulator steps (20 NT per tau, about five steps per NT), whatever the sizes.
 
-Expected held-sample rms, reference: kT/C_H * (1 - 0.002 parasitic) * 0.977 * 0.982 -> sqrt: **-2.2 %**, i.e.
+Expected held-sample rms, reference: kT/C_H * (1 - 0.002 parasitic) * 0.975 * 0.982 -> sqrt: **-2.2 %**, i.e.
 89.0 uV.
 
 ## 4. Sample count and the transient row's tolerance
@@ -141,21 +149,21 @@ The equivalent capacitance then carries twice the rms error: 4.5 % at N = 1000, 
 ## 5. Lab 5 results (*measured*)
 
 `lodge grade lab5 tests/cases/lab5/reference.yaml --short` (N = 1000) and the same without `--short`
-(N = 4000); uV rms, +- one standard error:
+(N = 4000), with the TRRANDOM source of section 3; uV rms, +- one standard error:
 
 | corner | kT/C_H | .noise to 1000 fc | ngspice onoise_total | held rms, N = 1000 | held rms, N = 4000 | C_equiv N = 1000 / 4000 |
 |---|---|---|---|---|---|---|
-| tt | 91.02 | 95.01 (+4.4 %) | 94.93 | 90.37 +- 2.02 | 89.13 +- 1.00 | 507 / 521 fF |
-| ss | 91.02 | 95.69 (+5.1 %) | 95.61 | 92.06 +- 2.06 | 91.38 +- 1.02 | 489 / 496 fF |
-| ff | 91.02 | 94.47 (+3.8 %) | 94.39 | 88.80 +- 1.99 | 90.55 +- 1.01 | 525 / 505 fF |
+| tt | 91.02 | 95.01 (+4.4 %) | 94.93 | 91.49 +- 2.05 | 91.70 +- 1.03 | 495 / 493 fF |
+| ss | 91.02 | 95.69 (+5.1 %) | 95.61 | 88.28 +- 1.97 | 90.17 +- 1.01 | 532 / 509 fF |
+| ff | 91.02 | 94.47 (+3.8 %) | 94.39 | 87.16 +- 1.95 | 88.53 +- 0.99 | 545 / 528 fF |
 
-At N = 4000 the three corners average 90.35 uV, -0.7 % from kT/C_H (expected -2.2 %, with a standard error
-of 0.65 % for a three-corner mean): the transient reproduces kT/C, not the `.noise` figure, because the
+At N = 4000 the three corners average 90.13 uV, -1.0 % from kT/C_H (expected -2.2 %, with a standard
+error of 0.65 % for a three-corner mean): the transient reproduces kT/C, not the `.noise` figure, because the
 source was sized from Ron, not Rn (the `.noise` excess of section 2 belongs to the model's noise equation,
 not to the resistance that the transient's switch has). Seeds are fixed per corner (5101, 5102, 5103).
 
-Planted `wrong_small_cap` (10 fF MIM, node 11.0 fF), short form: held rms 612.8 / 657.5 / 655.8 uV
-(kT/C_H = 643.6 uV, Delta/sqrt(12) = 563.8 uV), C_equiv 11.03 / 9.58 / 9.63 fF: **`noise_c_equiv_ff` fails at
+Planted `wrong_small_cap` (10 fF MIM, node 11.0 fF), short form: held rms 647.7 / 624.3 / 618.1 uV
+(kT/C_H = 643.6 uV, Delta/sqrt(12) = 563.8 uV), C_equiv 9.88 / 10.63 / 10.84 fF: **`noise_c_equiv_ff` fails at
 every corner**; `noise_ac_tail_pct` fails too (2.85-3.00 %, section 2); the two kT/C comparisons pass (the
 bench itself is right). A bench with the noise source off (`test_noiseless_bench_fails`, `noise_scale` 0):
 the held samples have no spread; `noise_c_equiv_ff` and `noise_tran_vs_ktc_pct` fail as NaN with a note,

@@ -20,7 +20,7 @@ measures the noise honestly:
    capacitor its load. `.noise` gives the output noise density; the grader integrates it and checks the
    total against kT/C_H. The density's flat part gives the switch's noise resistance Rn = S(0)/(4kT); a
    replica switch with 1 mV across it gives its Ron.
-2. **Clocked bench, `trnoise`.** The same switch, clocked, with a `trnoise` voltage source in series
+2. **Clocked bench, a transient noise source.** The same switch, clocked, with a white Gaussian noise voltage source in series
    with it: the switch's thermal noise, made explicit so that the transient can see it. The source is
    sized from step 1 (below). Over 1000 (short form) or 4000 clock periods the grader reads the held
    value at the end of each hold phase and takes the rms of those samples.
@@ -39,19 +39,23 @@ Transient analysis does not use `tnoimod`, so step 2 simulates exactly the kit's
 
 A NaN or zero noise is never a pass: every noise row fails on it.
 
-## Sizing the trnoise source
+## Sizing the noise source
 
-`trnoise(NA NT 0 0)` draws an independent Gaussian value of rms NA every NT and interpolates linearly
-between them. Its one-sided density at low frequency is 2 NA^2 NT. The bench sets
+The brief asks for a `trnoise` source. ngspice 45 draws `trnoise` values from a generator that neither
+`setseed` nor `set rndseed` reseeds: two runs with the same seed give different samples (measured), and a
+grade must repeat to the last digit. The bench therefore uses ngspice's other transient noise source,
+`trrandom(2 NT 0 NA 0)`, which draws from the seeded generator: an independent Gaussian value of rms NA,
+held for each step NT. It plays the same part; its one-sided density at low frequency is 2 NA^2 NT. The
+bench sets
 
-- NT = Ron C_H / 20 (well below the time constant: the interpolation's sinc^4 roll-off then removes only
-  2.3 % of the variance), rounded down to three significant digits;
+- NT = Ron C_H / 20 (well below the time constant), rounded down to three significant digits;
 - NA = sqrt(2 kT Ron / NT), so that 2 NA^2 NT = 4 kT Ron, the thermal noise of the switch's resistance.
 
-(Read at a fine time step the source shows sqrt(2/3) NA rms, not NA: that is the linear interpolation,
-and it is why the source is sized by its density, not its rms.)
+Read half a step into a held value (where the clock opens the switch), the RC's output carries
+(2/x)[a_h^2 (1-a)/(1+a) + (1-a_h)^2] of kT/C, x = NT/tau, a = exp(-x), a_h = exp(-x/2): 0.975 at
+NT = tau/20, 1.2 % low in rms.
 
-The clock's edges last 2 NT = tau/10 and sit half a step off the trnoise grid. A noise source of fixed
+The clock's edges last 2 NT = tau/10 and sit half a step off the noise source's grid. A noise source of fixed
 density through a channel that is switching off loses variance while the channel's resistance rises;
 with a tau/10 edge the loss is 0.9 % of the rms, with an edge of one tau it would be 8 %.
 
@@ -65,7 +69,7 @@ with a tau/10 edge the loss is 0.9 % of the rms, with an edge of one tau it woul
 | `track_tau` | tau | 3-20 | track phase between the clock's 50 % points, in tau = Ron C_H |
 | `hold_tau` | tau | 1-10 | hold phase, in tau |
 
-Timing is given in time constants because the bench runs on the switch's own time scale: the trnoise step
+Timing is given in time constants because the bench runs on the switch's own time scale: the noise step
 is tau/20, so a clock period of P tau costs about 100 P simulator steps per sample whatever the sizes. A
 track phase of k tau leaves successive samples correlated by exp(-k); the report prints the measured
 lag-1 correlation. The number of samples and the seeds are fixed by the grader (short form: 1000
