@@ -169,7 +169,10 @@ def test_pex_merge_takes_resistors_from_one_run_and_capacitors_from_the_other():
         "C0 gate vss 4.6f\nC1 in out 1.7f\n.ends\n"
     text = pex.merge(rc, c)
     assert "C0 gate vss 4.6f" in text and "C1 in out 1.7f" in text and "20f" not in text
-    assert "R2 gate gate.t1 400" in text and text.count("\nX0 ") == 1
+    # resistors renumbered in canonical order (sorted by nodes), so Magic's hash order cannot change them
+    assert "R0 gate gate.t1 400\nR1 in in.t0 2.0\nR2 out out.t0 3.1" in text and text.count("\nX0 ") == 1
+    shuffled = rc.replace("R0 out out.t0 3.1\nR1 in in.t0 2.0\n", "R7 in in.t0 2.0\nR3 out out.t0 3.1\n")
+    assert pex.merge(shuffled, c) == text
     assert {"gate", "gate.t1", "in", "out"} <= pex.node_names(text)
     with pytest.raises(LodgeError, match="ports"):
         pex.merge(rc.replace("clkb vdd", "vdd clkb"), c)

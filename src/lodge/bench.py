@@ -57,16 +57,21 @@ def run_bench(short: bool = False, out_root: Path | None = None, class_size: int
         if not lab.simulated or len(lab.benches) == 0 or not params.exists():
             continue
         times, counts = {}, {}
-        for mode in ("grouped", "naive"):
+        modes = ("grouped", "naive") if len(lab.benches) > 1 else ("grouped",)  # one bench: the same run
+        for mode in modes:
             out = out_root / lab_id / mode
             start = time.monotonic()
             grade(lab_id, params, list(ALL_CORNERS), short, out, naive=(mode == "naive"))
             times[mode] = time.monotonic() - start
             counts[mode] = _loads(out)
-        lines.append(f"| {lab_id} | {times['grouped']:.1f} | {times['naive']:.1f} | "
-                     f"{times['naive'] / times['grouped']:.2f} | {counts['grouped'][0]} / {counts['naive'][0]} | "
-                     f"{counts['grouped'][1]} / {counts['naive'][1]} |")
-        print(f"[bench] {lab_id}: grouped {times['grouped']:.1f} s, naive {times['naive']:.1f} s", flush=True)
+        if "naive" not in times:
+            lines.append(f"| {lab_id} | {times['grouped']:.1f} | (one bench) | 1 | {counts['grouped'][0]} / "
+                         f"{counts['grouped'][0]} | {counts['grouped'][1]} / {counts['grouped'][1]} |")
+        else:
+            lines.append(f"| {lab_id} | {times['grouped']:.1f} | {times['naive']:.1f} | "
+                         f"{times['naive'] / times['grouped']:.2f} | {counts['grouped'][0]} / {counts['naive'][0]} | "
+                         f"{counts['grouped'][1]} / {counts['naive'][1]} |")
+        print(f"[bench] {lab_id}: " + ", ".join(f"{m} {t:.1f} s" for m, t in times.items()), flush=True)
     folder = _class_folder(out_root / "class", class_size)
     lines += ["", f"## Class grading throughput (lab 2, {class_size} students, corners tt, ss, ff)", "",
               "| jobs | wall (s) | students per minute |", "|---|---|---|"]

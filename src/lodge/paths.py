@@ -19,12 +19,17 @@ def pdk_root() -> Path:
     return root
 
 
+def kit_file(relative: str, what: str) -> Path:
+    """A file of the kit, where it lies: $PDK_ROOT/sky130A/libs.tech/<relative>, or a one-line error."""
+    path = pdk_root() / "sky130A" / "libs.tech" / relative
+    if not path.is_file():
+        raise LodgeError(f"{path}: {what} missing from the kit")
+    return path
+
+
 def model_library() -> Path:
     """The combined sky130 library: it parses in ~4 s where libs.tech/ngspice's takes 13-21 s."""
-    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise LodgeError(f"{lib}: model library missing from the kit")
-    return lib
+    return kit_file("combined/sky130.lib.spice", "model library")
 
 
 def tool(name: str) -> str:

@@ -22,7 +22,7 @@ import numpy as np
 
 from .. import measure, noise, plots, waves
 from ..errors import LodgeError
-from ..paths import REPO, pdk_root
+from ..paths import REPO, kit_file
 from . import CornerResult, Lab
 from .timing import VDD, mim_side_um
 
@@ -51,11 +51,9 @@ def tnoimod0_library() -> Path:
     models have tnoimod = 0. Only models_fet.spice is copied and changed; every other file the library
     includes is referenced where it lies in $PDK_ROOT. The copy sits in build/ (gitignored) and is named
     sky130.lib.spice, so lodge.ngspice counts it as the corner's one model load."""
-    kit = pdk_root() / "sky130A" / "libs.tech" / "combined"
-    lib_src, fet_src = kit / "sky130.lib.spice", kit / "continuous" / "models_fet.spice"
-    for f in (lib_src, fet_src):
-        if not f.is_file():
-            raise LodgeError(f"{f}: missing from the kit (lab 5 needs it for its tnoimod = 0 copy)")
+    lib_src = kit_file("combined/sky130.lib.spice", "model library")
+    fet_src = kit_file("combined/continuous/models_fet.spice", "FET model file (lab 5 copies it with tnoimod = 0)")
+    kit = lib_src.parent
     out = model_copy_dir()
     fet_text, count = re.subn(r"(?i)\btnoimod\s*=\s*1\b", "tnoimod = 0", fet_src.read_text())
     if count == 0:

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import LodgeError
-from ..paths import pdk_root
+from ..paths import kit_file
 from . import tools
 
 
@@ -58,10 +58,7 @@ def magic_drc(mag: Path, work: Path) -> DrcResult:
 
 
 def klayout_deck() -> Path:
-    deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-    if not deck.is_file():
-        raise LodgeError(f"{deck}: KLayout DRC deck missing from the kit")
-    return deck
+    return kit_file("klayout/drc/sky130A_mr.drc", "KLayout DRC deck")
 
 
 def klayout_drc(gds: Path, top: str, work: Path, threads: int = 2) -> DrcResult:

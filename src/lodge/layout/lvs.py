@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ..errors import LodgeError
 from ..labs import lab4, lab7
-from ..paths import pdk_root, tool
+from ..paths import kit_file, tool
 from . import tools
 
 KIT_DEVICE_PREFIX = "sky130_fd_pr__"
@@ -60,10 +60,7 @@ def extract(mag: Path, work: Path) -> Path:
 
 
 def setup_file() -> Path:
-    setup = pdk_root() / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
-    if not setup.is_file():
-        raise LodgeError(f"{setup}: netgen setup file missing from the kit")
-    return setup
+    return kit_file("netgen/sky130A_setup.tcl", "netgen setup file")
 
 
 def run_lvs(mag: Path, schematic_text: str, top: str, work: Path) -> LvsResult:

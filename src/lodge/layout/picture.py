@@ -2,17 +2,14 @@
 plot without a display)."""
 from pathlib import Path
 
-from ..errors import LodgeError
-from ..paths import pdk_root
+from ..paths import kit_file
 from . import tools
 
 SCRIPT = Path(__file__).with_name("kl_picture.py")
 
 
 def picture(gds: Path, png: Path, work: Path, width: int = 1600, height: int = 700) -> Path:
-    lyp = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    if not lyp.is_file():
-        raise LodgeError(f"{lyp}: KLayout layer properties missing from the kit")
+    lyp = kit_file("klayout/tech/sky130A.lyp", "KLayout layer properties")
     if png.exists():
         png.unlink()
     tools.klayout(SCRIPT, work, "picture", "KLayout picture",

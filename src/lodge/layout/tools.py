@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from ..errors import LodgeError
-from ..paths import pdk_root, tool
+from ..paths import kit_file, tool
 
 TIMEOUT_S = 600.0
 
@@ -28,10 +28,7 @@ def run(cmd: list, cwd: Path, log_name: str, timeout_s: float = TIMEOUT_S, what:
 
 
 def magicrc() -> Path:
-    rc = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rc.is_file():
-        raise LodgeError(f"{rc}: Magic start-up file missing from the kit")
-    return rc
+    return kit_file("magic/sky130A.magicrc", "Magic start-up file")
 
 
 def magic(script: str, cwd: Path, name: str, what: str) -> float:
