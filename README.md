@@ -59,6 +59,22 @@ process (the models, `libs.tech/combined/sky130.lib.spice`, load once per corner
 corners run in parallel. Generated files (decks, raw waveforms, GDS, extraction netlists, reports) go
 under `build/`, which git ignores.
 
+## Benchmark (`make bench`, writes `build/bench.md`)
+
+Measured 2026-12-16 on this machine (8 cores, full form, tt/ss/ff in parallel). Running every bench of a
+corner in one ngspice process (one model load per corner) against one process per bench per corner:
+
+| lab | grouped (s) | naive (s) | naive / grouped | model loads grouped / naive |
+|---|---|---|---|---|
+| lab2 | 19.4 | 29.9 | 1.54 | 3 / 9 |
+| lab3 | 22.2 | 30.3 | 1.37 | 3 / 6 |
+| lab4 | 22.6 | 31.0 | 1.37 | 3 / 6 |
+| lab5 | 189.4 | 240.3 | 1.27 | 3 / 6 |
+| lab6 | 581.8 | (one bench) | 1 | 3 / 3 |
+
+Class grading (lab 2, 6 students): 1 job 90.7 s, 2 jobs 41.9 s (2.2x), 8 jobs 29.3 s (3.1x).
+CI (`taskset -c 0,1 bash .ci/run` on a fresh clone): 1037 s on two cores.
+
 ## Repository map
 
 ```
