@@ -97,6 +97,8 @@ def layout(lab_id: str, params_path: Path, corners, short: bool, out_dir: Path |
         f_png = pool.submit(picture.picture, gds, png, out_dir / "picture")
         f_post = pool.submit(_post_layout, lab4, lab4_params, mag, schematic_text, corners, short, out_dir,
                              progress)
+        # Pre-layout is another circuit (the schematic), so it is another ngspice process per corner: it runs
+        # while LVS and extraction run, and gives the pre/post comparison its own measured column.
         f_pre = {c: pool.submit(simulate_corner, lab4, lab4_params, c, short, out_dir / "pre", lab4.timeout_s,
                                 progress) for c in corners}
         mdrc, kdrc, chk = f_mdrc.result(), f_kdrc.result(), f_chk.result()
