@@ -41,11 +41,15 @@
   limit: {op: "<=", value: 1.95, unit: V}
   measured: >-
     Reference, full form, 45 conditions (lodge datasheet --block thinox18, blocks/thinox18/datasheet.md): every
-    point at VDD = 1.95 V fails, before layout 1.975-1.996 V (worst sf 1.95 V -40 C, MCP/MXP/MTG), after R+C
-    extraction up to 2.026 V (sf 1.95 V -40 C); every point at 1.62 and 1.80 V passes (worst 1.868 V before,
-    1.882 V after layout). At 1.95 V the clock edges alone use the whole 1.95 V figure on every rail-clocked
-    gate, so no circuit clocked from the rails meets it there; the brief's 1.98 V is past it before any
-    boosting (hand analysis section 13.1). Graded, not relaxed.
+    point at VDD = 1.95 V fails, before layout 1.999-2.022 V (worst sf 1.95 V -40 C), after R+C extraction
+    2.009-2.024 V (worst fs 1.95 V -40 C); every point at 1.62 and 1.80 V passes (worst 1.900 V before, 1.873 V
+    after layout). The worst devices at 1.95 V are rail-clocked ones whose drain couples past the rail on a
+    clock edge while their gate sits at the rail (MBG 2.02 V: bb 67 mV below 0; MOF 2.02 V: n1 72 mV above VDD;
+    MBH 1.98 V; lodge grade lab9 tests/cases/lab9/reference.yaml --short --corners sf_1.95V_-40C --feedback
+    instructor): at 1.95 V the clock edges alone use the whole figure, so no circuit clocked from the rails
+    meets it there; the kit's own inverter chain reaches 2.07-2.18 V at 1.95 V and 2.04 V at 1.80 V at this
+    bench's edges (hand analysis section 13.1). The brief's 1.98 V is past it before any boosting. Graded,
+    not relaxed.
   issue: "issue-11 (the block's top supply against the kit's rating; 1.89 V measured 1.971 V in the design probe)"
   graded:
     labs: [lab9, lab9_layout]
@@ -57,30 +61,13 @@
   brief: "every device within the rating at every PVT point"
   limit: {op: "<=", value: 0.1, unit: V}
   measured: >-
-    Reference, full form (lodge datasheet --block thinox18), every one of the 45 conditions fails: 0.24-0.37 V
-    before layout (worst sf 1.95 V -40 C), 0.34-0.51 V after R+C extraction (worst sf 1.95 V -40 C; 0.50 V at
-    sf 1.80 V -40 C), for a few
-    tenths of a ns at the start of hold: MCP's source (vdd) over its n-well bt while the boost capacitor, short
-    of VDD by its charge sharing, holds bt below vdd until MCP recharges it. The kit's pfet_01v8 V_BS figure
-    is -0.1 V (hand analysis section 13.8).
-  issue: issue-11 follow-up (a charge device without the bt n-well, e.g. an nfet with a boosted gate)
+    Reference, full form (lodge datasheet --block thinox18), every one of the 45 conditions fails: 0.17-0.25 V
+    before layout and 0.26-0.38 V after R+C extraction (worst ff 1.95 V 125 C both), for a few tenths of a ns
+    at the start of hold: MCP's source (vdd) over its n-well bt while the boost capacitor, short of VDD by the
+    charge the gate took in track, holds bt below vdd until MCP (gated by the falling gate) turns on. The kit's
+    pfet_01v8 V_BS figure is -0.1 V (hand analysis section 13.8). Before the n1 precharge by MNN it was
+    0.24-0.37 V before and 0.34-0.51 V after layout.
+  issue: issue-11 follow-up (a charge device without the bt n-well; the sizings and topologies tried and what each measured are in hand analysis section 13.8)
   graded:
     labs: [lab9, lab9_layout]
     figures: [pfet_forward_bias_v, post_pfet_forward_bias_v]
-- figure: post_well_forward_bias_v (after layout, 8 cold conditions)
-  block: blocks/thinox18 (lab 9_layout)
-  brief: "every device within the rating at every PVT point"
-  limit: {op: "<=", value: 0.3, unit: V}
-  measured: >-
-    Reference after R+C extraction, full form (lodge datasheet --block thinox18): 0.31-0.41 V at tt 1.62 V
-    -40 C, ss 1.62 / 1.80 / 1.95 V -40 C, sf 1.62 V -40 C (0.405 V), sf 1.62 V 27 C, sf 1.80 V -40 C (0.365 V),
-    sf 1.95 V -40 C; the other 37 pass, and every one of the 45 passes before layout (worst 0.214 V). MPR's drain junction (the gate net) in
-    its n1 well: at the start of track MNP lifts n1 to VDD faster than the extracted gate rises. A faster gate
-    (MTG, MXN wider) lifted MSW's gate-bulk past 1.95 V before layout; a slower MNP lets MPR drain boost charge
-    (Ron variation); measured trade-offs in hand analysis section 13.4.
-  issue: issue-11 follow-up (n1 precharge that follows the gate, e.g. MNP gated from the booster)
-  graded:
-    labs: [lab9_layout]
-    figures: [post_well_forward_bias_v]
-    conditions: [tt_1.62V_-40C, ss_1.62V_-40C, ss_1.8V_-40C, ss_1.95V_-40C, sf_1.62V_-40C, sf_1.62V_27C, sf_1.8V_-40C,
-                 sf_1.95V_-40C]

@@ -91,3 +91,11 @@ def test_student_pack_refuses_a_folder_it_did_not_write(tmp_path):
     with pytest.raises(LodgeError, match="not written by lodge student-pack"):
         handouts.build_student_pack(tmp_path / "mine")
     assert (tmp_path / "mine" / "thesis.tex").exists()
+
+
+def test_conditions_are_named_unless_they_form_a_whole_grid():
+    cond = labs.get("lab9").conditions
+    full = cond.names(False)
+    assert handouts._conditions_text(cond, full).startswith("45 conditions, tt, ss, ff, sf, fs x 1.62 V")
+    picked = full[:9] + ["fs_1.95V_-40C"]  # ten points: more than 8, not a grid
+    assert handouts._conditions_text(cond, picked) == ", ".join(picked)

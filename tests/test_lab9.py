@@ -70,14 +70,14 @@ def test_lab9_is_lab4_with_the_thin_oxide_block():
     text = LAB9.sampler_text(params())
     _, devs = netlist.subckt_devices(text, "sampler")
     fets = [d for d in devs if netlist.is_fet(d)]
-    assert len(fets) == 13 and all("01v8" in d.model for d in fets)
+    assert len(fets) == 14 and all("01v8" in d.model for d in fets)
     assert {d.pins[3] for d in fets if "nfet" in d.model} == {"pb", "bb", "n1", "vss"}
     assert "diode" not in text  # the LVS view: no well junction
 
 
 def test_topology_parameters_change_the_netlist_as_planted():
     thick = {d.name: d for d in netlist.subckt_devices(LAB9.sampler_text(params("wrong_thick_booster")), "sampler")[1]}
-    assert "XMXI" not in thick and "XMNP" not in thick and thick["XMIN"].pins[3] == "vss"
+    assert "XMXI" not in thick and "XMNP" not in thick and "XMNN" not in thick and thick["XMIN"].pins[3] == "vss"
     assert thick["XMTG"].params["W"] == "8"
     grounded = {d.name: d for d in netlist.subckt_devices(LAB9.sampler_text(params("wrong_bulk_grounded")), "sampler")[1]}
     assert grounded["XMSW"].pins == ("out", "gate", "in", "vss") and "XMBI" not in grounded
@@ -270,6 +270,18 @@ def test_unmet_listing_names_rows_by_lab_figure_and_condition():
     assert not unmet.listed("lab9", "gate_stress_vgb_v", "sf_1.8V_-40C")
     assert not unmet.listed("lab4", "gate_stress_vgb_v", "sf_1.95V_-40C")  # another lab's row is not listed
     assert unmet.listed("lab9", "pfet_forward_bias_v", "tt")  # every condition
-    assert unmet.listed("lab9_layout", "post_well_forward_bias_v", "sf_1.62V_-40C")  # by name
+    assert not unmet.listed("lab9_layout", "post_well_forward_bias_v", "sf_1.62V_-40C")  # met since MNN (13.4)
+    assert not unmet.listed("lab9", "well_forward_bias_v", "sf_1.62V_-40C")
+
+
+def test_unmet_listing_by_condition_name(tmp_path, monkeypatch):
+    # `conditions:` names the failing points one by one (no entry of today's list needs it: a written case)
+    entry = {"figure": "f", "block": "b", "brief": "x", "limit": {"op": "<=", "value": 0.3, "unit": "V"},
+             "measured": "m", "issue": "i",
+             "graded": {"labs": ["lab9_layout"], "figures": ["post_well_forward_bias_v"], "conditions": ["sf_1.62V_-40C"]}}
+    path = tmp_path / "unmet.yaml"
+    path.write_text(yaml.safe_dump([entry]))
+    monkeypatch.setattr(unmet, "UNMET", path)
+    assert unmet.listed("lab9_layout", "post_well_forward_bias_v", "sf_1.62V_-40C")
     assert not unmet.listed("lab9_layout", "post_well_forward_bias_v", "tt")
-    assert not unmet.listed("lab9", "well_forward_bias_v", "sf_1.62V_-40C")  # met before layout
+    assert not unmet.listed("lab9", "post_well_forward_bias_v", "sf_1.62V_-40C")

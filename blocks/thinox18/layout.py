@@ -6,7 +6,7 @@ Floorplan (x to the right, y up; every diffusion bottom at y = 0):
 
     upper channel (metal 2, source/drain nets, bottom to top): vss n1 vdd x - bt gate bb pb in
     row:  | CB | bt bar | links | n-well on bt: tap MTG MXP MCP | n-well on vdd: tap MNP | p-tap | MOF MXN
-          MBG MBH | p-tap | deep n-well: [n1: tap MPR] | [bb: tap MIN MXI] | [pb: tap MBI MSW] | out bar |
+          MBG MBH MNN | p-tap | deep n-well: [n1: tap MPR] | [bb: tap MIN MXI] | [pb: tap MBI MSW] | out bar |
           p-ring [ CH ] |
     lower channel (metal 2, gate nets, bottom to top): clk clkb x vdd - gate
 
@@ -49,7 +49,7 @@ FINGER_MAX_UM = 2.0  # booster devices cut into fingers at most this wide: a low
 UPPER = ("vss", "n1", "vdd", "x", "-1", "bt", "gate", "bb", "pb", "in")
 LOWER = ("clk", "clkb", "x", "vdd", "-2", "gate")
 P_ORDER = ("MTG", "MXP", "MCP")
-N_ORDER = ("MOF", "MXN", "MBG", "MBH")
+N_ORDER = ("MOF", "MXN", "MBG", "MBH", "MNN")
 WELL_ORDER = ("n1", "bb", "pb")  # isolated wells left to right: the switch's last, next to the hold capacitor
 DEVICE_ORDER = ("MPR", "MIN", "MXI", "MBI", "MSW")
 PB_WELL_MIN_UM2 = 30.0

@@ -19,13 +19,17 @@
              Vcb (with MXN alone x stops at VDD - Vth and MTG sees up to 2 V); MTG (small: a slow gate rise
              that out follows, so MSW's Vgd stays within the rating) connects bt to the gate; MIN lifts bb
              to Vin and bt rides at Vin + Vcb.
-    Gate pull-down: MPR (gate at VDD) protects MOF, and MNP (pfet, clkb) precharges n1 to VDD in track, so
-    MPR's Vds is gate - VDD, not gate - (VDD - Vth). The pfets' n-well is bt, the highest node of the cell
-    (MNP's is vdd).
+    Gate pull-down: MPR (gate at VDD) protects MOF. At the start of track n1 is precharged in two steps:
+    MNN (nfet, clk) lifts it to VDD - Vth at the pace of the other nfets (MXN, hence the gate's own rise),
+    and through MPR the gate with it, which turns MXP off so that x can fall (the booster's kick-start);
+    MNP (pfet, clkb, long) then tops n1 up to VDD, so MPR's Vds in track is gate - VDD, not gate - (VDD -
+    Vth). A pfet alone (the first design) raced ahead of the extracted gate at the cold corners (worst sf:
+    fast pfets, slow nfets) and forward-biased MPR's drain junction in the n1 well (hand analysis
+    section 13.4). The pfets' n-well is bt, the highest node of the cell (MNP's is vdd).
 
     Parameters: switch W/L and both capacitors from the parameter file; the booster from block.yaml.
     booster_topology 1 = the 3.3 V block's booster copied unchanged into thin oxide (its nine devices and
-    widths at L 0.15, MIN and MPR in the substrate, no MXI, no MNP): a planted wrong answer.
+    widths at L 0.15, MIN and MPR in the substrate, no MXI, MNN or MNP): a planted wrong answer.
     bulk_mode 1 = the switch's bulk on vss: a planted wrong answer (gate-to-bulk Vin + Vcb).
     sz.wells, when given (simulation only: lodge.labs.lab9, from the drawn wells of layout.py), lists the
     well junctions as the kit's diodes; the LVS view has none (Magic extracts no diode device for them, only
@@ -55,6 +59,7 @@
 {{ dev.nfet01("MXN", "x", "clk", "bb", "vss", sz.w_xn, sz.l_xn) }}
 {{ dev.nfet01("MPR", "gate", "vdd", "n1", "n1", sz.w_pr, sz.l_pr) }}
 {{ dev.nfet01("MOF", "n1", "clkb", "vss", "vss", sz.w_of, sz.l_of) }}
+{{ dev.nfet01("MNN", "n1", "clk", "vdd", "vss", sz.w_nn, sz.l_nn) }}
 {{ dev.pfet01("MNP", "n1", "clkb", "vdd", "vdd", sz.w_np, sz.l_np) }}
 {% else %}
 {{ dev.nfet01("MIN", "bb", "gate", "in", "vss", 2.5, 0.15) }}

@@ -48,13 +48,13 @@ def params_table(lab) -> str:
 
 
 def _conditions_text(cond, names: list[str]) -> str:
-    """A short list in full; a long one as its grid (processes x supplies x temperatures)."""
-    if len(names) <= 8:
-        return ", ".join(names)
+    """The names in full, unless they are a whole grid (processes x supplies x temperatures): then the grid."""
     parsed = [cond.get(n) for n in names]
     procs = list(dict.fromkeys(c.process for c in parsed))
     vdds = sorted({c.vdd for c in parsed})
     temps = sorted({c.temp_c for c in parsed})
+    if len(names) <= 8 or len(set(names)) != len(procs) * len(vdds) * len(temps):
+        return ", ".join(names)
     return (f"{len(names)} conditions, {', '.join(procs)} x {', '.join(f'{v:g} V' for v in vdds)} x "
             f"{', '.join(f'{t:g} C' for t in temps)}")
 

@@ -667,6 +667,34 @@ bootstrapped nodes' transients exceed it at every condition, so the oxide rows f
 figure, not of the circuit; they are graded, not relaxed, and listed in `spec/unmet.yaml` with their measured
 values. Every point at 1.62 and 1.80 V must and does pass (datasheet).
 
+The kit's own cells do not meet the figure read at every instant either. Its inverter chain (inv_1 driving
+inv_4 driving inv_4 into 5 fF), driven by this bench's ideal 0.1 ns edges, overshoots its last output to
+2.04 V at 1.80 V (ss, -40 C; 21 ps above 1.95 V): 2.04 V across that nfet's drain and source, and the pfet's
+drain junction 0.24 V forward. At 1.95 V the worst of the five corners and three temperatures is 2.18 V (ss,
+-40 C) and the least 2.07 V (ff, 125 C). Measured with the deck below (`ngspice -b`; corner, temperature and
+supply edited per run). The block is graded on the stricter reading all the same: a reading that ignores
+short excursions would need a duration the kit does not give, and the block meets the stricter one at 1.62
+and 1.80 V.
+
+```
+* the kit's inverter chain at this bench's clock edges (first line: ngspice's title)
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice ss
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.option temp=-40 reltol=1e-5 method=gear
+Vdd vdd 0 1.8
+Va a 0 PULSE(0 1.8 1n 0.1n 0.1n 4.9n 10n)
+X1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
+X2 y 0 0 vdd vdd z sky130_fd_sc_hd__inv_4
+X3 z 0 0 vdd vdd w sky130_fd_sc_hd__inv_4
+C1 w 0 5f
+.tran 1p 25n
+.control
+run
+print maximum(v(w)) maximum(abs(v(y)-v(z))) maximum(abs(v(z)-v(w)))
+.endc
+.end
+```
+
 ### 13.2 Resolution, span, kT/C
 
 10 bits over 1 V (0.4-1.4 V, centred at VDD/2 = 0.9 V): LSB 0.977 mV, quantisation noise 282 uV rms. Why
@@ -693,15 +721,24 @@ measured (design report of issue 11 and this branch):
   moves with Vin;
 * MIN and MXI sit in a well bb of their own (bb is MIN's drain): with MXI, x follows bb = Vin, so MTG's
   |Vgs| = Vcb instead of VDD - Vth + Vin;
-* MPR (gate VDD) sits in its own well n1, without body effect, and MNP (pfet, clkb) precharges n1 to VDD in
-  track so that MPR's Vds in track is gate - VDD;
+* MPR (gate VDD) sits in its own well n1, without body effect. At the start of track n1 is precharged in two
+  steps: MNN (nfet, clk, 1 um) lifts n1, and through MPR the gate, to VDD - Vth, then MNP (pfet, clkb, L 1.0)
+  tops n1 up to VDD, so that MPR's Vds in track is gate - VDD. The first step is also the booster's kick-
+  start: until the gate is near VDD - Vth, MXP (gate = gate) holds x at bt and MTG stays off (a precharge of
+  n1 through a device gated by the gate itself stopped the booster: x never fell, the gate never rose);
 * MOF, the gate pull-down, is 0.84 um: at 0.42 the extracted gate load slowed the sampling edge and cost
   7 dB of SFDR after layout (75.3 -> 67.6 dB, tt); at 1.2 um MPR's Vds reached 1.952 V (fs 1.62 V -40 C);
-* MNP is L 0.3: at L 0.15 n1 rose ahead of the extracted (slower) gate at the start of track and forward-
-  biased MPR's drain junction in the n1 well by 0.38-0.40 V after layout; a weaker MNP leaves n1 below
-  VDD - Vth while the gate rises, and MPR then drains boost charge (Ron variation 8.9 % at L 0.35,
-  fs 1.62 V 125 C). A faster gate instead (MTG 0.7-1.0 um, MXN 1.0) lifted MSW's Vgb before layout to
-  2.05-2.14 V (fs 1.80 V 125 C): the pb well then lags the gate.
+* why an nfet first: the gate's own rise is paced by nfets (MXN pulls x down, then MTG lifts the gate), so an
+  nfet precharge keeps pace with it at every corner. The first design precharged n1 with MNP alone (L 0.3):
+  at the cold sf, ss and tt points n1 ran ahead of the extracted gate and forward-biased MPR's drain junction
+  (the gate's n+) in the n1 well by 0.31-0.41 V after layout at 8 of the 45 conditions (0.38-0.40 V at
+  L 0.15); a weaker MNP alone left n1 low while the gate rose and MPR drained
+  boost charge (Ron variation 8.9 % at L 0.35, fs 1.62 V 125 C); a faster gate (MTG 0.7-1.0 um, MXN 1.0)
+  lifted MSW's Vgb before layout to 2.05-2.14 V (fs 1.80 V 125 C). With MNN the gate starts its boost from
+  VDD - Vth, from vdd rather than from the boost capacitor, so the capacitor gives less of its charge away:
+  Vcb rises, the pfet forward bias falls (13.8) and so does the Ron variation; MPR's Vds at the sampling edge
+  rises with the higher gate (1.952-1.979 V at the cold 1.62 and 1.80 V points with MPR 4 um), hence MPR is
+  6 um (1.899 V worst before layout; 8 um: Ron variation 7.5 %, fs 1.62 V 125 C). Worst figures: datasheet.
 Boost capacitor 0.3 pF, hold 0.5 pF, switch W/L 3/0.15 (the reference's parameter file).
 
 ### 13.5 Ron variation
@@ -728,21 +765,39 @@ li with metal 1 only at its top: 0.15 fF, 0.28 mV.
 
 Hold 0.5 pF (15.66 um square) and boost 0.3 pF (13.1 um) MIMs, one deep n-well with three p-wells (the pb
 well drawn at 30 um2 or more: at 10 um2 the pb-to-out junction forward-biased 0.35 V in the design probe),
-the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn about 1320 um2 against the brief's
+the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 um2 (1318 before MNN and the 6 um MPR) against the brief's
 2500 um2.
 
 ### 13.8 What is not met (spec/unmet.yaml)
 
-* Oxide rows at VDD = 1.95 V (13.1).
-* The pfet junction forward bias: at the start of hold the boost capacitor, short of VDD by its charge
-  sharing, has its top plate bt (the pfets' n-well) below vdd until MCP recharges it: MCP's source junction
-  forward-biases 0.24-0.37 V before layout and 0.34-0.51 V after (datasheet) for about 0.3 ns against the kit's 0.1 V. The current is picoamps for a fraction
-  of a nanosecond (Is of a 1 um2 junction ~1e-17 A, x e^(0.3/0.026)); the cure is a charge device without the
-  bt n-well (an nfet with a boosted gate, Abo-Gray), more devices: left to a follow-up.
-* After layout, at 8 cold conditions (sf, ss, tt at -40 C, and sf 1.62 V 27 C; 0.31-0.41 V): MPR's drain junction in the n1 well.
-  At the start of track MPR holds n1 and the gate together until n1 passes VDD - Vth; then MNP lifts n1 to
-  VDD while the extracted gate, some 15 fF heavier, is still rising. The trade-offs measured (13.4) leave no
-  sizing that passes both before and after layout; an n1 precharge that follows the gate is the next step.
+* Oxide rows at VDD = 1.95 V (13.1): 1.999-2.022 V before layout, 2.009-2.024 V after. The worst devices
+  are rail-clocked: MBG (gate clkb at 1.95 V, its drain bb 67 mV below 0 after the edge) and MOF (gate at 0,
+  its drain n1 72 mV above VDD); every point at 1.62 and 1.80 V passes (1.900 V worst before layout, 1.873 V
+  after).
+* The pfet junction forward bias, 0.17-0.25 V before layout and 0.26-0.38 V after (datasheet), for a few
+  tenths of a ns at the start of hold, against the kit's 0.1 V. Mechanism: in track the boost capacitor
+  shares its charge with the gate node, so Vcb falls short of VDD by g = Cp (VDD - Vg0 + Vin)/(Cb + Cp), Cp
+  the gate node's load and Vg0 the level the gate was precharged to from vdd; at the start of hold MBG pulls
+  bb to 0 within 0.1 ns while MCP, gated by the falling gate, is still off, so bt = Vcb sits g below vdd and
+  MCP's source (vdd) is forward over its n-well bt until MCP turns on. The current is picoamps for a fraction
+  of a nanosecond (Is of a 1 um2 junction ~1e-17 A, x e^(0.3/0.026)). The precharge of the gate to VDD - Vth
+  through MNN and MPR (13.4) raised Vg0 and took the figure from 0.24-0.37 / 0.34-0.51 V to the values
+  above. What else was tried, on the schematic before MNN (0.35 V worst at the same points), at 6-8 of the
+  short-form points before layout (worst of those points):
+
+  | change | pfet forward bias | what it cost |
+  |---|---|---|
+  | MBG L 0.5 / 1 um (bb falls more slowly); L 2 with MCP 6 um | 0.32 / 0.30 V; 0.27 V | bb and bt are still dragged down by the falling gate through MIN's and MCP's capacitance |
+  | boost capacitor 0.6 / 1.0 / 2.0 pF | 0.24 / 0.19 / 0.15 V | Vgd and Vds up to 1.97 / 2.02 / 2.08 V at 1.62-1.80 V (the gate higher) |
+  | 53 fF from bb to vss, MBG L 2 um | 0.10 V | bt stays high while the gate falls: 2.0-2.4 V across the booster's oxides |
+  | nfet charger on a cross-coupled clock doubler (Abo-Gray), its p-well on vdd | 0.10 V (MTG's drain) | 2.5-3.0 V across the doubler's nfets at the first clock edge from the DC point; bt droops to VDD - 0.3 V in the frozen-hold bench (the charger's p-well 0.31 V forward) |
+  | the same charger, one pumped node restored by a pfet diode | 1.2-1.5 V | the restoring pfet's vdd junction in its own pumped well |
+  | x kicked up by a capacitor from clkb | 0.18-0.42 V | Vgd 2.3-3.0 V (x above VDD in hold) |
+
+  A cure needs a charge path for bt that is on before bb falls and has no p+ diffusion on vdd in bt's
+  n-well: an nfet charger whose gate is boosted in hold and whose p-well is switched between vdd and bt
+  without ever forward-biasing, or a pfet in its own n-well held at max(vdd, bt) through both clock edges.
+  Each is several devices more, with its own start-up and frozen-hold states to prove: left to a follow-up.
 
 ### 13.9 Planted wrong answers (each caught at tt; the design report measured each at all 45 conditions)
 
@@ -760,7 +815,8 @@ ring (guard_ring_count 0 < 1).
 ### 13.10 Short form (CI)
 
 tt and the points where a row was worst over the full 45, before or after layout (blocks/thinox18/
-datasheet.md): fs (gate-drain after layout, 1.881 V), fs 1.62 V 125 C (SFDR, pedestal), ff 1.62 V 125 C
-(Ron variation after layout, settling, feedthrough), fs 1.80 V 125 C (gate-drain before layout), sf 1.80 V
--40 C (gate-source and gate-bulk at a passing supply), sf 1.62 V -40 C (well forward bias after layout),
-sf 1.95 V -40 C (every oxide row at the top supply, forward bias of the pfets).
+datasheet.md): fs 1.62 V 125 C (SFDR; Ron variation and pedestal after layout), ff 1.62 V 125 C (Ron variation
+before layout), ff 1.95 V 125 C (settling, pedestal and feedthrough before layout, pfet forward bias), sf 1.62 V
+125 C (feedthrough after layout); at the passing supplies the oxide rows' worst points, ss 1.62 V -40 C, sf
+1.80 V -40 C, fs 1.80 V -40 C and fs 1.80 V 125 C, and the well forward bias's after layout, ff 1.80 V -40 C;
+at 1.95 V (unmet) sf and fs at -40 C, fs at 125 C and ff at -40 C: 14 conditions.
