@@ -793,11 +793,14 @@ the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 u
   | nfet charger on a cross-coupled clock doubler (Abo-Gray), its p-well on vdd | 0.10 V (MTG's drain) | 2.5-3.0 V across the doubler's nfets at the first clock edge from the DC point; bt droops to VDD - 0.3 V in the frozen-hold bench (the charger's p-well 0.31 V forward) |
   | the same charger, one pumped node restored by a pfet diode | 1.2-1.5 V | the restoring pfet's vdd junction in its own pumped well |
   | x kicked up by a capacitor from clkb | 0.18-0.42 V | Vgd 2.3-3.0 V (x above VDD in hold) |
+  | MCP out of bt's n-well: vdd to x in the vdd n-well (bt charged through MCP and MXP), gated by the gate / by n1 (on the design with MNN, 8 points) | 0.11-0.16 / 0.05-0.07 V where the booster worked | at 125 C MCP, still on at the start of track, held x up against MXN and the boost failed: Ron variation 450-710 % |
+  | the same, gated by clk, 1 / 3 um | 0.06-0.21 / 0.08-0.17 V | at ff 1.95 V 125 C the booster latched off from Vin 1.15 V: bt rose with bb ahead of the gate, MXP lifted x to bt and MTG stayed off (Ron variation 490-690 %) |
 
   A cure needs a charge path for bt that is on before bb falls and has no p+ diffusion on vdd in bt's
   n-well: an nfet charger whose gate is boosted in hold and whose p-well is switched between vdd and bt
-  without ever forward-biasing, or a pfet in its own n-well held at max(vdd, bt) through both clock edges.
-  Each is several devices more, with its own start-up and frozen-hold states to prove: left to a follow-up.
+  without ever forward-biasing, a pfet in its own n-well held at max(vdd, bt) through both clock edges, or
+  the charger on x (last two rows) with bt held from running ahead of the gate at the start of track. Each
+  is more devices or timing, with its own start-up and frozen-hold states to prove: left to a follow-up.
 
 ### 13.9 Planted wrong answers (each caught at tt; the design report measured each at all 45 conditions)
 
