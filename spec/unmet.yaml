@@ -50,7 +50,7 @@
     meets it there; the kit's own inverter chain reaches 2.07-2.18 V at 1.95 V and 2.04 V at 1.80 V at this
     bench's edges (hand analysis section 13.1). The brief's 1.98 V is past it before any boosting. Graded,
     not relaxed.
-  issue: "issue-11 (the block's top supply against the kit's rating; 1.89 V measured 1.971 V in the design probe)"
+  issue: "issue-11 (the block's top supply against the kit's rating; at 1.89 V the same rows read 1.947-1.962 V before layout at 7 cold and hot points, so a lower top supply alone does not meet them either)"
   graded:
     labs: [lab9, lab9_layout]
     figures: [gate_stress_vgs_v, gate_stress_vgd_v, gate_stress_vgb_v, drain_stress_vds_v, post_gate_stress_vgs_v,
