@@ -64,10 +64,11 @@
     Reference, full form (lodge datasheet --block thinox18), every one of the 45 conditions fails: 0.17-0.25 V
     before layout and 0.26-0.38 V after R+C extraction (worst ff 1.95 V 125 C both), for a few tenths of a ns
     at the start of hold: MCP's source (vdd) over its n-well bt while the boost capacitor, short of VDD by the
-    charge the gate took in track, holds bt below vdd until MCP (gated by the falling gate) turns on. The kit's
+    charge it gave in track (half to the gate, half straight to its bottom plate through MXP and MXN at
+    the start of track), holds bt below vdd until MCP (gated by the falling gate) turns on. The kit's
     pfet_01v8 V_BS figure is -0.1 V (hand analysis section 13.8). Before the n1 precharge by MNN it was
     0.24-0.37 V before and 0.34-0.51 V after layout.
-  issue: issue-11 follow-up (a charge device without the bt n-well; the sizings and topologies tried and what each measured are in hand analysis section 13.8)
+  issue: "issue-11 follow-up: the booster's switching order (MXP and MXN conduct together at the start of track, x rises after the gate falls at the start of hold) and a charge device without the bt n-well; the sizings and topologies tried and what each measured are in hand analysis section 13.8 (best before layout about 0.1 V, after layout 0.10-0.16 V with other rows failing)"
   graded:
     labs: [lab9, lab9_layout]
     figures: [pfet_forward_bias_v, post_pfet_forward_bias_v]

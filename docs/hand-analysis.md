@@ -777,7 +777,8 @@ the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 u
 * The pfet junction forward bias, 0.17-0.25 V before layout and 0.26-0.38 V after (datasheet), for a few
   tenths of a ns at the start of hold, against the kit's 0.1 V. Mechanism: in track the boost capacitor
   shares its charge with the gate node, so Vcb falls short of VDD by g = Cp (VDD - Vg0 + Vin)/(Cb + Cp), Cp
-  the gate node's load and Vg0 the level the gate was precharged to from vdd; at the start of hold MBG pulls
+  the gate node's load and Vg0 the level the gate was precharged to from vdd (about half of the loss; the
+  other half goes straight to the bottom plate at the start of track, measured below); at the start of hold MBG pulls
   bb to 0 within 0.1 ns while MCP, gated by the falling gate, is still off, so bt = Vcb sits g below vdd and
   MCP's source (vdd) is forward over its n-well bt until MCP turns on. The current is picoamps for a fraction
   of a nanosecond (Is of a 1 um2 junction ~1e-17 A, x e^(0.3/0.026)). The precharge of the gate to VDD - Vth
@@ -801,6 +802,44 @@ the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 u
   without ever forward-biasing, a pfet in its own n-well held at max(vdd, bt) through both clock edges, or
   the charger on x (last two rows) with bt held from running ahead of the gate at the start of track. Each
   is more devices or timing, with its own start-up and frozen-hold states to prove: left to a follow-up.
+
+  Where the missing boost goes (measured on the current design, static bench, Vin 0.4 V; node voltages and
+  the charge each device moves, from ngspice with 0 V ammeters in the device pins):
+  * At the start of track, about half of it. In the first half nanosecond (tt) the top plate gives out
+    36 fC, 0.12 V of Vcb. 16 fC of it runs through MXP into x and on through MXN into bb, that is, straight
+    from one plate of the capacitor to the other. MXP is gated by the gate, which is still low, so it holds
+    x up while MXN pulls x down: the kick-start of 13.4 is a fight between the two. Another 16 fC charges
+    the gate through MTG, and MCP passes 1.4 fC to vdd. Vcb ends the track at 1.64 V at tt. At ff 1.95 V
+    125 C it ends at 1.69 V, and 35 mV of that loss is leakage through MPR.
+  * At the start of hold, MBG pulls bb to 0 and the falling gate drags bt down with it before MCP is fully
+    on. bt falls from 2.09 to 1.73 V in 0.15 ns (ff 1.95 V 125 C). Two devices drain it: MTG is still on,
+    because MXI holds x at bb until the gate falls below Vin + Vth, and it drains 3 fC from bt into the gate;
+    MXP then charges x from bt (7 fC).
+
+  What this stop tried on the current design. Each change was made on a copy of the block and graded with
+  `lodge grade lab9 tests/cases/lab9/reference.yaml --short` (with `--corners` where fewer points are named).
+  Values are before layout unless marked, worst of the points named:
+
+  | change | pfet forward bias | what it cost |
+  |---|---|---|
+  | MBG driven by an inverter of n1 (bb falls only after n1, and so the gate, has fallen) | 0.183 / 0.145 V (ff 1.95 V 125 C / tt), was 0.247 / 0.204 | the floating pair is still dragged down by the falling gate |
+  | the same with MCP 6 um; boost capacitor 0.45 / 0.6 pF | 0.146 V; 0.110 / 0.094 V (same two points) | Vds 1.939 V at tt with 0.6 pF |
+  | the same with MCP 6 um and MXK (nfet, vdd to x, gate clkb, 1 um), which lifts x to VDD - Vth at the start of hold so MTG stops draining bt | 0.071-0.110 V (14 short-form points) | three more devices (inverter, MXK) |
+  | the same with MIN 1, MCP 9, MXP 1 um | 0.095 V (14 points); after layout (`lodge layout lab9 ... --short`) 0.099-0.155 V, was 0.26-0.38 | after layout SFDR 65.5 dB (fs 1.62 V 125 C) and Vds 1.959-2.003 V at three cold points at 1.62 and 1.80 V: rows that pass today would fail |
+  | the same with MXN gated by n1 (x falls only once n1 is up) | 0.075 V (14 points) | Ron variation 10.3 % (fs 1.62 V 125 C), Vds 1.975 V (ss 1.62 V -40 C); on today's design without MXK the booster stops at 125 C (Ron variation 941 %, ff 1.62 V 125 C) |
+  | charger split in two: a weak pfet from vdd to a node c in the vdd n-well (1/0.5 um, gate on vss) and MCP from c in bt's n-well: no vdd p+ in bt's well | MCP's c-to-bt 0.047-0.064 V, but c rises above vdd by 0.12-0.31 V at the start of track (tt, ff 1.95 V 125 C, ss 1.62 V -40 C) | at the start of track MCP is still on and passes charge into c (1.4 fC at tt, first bullet above), which is enough to lift so small a node by tenths of a volt; a strong clkb-gated pfet (4 or 8 um) from vdd to c in parallel: 0.115-0.17 V (its gate edge couples into c) |
+  | the split charger with bb held at 0 for 0.5-2 ns into track (ideal delayed clock on a 1-2 um MBG, hand deck) and MIN 0.5 um | c above vdd 0.05-0.08 V, c-to-bt 0.06-0.09 V (ff 1.95 V 125 C, ss 1.62 V -40 C) | needs a delay element; the margin is gone before layout adds its share |
+  | a 5-20 fF capacitor from the inverter of n1 to bt | 0.22-0.31 V | Vds 2.18-2.46 V |
+  | MIN 1 / 0.5 um | 0.26 / 0.28 V (ff 1.95 V 125 C) | the forward bias rises, but Ron variation falls to 3.7 / 3.1 % (from 6.4): MIN's gate load divides the boost |
+
+  So the changes that help stop at about 0.1 V before layout, and layout adds 0.05-0.1 V. Both losses come
+  from the order in which the booster's own devices switch, not from the charger. A cure has to do three
+  things:
+  * At the start of track, MXP and MXN must not conduct together: x should fall only once the gate is near
+    VDD - Vth. MXN gated by n1 does this, at the cost measured in the table.
+  * At the start of hold, x must rise before the gate falls. MXK does this.
+  * The remaining drag must be fed from a node that may sag without a junction. The split charger does
+    this, but c still needs an upward clamp that has no junction.
 
 ### 13.9 Planted wrong answers (each caught at tt; the design report measured each at all 45 conditions)
 
