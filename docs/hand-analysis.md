@@ -825,16 +825,17 @@ the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 u
   | MBG driven by an inverter of n1 (bb falls only after n1, and so the gate, has fallen) | 0.183 / 0.145 V (ff 1.95 V 125 C / tt), was 0.247 / 0.204 | the floating pair is still dragged down by the falling gate |
   | the same with MCP 6 um; boost capacitor 0.45 / 0.6 pF | 0.146 V; 0.110 / 0.094 V (same two points) | Vds 1.939 V at tt with 0.6 pF |
   | the same with MCP 6 um and MXK (nfet, vdd to x, gate clkb, 1 um), which lifts x to VDD - Vth at the start of hold so MTG stops draining bt | 0.071-0.110 V (14 short-form points) | three more devices (inverter, MXK) |
-  | the same with MIN 1, MCP 9, MXP 1 um | 0.095 V (14 points); after layout (`lodge layout lab9 ... --short`) 0.099-0.155 V, was 0.26-0.38 | after layout SFDR 65.5 dB (fs 1.62 V 125 C) and Vds 1.959-2.003 V at three cold points at 1.62 and 1.80 V: rows that pass today would fail |
+  | the same with MIN 1, MCP 9, MXP 1 um (with MCP 6 and MPR 8 instead: 0.108 V, Vds back to 1.879 V) | 0.095 V (14 points); after layout (`lodge layout lab9 ... --short`) 0.099-0.155 V, was 0.26-0.38 | after layout SFDR 65.5 dB (fs 1.62 V 125 C) and Vds 1.959-2.003 V at three cold points at 1.62 and 1.80 V: rows that pass today would fail |
   | the same with MXN gated by n1 (x falls only once n1 is up) | 0.075 V (14 points) | Ron variation 10.3 % (fs 1.62 V 125 C), Vds 1.975 V (ss 1.62 V -40 C); on today's design without MXK the booster stops at 125 C (Ron variation 941 %, ff 1.62 V 125 C) |
   | charger split in two: a weak pfet from vdd to a node c in the vdd n-well (1/0.5 um, gate on vss) and MCP from c in bt's n-well: no vdd p+ in bt's well | MCP's c-to-bt 0.047-0.064 V, but c rises above vdd by 0.12-0.31 V at the start of track (tt, ff 1.95 V 125 C, ss 1.62 V -40 C) | at the start of track MCP is still on and passes charge into c (1.4 fC at tt, first bullet above), which is enough to lift so small a node by tenths of a volt; a strong clkb-gated pfet (4 or 8 um) from vdd to c in parallel: 0.115-0.17 V (its gate edge couples into c) |
   | the split charger with bb held at 0 for 0.5-2 ns into track (ideal delayed clock on a 1-2 um MBG, hand deck) and MIN 0.5 um | c above vdd 0.05-0.08 V, c-to-bt 0.06-0.09 V (ff 1.95 V 125 C, ss 1.62 V -40 C) | needs a delay element; the margin is gone before layout adds its share |
   | a 5-20 fF capacitor from the inverter of n1 to bt | 0.22-0.31 V | Vds 2.18-2.46 V |
+  | a 5 / 10 / 15 fF capacitor from clkb to bt, against the falling gate's coupling into bt through MCP's and MXP's gates (tt, ff 1.95 V 125 C, ss 1.62 V -40 C, sf 1.80 V -40 C) | 0.21 / 0.18 / 0.26 V | Ron variation up to 9.9 %; Vgs 2.01 V with 15 fF |
   | MIN 1 / 0.5 um | 0.26 / 0.28 V (ff 1.95 V 125 C) | the forward bias rises, but Ron variation falls to 3.7 / 3.1 % (from 6.4): MIN's gate load divides the boost |
 
-  So the changes that help stop at about 0.1 V before layout, and layout adds 0.05-0.1 V. Both losses come
-  from the order in which the booster's own devices switch, not from the charger. A cure has to do three
-  things:
+  So the changes that help stop at about 0.1 V before layout, and layout adds 0.05-0.1 V. The charge the gate
+  takes in track cannot be avoided, but most of the rest of the loss comes from the order in which the
+  booster's own devices switch, not from the charger. A cure has to do three things:
   * At the start of track, MXP and MXN must not conduct together: x should fall only once the gate is near
     VDD - Vth. MXN gated by n1 does this, at the cost measured in the table.
   * At the start of hold, x must rise before the gate falls. MXK does this.
