@@ -41,34 +41,19 @@
   limit: {op: "<=", value: 1.95, unit: V}
   measured: >-
     Reference, full form, 45 conditions (lodge datasheet --block thinox18, blocks/thinox18/datasheet.md): every
-    point at VDD = 1.95 V fails, before layout 1.999-2.022 V (worst sf 1.95 V -40 C), after R+C extraction
-    2.009-2.024 V (worst fs 1.95 V -40 C); every point at 1.62 and 1.80 V passes (worst 1.900 V before, 1.873 V
-    after layout). The worst devices at 1.95 V are rail-clocked ones whose drain couples past the rail on a
-    clock edge while their gate sits at the rail (MBG 2.02 V: bb 67 mV below 0; MOF 2.02 V: n1 72 mV above VDD;
-    MBH 1.98 V; lodge grade lab9 tests/cases/lab9/reference.yaml --short --corners sf_1.95V_-40C --feedback
-    instructor): at 1.95 V the clock edges alone use the whole figure, so no circuit clocked from the rails
-    meets it there; the kit's own inverter chain reaches 2.07-2.18 V at 1.95 V and 2.04 V at 1.80 V at this
-    bench's edges (hand analysis section 13.1). The brief's 1.98 V is past it before any boosting. Graded,
-    not relaxed.
-  issue: "issue-11 (the block's top supply against the kit's rating; at 1.89 V the same rows read 1.947-1.962 V before layout at 7 cold and hot points, so a lower top supply alone does not meet them either)"
+    point at VDD = 1.95 V fails, before layout 1.989-2.027 V, after R+C extraction 2.014-2.052 V (worst sf 1.95 V
+    -40 C both); every point at 1.62 and 1.80 V passes (worst 1.923 V before, 1.921 V after layout). The worst
+    devices at 1.95 V (lodge grade lab9 tests/cases/lab9/reference.yaml --short --corners sf_1.95V_-40C
+    --feedback instructor): MBI's gate-to-drain and MSW's gate-to-bulk, 2.027 V (the gate boosted by Vcb, about
+    VDD, over pb, which follows a little behind at the start of track), and the rail-clocked MHN and MOF, 2.003 V
+    (n1 53 mV above VDD after a clock edge). At 1.95 V the rating equals the supply, so a clock edge alone uses
+    the whole figure and no circuit clocked from the rails meets it there; the kit's own inverter chain reaches
+    2.07-2.18 V at 1.95 V and 2.04 V at 1.80 V at this bench's edges (hand analysis section 13.1). The brief's
+    1.98 V is past it before any boosting. Graded, not relaxed. The booster's edge order (hand analysis 13.4),
+    which met the pfet forward bias, raised these rows by up to 28 mV (they were 1.999-2.022 / 2.009-2.024 V).
+  issue: "issue-11 (the block's top supply against the kit's rating; at 1.89 V the same rows read 1.929-1.971 V before layout at 7 cold and hot points, sf 1.89 V -40 C failing, so a lower top supply alone does not meet them either)"
   graded:
     labs: [lab9, lab9_layout]
     figures: [gate_stress_vgs_v, gate_stress_vgd_v, gate_stress_vgb_v, drain_stress_vds_v, post_gate_stress_vgs_v,
               post_gate_stress_vgd_v, post_gate_stress_vgb_v, post_drain_stress_vds_v]
     vdd: [1.95]
-- figure: pfet_forward_bias_v
-  block: blocks/thinox18 (labs 9 and 9_layout)
-  brief: "every device within the rating at every PVT point"
-  limit: {op: "<=", value: 0.1, unit: V}
-  measured: >-
-    Reference, full form (lodge datasheet --block thinox18), every one of the 45 conditions fails: 0.17-0.25 V
-    before layout and 0.26-0.38 V after R+C extraction (worst ff 1.95 V 125 C both), for a few tenths of a ns
-    at the start of hold: MCP's source (vdd) over its n-well bt while the boost capacitor, short of VDD by the
-    charge it gave in track (half to the gate, half straight to its bottom plate through MXP and MXN at
-    the start of track), holds bt below vdd until MCP (gated by the falling gate) turns on. The kit's
-    pfet_01v8 V_BS figure is -0.1 V (hand analysis section 13.8). Before the n1 precharge by MNN it was
-    0.24-0.37 V before and 0.34-0.51 V after layout.
-  issue: "issue-11 follow-up: the booster's switching order (MXP and MXN conduct together at the start of track, x rises after the gate falls at the start of hold) and a charge device without the bt n-well; the sizings and topologies tried and what each measured are in hand analysis section 13.8 (best before layout about 0.1 V, after layout 0.10-0.16 V with other rows failing)"
-  graded:
-    labs: [lab9, lab9_layout]
-    figures: [pfet_forward_bias_v, post_pfet_forward_bias_v]

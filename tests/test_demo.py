@@ -22,8 +22,9 @@ def test_only_figures_listed_in_unmet_may_fail_a_passing_demo():
     assert verdict("lab4", ok) == "PASS"
     bad = SimpleNamespace(rows=[_row("sfdr_db", "tt", False)], error=None)
     assert verdict("lab4", bad) == "FAIL"
-    # lab 9's pfet forward bias is listed in spec/unmet.yaml (every condition)
-    listed = SimpleNamespace(rows=[_row("pfet_forward_bias_v", "tt", False), _row("sfdr_db", "tt", True)], error=None)
+    # lab 9's oxide rows at VDD = 1.95 V are listed in spec/unmet.yaml
+    listed = SimpleNamespace(rows=[_row("gate_stress_vgb_v", "sf_1.95V_-40C", False), _row("sfdr_db", "tt", True)],
+                             error=None)
     assert verdict("lab9", listed) == "PASS but unmet"
     listed_and_not = SimpleNamespace(rows=listed.rows + [_row("sfdr_db", "fs", False)], error=None)
     assert verdict("lab9", listed_and_not) == "FAIL"

@@ -70,14 +70,18 @@ def test_lab9_is_lab4_with_the_thin_oxide_block():
     text = LAB9.sampler_text(params())
     _, devs = netlist.subckt_devices(text, "sampler")
     fets = [d for d in devs if netlist.is_fet(d)]
-    assert len(fets) == 14 and all("01v8" in d.model for d in fets)
+    assert len(fets) == 17 and all("01v8" in d.model for d in fets)
     assert {d.pins[3] for d in fets if "nfet" in d.model} == {"pb", "bb", "n1", "vss"}
+    # the booster's own edge order (hand analysis 13.8): x falls and bb is released only once n1 is up
+    gates = {d.name: d.pins[1] for d in fets}
+    assert (gates["XMXN"], gates["XMBG"], gates["XMHP"], gates["XMHN"], gates["XMXK"]) == ("n1", "h", "n1", "n1", "clkb")
     assert "diode" not in text  # the LVS view: no well junction
 
 
 def test_topology_parameters_change_the_netlist_as_planted():
     thick = {d.name: d for d in netlist.subckt_devices(LAB9.sampler_text(params("wrong_thick_booster")), "sampler")[1]}
-    assert "XMXI" not in thick and "XMNP" not in thick and "XMNN" not in thick and thick["XMIN"].pins[3] == "vss"
+    assert not {"XMXI", "XMNP", "XMNN", "XMHP", "XMHN", "XMXK"} & set(thick) and thick["XMIN"].pins[3] == "vss"
+    assert thick["XMXN"].pins[1] == "clk" and thick["XMBG"].pins[1] == "clkb"
     assert thick["XMTG"].params["W"] == "8"
     grounded = {d.name: d for d in netlist.subckt_devices(LAB9.sampler_text(params("wrong_bulk_grounded")), "sampler")[1]}
     assert grounded["XMSW"].pins == ("out", "gate", "in", "vss") and "XMBI" not in grounded
@@ -168,7 +172,7 @@ def test_layout_draws_every_schematic_device_with_its_size_and_labels_every_node
     ports = sorted((lab.port, lab.text) for lab in built.cell.labels if lab.port is not None)
     assert [t for _, t in ports] == list(BLOCK.PORTS)
     assert {lab.text for lab in built.cell.labels if lab.port is None} == set(built.inner)
-    assert set(built.inner) == {"gate", "bt", "bb", "x", "n1", "pb"}
+    assert set(built.inner) == {"gate", "bt", "bb", "x", "n1", "h", "pb"}
     assert not built.cell.on("mvndiff") and built.cell.on("ndiff") and len(built.cell.on("dnwell")) == 1
 
 
@@ -179,7 +183,8 @@ def test_layout_faults_change_only_what_they_name():
     assert len(BLOCK.build(layout_params(fault_cut_gap_um=0.14)).cell.on("via1")) == len(ref.on("via1")) + 1
     assert len(BLOCK.build(layout_params(fault_no_guard_ring=1)).cell.on("psubdiff")) == len(ref.on("psubdiff")) - 4
     narrow = {d.name: d for d in BLOCK.build(layout_params(fault_switch_w_um=2)).devices}
-    assert narrow["MSW"].w_um == 2 and "W=3 " in BLOCK.schematic(layout_params(fault_switch_w_um=2))
+    schematic = {d.name: d for d in netlist.subckt_devices(BLOCK.schematic(layout_params(fault_switch_w_um=2)), "sampler")[1]}
+    assert narrow["MSW"].w_um == 2 and float(schematic["XMSW"].params["W"]) == 3  # LVS holds the drawing to W 3
 
 
 def test_layout_refuses_a_switch_it_does_not_draw():
@@ -269,19 +274,23 @@ def test_unmet_listing_names_rows_by_lab_figure_and_condition():
     assert unmet.listed("lab9", "gate_stress_vgb_v", "sf_1.95V_-40C")  # by supply
     assert not unmet.listed("lab9", "gate_stress_vgb_v", "sf_1.8V_-40C")
     assert not unmet.listed("lab4", "gate_stress_vgb_v", "sf_1.95V_-40C")  # another lab's row is not listed
-    assert unmet.listed("lab9", "pfet_forward_bias_v", "tt")  # every condition
+    assert not unmet.listed("lab9", "pfet_forward_bias_v", "tt")  # met since the booster's edge order (13.4)
     assert not unmet.listed("lab9_layout", "post_well_forward_bias_v", "sf_1.62V_-40C")  # met since MNN (13.4)
     assert not unmet.listed("lab9", "well_forward_bias_v", "sf_1.62V_-40C")
 
 
-def test_unmet_listing_by_condition_name(tmp_path, monkeypatch):
-    # `conditions:` names the failing points one by one (no entry of today's list needs it: a written case)
+def test_unmet_listing_by_condition_name_or_at_every_condition(tmp_path, monkeypatch):
+    # `conditions:` names the failing points one by one; with neither `conditions:` nor `vdd:` an entry lists
+    # its figures at every condition (no entry of today's list needs either form: written cases)
     entry = {"figure": "f", "block": "b", "brief": "x", "limit": {"op": "<=", "value": 0.3, "unit": "V"},
              "measured": "m", "issue": "i",
              "graded": {"labs": ["lab9_layout"], "figures": ["post_well_forward_bias_v"], "conditions": ["sf_1.62V_-40C"]}}
+    everywhere = {**entry, "graded": {"labs": ["lab9"], "figures": ["pfet_forward_bias_v"]}}
     path = tmp_path / "unmet.yaml"
-    path.write_text(yaml.safe_dump([entry]))
+    path.write_text(yaml.safe_dump([entry, everywhere]))
     monkeypatch.setattr(unmet, "UNMET", path)
     assert unmet.listed("lab9_layout", "post_well_forward_bias_v", "sf_1.62V_-40C")
     assert not unmet.listed("lab9_layout", "post_well_forward_bias_v", "tt")
     assert not unmet.listed("lab9", "post_well_forward_bias_v", "sf_1.62V_-40C")
+    assert all(unmet.listed("lab9", "pfet_forward_bias_v", c) for c in ("tt", "ss_1.62V_-40C", "ff_1.95V_125C"))
+    assert not unmet.listed("lab9_layout", "pfet_forward_bias_v", "tt")

@@ -4,11 +4,11 @@ file with the shared primitives of lodge.layout.draw. Loaded by path (lodge.bloc
 
 Floorplan (x to the right, y up; every diffusion bottom at y = 0):
 
-    upper channel (metal 2, source/drain nets, bottom to top): vss n1 vdd x - bt gate bb pb in
-    row:  | CB | bt bar | links | n-well on bt: tap MTG MXP MCP | n-well on vdd: tap MNP | p-tap | MOF MXN
-          MBG MBH MNN | p-tap | deep n-well: [n1: tap MPR] | [bb: tap MIN MXI] | [pb: tap MBI MSW] | out bar |
-          p-ring [ CH ] |
-    lower channel (metal 2, gate nets, bottom to top): clk clkb x vdd - gate
+    upper channel (metal 2, source/drain nets, bottom to top): h vss n1 vdd x - bt gate bb pb in
+    row:  | CB | bt bar | links | n-well on bt: tap MTG MXP MCP | n-well on vdd: tap MHP MNP | p-tap | MOF MXN
+          MBG MBH MNN MHN MXK | p-tap | deep n-well: [n1: tap MPR] | [bb: tap MIN MXI] | [pb: tap MBI MSW] |
+          out bar | p-ring [ CH ] |
+    lower channel (metal 2, gate nets, bottom to top): n1 clk clkb h vdd x - gate
 
 Why so:
   * At L = 0.15 um a gate contact cannot sit between a device's contact columns (lodge.layout.draw.fet_bar):
@@ -25,6 +25,9 @@ Why so:
     against 0.488 mV).
   * The gate and bt tracks lie beside nets that follow the input in track (x, bb, pb): their capacitance to
     fixed nets divides the boost by an amount that moves with Vin (Ron variation, SFDR).
+  * h (the inverter of n1 that drives MBG) never runs beside n1: drawn beside it with a 0.42 / 0.42 um
+    inverter, n1's edges kicked h past both rails after layout (MHP's drain 0.12 V forward, its Vds 2.00 V).
+    Moving the tracks apart and widening the inverter (block.yaml) together cured it.
   * The hold capacitor sits in a closed p-tap ring on vss.
 well_junctions() returns the drawn wells' junctions (p-wells to the deep n-well, substrate to the deep
 n-well and to the bt n-well) for the schematic, which simulates them as the kit's diodes; Magic extracts the
@@ -46,10 +49,10 @@ FINGER_MAX_UM = 2.0  # booster devices cut into fingers at most this wide: a low
 # Channel tracks, bottom to top ("-k": a free slot). The gate net's tracks lie beside nets that follow the
 # input in track (x, bb, pb): capacitance from the boosted gate (and bt) to a fixed net divides the boost by
 # an amount that depends on Vin (Ron variation, SFDR); to a net that moves with Vin it does not.
-UPPER = ("vss", "n1", "vdd", "x", "-1", "bt", "gate", "bb", "pb", "in")
-LOWER = ("clk", "clkb", "x", "vdd", "-2", "gate")
+UPPER = ("h", "vss", "n1", "vdd", "x", "-1", "bt", "gate", "bb", "pb", "in")
+LOWER = ("n1", "clk", "clkb", "h", "vdd", "x", "-2", "gate")
 P_ORDER = ("MTG", "MXP", "MCP")
-N_ORDER = ("MOF", "MXN", "MBG", "MBH", "MNN")
+N_ORDER = ("MOF", "MXN", "MBG", "MBH", "MNN", "MHN", "MXK")
 WELL_ORDER = ("n1", "bb", "pb")  # isolated wells left to right: the switch's last, next to the hold capacitor
 DEVICE_ORDER = ("MPR", "MIN", "MXI", "MBI", "MSW")
 PB_WELL_MIN_UM2 = 30.0
@@ -316,7 +319,7 @@ class _Floorplan:
             else:
                 c.label(net, "metal2", x1 - TRACK_W // 2, ch_.track_c(net))
         c.label("out", "metal2", bus.x1 - 700, y_bus, port=PORTS.index("out") + 1, half=TRACK_W // 2 - 10)
-        inner = tuple(n for n in ("gate", "bt", "bb", "x", "n1", "pb") if n in spans)
+        inner = tuple(n for n in ("gate", "bt", "bb", "x", "n1", "h", "pb") if n in spans)
 
         junctions = [_box_junction(f"D{net.upper()}", net, "vdd", "pw2dn", well_boxes[net]) for net in wells]
         junctions.append(_box_junction("DDNW", GROUND, "vdd", "ps2dn", iso.dnwell))

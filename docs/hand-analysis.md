@@ -726,8 +726,10 @@ measured (design report of issue 11 and this branch):
   tops n1 up to VDD, so that MPR's Vds in track is gate - VDD. The first step is also the booster's kick-
   start: until the gate is near VDD - Vth, MXP (gate = gate) holds x at bt and MTG stays off (a precharge of
   n1 through a device gated by the gate itself stopped the booster: x never fell, the gate never rose);
-* MOF, the gate pull-down, is 0.84 um: at 0.42 the extracted gate load slowed the sampling edge and cost
-  7 dB of SFDR after layout (75.3 -> 67.6 dB, tt); at 1.2 um MPR's Vds reached 1.952 V (fs 1.62 V -40 C);
+* MOF, the gate pull-down, sets the slope of the sampling edge: at 0.42 um the extracted gate load slowed it
+  and cost 7 dB of SFDR after layout (75.3 -> 67.6 dB, tt). It was 0.84 um until the edge order below; with
+  the larger MCP and the 0.4 pF boost capacitor, SFDR after layout was 66.7 dB at 0.84 um and 68.2 dB at 1.0
+  (fs 1.62 V 125 C), hence 1.0 um;
 * why an nfet first: the gate's own rise is paced by nfets (MXN pulls x down, then MTG lifts the gate), so an
   nfet precharge keeps pace with it at every corner. The first design precharged n1 with MNP alone (L 0.3):
   at the cold sf, ss and tt points n1 ran ahead of the extracted gate and forward-biased MPR's drain junction
@@ -737,15 +739,34 @@ measured (design report of issue 11 and this branch):
   lifted MSW's Vgb before layout to 2.05-2.14 V (fs 1.80 V 125 C). With MNN the gate starts its boost from
   VDD - Vth, from vdd rather than from the boost capacitor, so the capacitor gives less of its charge away:
   Vcb rises, the pfet forward bias falls (13.8) and so does the Ron variation; MPR's Vds at the sampling edge
-  rises with the higher gate (1.952-1.979 V at the cold 1.62 and 1.80 V points with MPR 4 um), hence MPR is
-  6 um (1.899 V worst before layout; 8 um: Ron variation 7.5 %, fs 1.62 V 125 C). Worst figures: datasheet.
-Boost capacitor 0.3 pF, hold 0.5 pF, switch W/L 3/0.15 (the reference's parameter file).
+  rises with the higher gate (1.952-1.979 V at the cold 1.62 and 1.80 V points with MPR 4 um), hence MPR was
+  6 um (1.899 V worst before layout);
+* the order of the booster's own edges (issue 11, the pfet forward bias; 13.8 has the measurements). MCP's
+  source, vdd, sits in bt's n-well, so bt must never fall 0.1 V below vdd, and at the start of hold it falls
+  to bb + Vcb. Three changes keep Vcb, and so bt, up:
+  - MXN is gated by n1 instead of clk, so x falls only once n1 (and with it the gate) is up and MXP, gated
+    by the gate, has let go. With MXN on clk the two conducted together at the start of track and ran about
+    half the lost boost from bt straight into bb.
+  - MBG is driven by h, the inverter MHP/MHN of n1, instead of clkb. At the start of track it keeps bb at 0
+    until n1 is up, so bb does not rise while MCP is still on (MCP would pass bt's rise on to vdd). At the
+    start of hold it pulls bb down only once n1, and so the gate, has fallen and MCP is on. MXN on n1 alone,
+    without this, stopped the booster at 125 C (13.8).
+  - MXK (nfet, vdd to x, gate clkb) lifts x towards VDD - Vth as soon as the hold starts, so MTG stops
+    draining bt into the falling gate.
+  Sizes that follow from them: MCP 12 um (it refills bt while bb falls; 9 um left 0.106 V after layout), MXP
+  1 um (it charges x from bt), MIN 0.5 um (its gate load divides the boost: Ron variation 6.4 % at 2 um,
+  3.1 % at 0.5, before layout, ff 1.95 V 125 C), MBI 0.6 um (pb kept up with the higher gate: MBI's Vgd 1.996 V
+  at 0.42 after layout, sf 1.80 V -40 C), MHP/MHN 1/0.5 um (h holds its rails: at 0.42/0.42 with h's track
+  beside n1's, n1's edges kicked h 0.12 V above vdd after layout), and MPR 10 um (its Vds at the sampling edge
+  rises with the boost: 1.965 V at 8 um, 1.940 at 9, 1.921 at 10 before layout, ss 1.80 V -40 C). The boost
+  capacitor went from 0.3 to 0.4 pF, for the same reasons (13.8). Worst figures: datasheet.
+Boost capacitor 0.4 pF, hold 0.5 pF, switch W/L 3/0.15 (the reference's parameter file).
 
 ### 13.5 Ron variation
 
 With the well switched to `in`, Vgs = Vcb = Cb (VDD - V_loss)/(Cb + Cp) - Vin Cpf/(Cb + Cp), where Cpf is the
 gate's and top plate's capacitance to nodes that do not follow Vin (vdd, vss, n1, the clocks). Ron ~ 1/(Vgs -
-Vth), so the variation is about (Cpf/Cb) x 1 V/(Vgs - Vth) = 10 fF / 300 fF / 0.9 V = **4 %** before layout;
+Vth), so the variation is about (Cpf/Cb) x 1 V/(Vgs - Vth) = 10 fF / 400 fF / 0.9 V = **3 %** before layout;
 the extraction adds 5-10 fF of such capacitance (the layout runs the gate tracks beside x, bb and pb, which
 follow Vin, to keep it down). Limit: the brief's 10 %. With the bulk on 0 V Vth rises 0.11 V over the span:
 0.11/0.9 = 12 % and more (the planted bulk-grounded case).
@@ -763,19 +784,26 @@ li with metal 1 only at its top: 0.15 fF, 0.28 mV.
 
 ### 13.7 Area
 
-Hold 0.5 pF (15.66 um square) and boost 0.3 pF (13.1 um) MIMs, one deep n-well with three p-wells (the pb
+Hold 0.5 pF (15.66 um square) and boost 0.4 pF (14.0 um) MIMs, one deep n-well with three p-wells (the pb
 well drawn at 30 um2 or more: at 10 um2 the pb-to-out junction forward-biased 0.35 V in the design probe),
-the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 um2 (1318 before MNN and the 6 um MPR) against the brief's
-2500 um2.
+the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1546 um2 against the brief's 2500 um2
+(1318 before MNN and the 6 um MPR, 1362 before the edge order of 13.4 with its 0.4 pF boost capacitor, MCP 12
+and MPR 10 um).
 
-### 13.8 What is not met (spec/unmet.yaml)
+### 13.8 What is not met (spec/unmet.yaml), and how the pfet forward bias was met
 
-* Oxide rows at VDD = 1.95 V (13.1): 1.999-2.022 V before layout, 2.009-2.024 V after. The worst devices
-  are rail-clocked: MBG (gate clkb at 1.95 V, its drain bb 67 mV below 0 after the edge) and MOF (gate at 0,
-  its drain n1 72 mV above VDD); every point at 1.62 and 1.80 V passes (1.900 V worst before layout, 1.873 V
-  after).
-* The pfet junction forward bias, 0.17-0.25 V before layout and 0.26-0.38 V after (datasheet), for a few
-  tenths of a ns at the start of hold, against the kit's 0.1 V. Mechanism: in track the boost capacitor
+* Oxide rows at VDD = 1.95 V (13.1): 1.989-2.027 V before layout, 2.014-2.052 V after (datasheet). The worst
+  devices are MBI and MSW (the gate, boosted by Vcb of about VDD, over pb, which follows a little behind at the
+  start of track: 2.027 V, sf 1.95 V -40 C) and the rail-clocked MHN and MOF (n1 53 mV above VDD after a clock
+  edge: 2.003 V). Every point at 1.62 and 1.80 V passes (1.923 V worst before layout, 1.921 V after). Before
+  the edge order of 13.4 these rows read 1.999-2.022 / 2.009-2.024 V, with MBG and MOF the worst devices.
+* The pfet junction forward bias is met: 0.040-0.068 V before layout and 0.089-0.099 V after, worst of 45 (ff
+  1.62 V 125 C before, fs 1.95 V 125 C after; datasheet), against the kit's 0.1 V. The edge order and sizes of
+  13.4 met it. The margins after layout are thin: 0.8 mV on this row, 0.43 dB on SFDR (66.43 dB) and 0.45 %
+  on Ron variation (9.55 %), both at the hot 1.62 V points. A larger boost capacitor or MCP buys margin here and
+  spends it on the oxide rows and on Ron variation (the last table below).
+  It was 0.17-0.25 V before layout and 0.26-0.38 V after, for a few tenths of a ns at the start of hold. How
+  the cause was found, in the order it was understood. Mechanism as first written: in track the boost capacitor
   shares its charge with the gate node, so Vcb falls short of VDD by g = Cp (VDD - Vg0 + Vin)/(Cb + Cp), Cp
   the gate node's load and Vg0 the level the gate was precharged to from vdd (about half of the loss; the
   other half goes straight to the bottom plate at the start of track, measured below); at the start of hold MBG pulls
@@ -801,7 +829,8 @@ the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 u
   n-well: an nfet charger whose gate is boosted in hold and whose p-well is switched between vdd and bt
   without ever forward-biasing, a pfet in its own n-well held at max(vdd, bt) through both clock edges, or
   the charger on x (last two rows) with bt held from running ahead of the gate at the start of track. Each
-  is more devices or timing, with its own start-up and frozen-hold states to prove: left to a follow-up.
+  is more devices or timing, with its own start-up and frozen-hold states to prove. (The measurements below
+  showed that most of the loss came from the booster's own edge order instead, which needed none of these.)
 
   Where the missing boost goes (measured on the current design, static bench, Vin 0.4 V; node voltages and
   the charge each device moves, from ngspice with 0 V ammeters in the device pins):
@@ -816,7 +845,7 @@ the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 u
     because MXI holds x at bb until the gate falls below Vin + Vth, and it drains 3 fC from bt into the gate;
     MXP then charges x from bt (7 fC).
 
-  What this stop tried on the current design. Each change was made on a copy of the block and graded with
+  What was tried next, on the design before the edge order of 13.4. Each change was made on a copy of the block and graded with
   `lodge grade lab9 tests/cases/lab9/reference.yaml --short` (with `--corners` where fewer points are named).
   Values are before layout unless marked, worst of the points named:
 
@@ -843,12 +872,26 @@ the bt and vdd n-wells, the substrate row and two metal-2 channels: drawn 1362 u
   * The remaining drag must be fed from a node that may sag without a junction. The split charger does
     this, but c still needs an upward clamp that has no junction.
 
+  The first two, with the inverter-driven MBG holding bb until n1 is up, turned out to be enough. The sizes
+  were then set on the layout, at 14 points after extraction (`lodge layout lab9 ... --short`), since the
+  extraction decided every trade-off:
+
+  | step (each on the one before) | pfet forward bias after layout | the row that limited it |
+  |---|---|---|
+  | MXN on n1, MIN 0.5, MPR 8, MCP 9 um, inverter 0.42 / 0.42 um | 0.101-0.155 V | Vds 2.00 V (MHP: h kicked past both rails by n1, drawn beside it), SFDR 64.7 dB, Ron variation 12.5 % |
+  | inverter 1 / 0.5 um, h's tracks away from n1's | 0.071-0.111 V | SFDR 64.7 dB and Ron variation 11.4 % (fs and ff 1.62 V 125 C), MBI's Vgd 1.996 V (sf 1.80 V -40 C) |
+  | MBI 0.6, MCP 6, MOF 1.0 um, boost capacitor 0.35 pF | up to 0.128 V | the forward bias itself (9 of 14 points) |
+  | MCP 9 / 12 um, boost capacitor 0.4 pF | 0.106 / 0.098 V | at 9 um the forward bias itself (3 of 14); at 12 um none at 14 points, but before layout MPR's Vds 1.953-1.965 V at four cold points (full 45) |
+  | MPR 10 um (the reference) | 0.099 V (worst of 45) | none (datasheet) |
+  | boost capacitor 0.45 pF instead (MPR 8) | 0.092 V | MBI's Vgd 1.946 V after layout, 4 mV from the limit (sf 1.80 V -40 C) |
+  | MCP 15 um instead | 0.096 V | Ron variation 10.25 % (ff 1.62 V 125 C) |
+
 ### 13.9 Planted wrong answers (each caught at tt; the design report measured each at all 45 conditions)
 
 | case | change | row that catches it |
 |---|---|---|
 | wrong_thick_booster | booster_topology 1: the 3.3 V booster's devices and widths, L 0.15 | gate_stress_vgb_v, gate_stress_vgd_v |
-| wrong_small_boost | c_boost_pf 0.03 | sfdr_db, ron_variation_pct |
+| wrong_small_boost | c_boost_pf 0.04 (the reference's 0.4 shrunk tenfold) | sfdr_db, ron_variation_pct |
 | wrong_bulk_grounded | bulk_mode 1: MSW's bulk on vss | gate_stress_vgb_v |
 
 Layout faults (lab9_layout, graded at tt: DRC and LVS catch them before any simulation): the switch drawn
@@ -859,8 +902,8 @@ ring (guard_ring_count 0 < 1).
 ### 13.10 Short form (CI)
 
 tt and the points where a row was worst over the full 45, before or after layout (blocks/thinox18/
-datasheet.md): fs 1.62 V 125 C (SFDR; Ron variation and pedestal after layout), ff 1.62 V 125 C (Ron variation
-before layout), ff 1.95 V 125 C (settling, pedestal and feedthrough before layout, pfet forward bias), sf 1.62 V
-125 C (feedthrough after layout); at the passing supplies the oxide rows' worst points, ss 1.62 V -40 C, sf
-1.80 V -40 C, fs 1.80 V -40 C and fs 1.80 V 125 C, and the well forward bias's after layout, ff 1.80 V -40 C;
-at 1.95 V (unmet) sf and fs at -40 C, fs at 125 C and ff at -40 C: 14 conditions.
+datasheet.md): fs 1.62 V 125 C (SFDR, pedestal), ff 1.62 V 125 C (Ron variation, settling; pfet forward bias
+before layout), ff 1.95 V 125 C (feedthrough before layout), sf 1.62 V 125 C (feedthrough after layout), fs
+1.95 V 125 C (pfet forward bias after layout), sf 1.95 V -40 C and ff 1.95 V -40 C (well forward bias before and
+after layout); at the passing supplies the oxide rows' worst points, sf 1.80 V -40 C, fs 1.80 V -40 C and ss
+1.80 V -40 C; at 1.95 V (unmet) theirs, sf and ss at -40 C: 12 conditions.

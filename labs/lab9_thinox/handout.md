@@ -18,7 +18,7 @@ An example file (every key of the table below; the two topology keys may be left
 ```yaml
 w_switch_um: 3
 l_switch_um: 0.15
-c_boost_pf: 0.3
+c_boost_pf: 0.4
 c_hold_pf: 0.5
 clk_rise_ns: 0.1
 clk_fall_ns: 0.1
@@ -55,7 +55,7 @@ clk_fall_ns: 0.1
 | `well_forward_bias_v` | <= 0.3 V | — (reason in spec.yaml) | every condition of the run | Largest forward bias of the junction between an isolated p-well and the n-diffusions in it: over every bench and every nfet whose bulk is not the substrate (vss), max of V(bulk) - V(drain) and V(bulk) - V(source). |
 | `pfet_forward_bias_v` | <= 0.1 V | — (reason in spec.yaml) | every condition of the run | Largest forward bias of a pfet's source or drain junction to its n-well over every bench: max of V(drain) - V(well) and V(source) - V(well). |
 
-Conditions: full form 45 conditions, tt, ss, ff, sf, fs x 1.62 V, 1.8 V, 1.95 V x -40 C, 27 C, 125 C; short form (`--short`) tt, fs_1.62V_125C, ff_1.62V_125C, ff_1.95V_125C, sf_1.62V_125C, ss_1.62V_-40C, sf_1.8V_-40C, fs_1.8V_-40C, fs_1.8V_125C, ff_1.8V_-40C, sf_1.95V_-40C, fs_1.95V_-40C, fs_1.95V_125C, ff_1.95V_-40C. A row is graded at every condition the run simulates.
+Conditions: full form 45 conditions, tt, ss, ff, sf, fs x 1.62 V, 1.8 V, 1.95 V x -40 C, 27 C, 125 C; short form (`--short`) tt, fs_1.62V_125C, ff_1.62V_125C, ff_1.95V_125C, sf_1.62V_125C, fs_1.95V_125C, sf_1.95V_-40C, ff_1.95V_-40C, sf_1.8V_-40C, fs_1.8V_-40C, ss_1.8V_-40C, ss_1.95V_-40C. A row is graded at every condition the run simulates.
 <!-- lodge:limits end -->
 
 Supply: 1.62, 1.80 and 1.95 V. 1.95 V is the top of the models' stated range and the highest supply at
@@ -73,3 +73,6 @@ Plots: Ron(Vin), the spectrum, and the gate voltage against the input.
 3. At VDD = 1.95 V, what is the least excess over the supply any circuit clocked from the rails can keep
    on its gates? What does that say about grading a 1.95 V rating at a 1.95 V supply?
 4. Halve and double `c_boost_pf`: what moves, Ron flatness or oxide stress, and why both?
+5. MCP's source sits at vdd in the boost capacitor's own n-well (bt). Why does that make the order of the
+   booster's edges matter: MXN gated by n1 rather than clk, MBG driven from n1 through an inverter rather
+   than by clkb? Which row would fail if bb fell before the gate at the start of hold?
