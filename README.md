@@ -173,8 +173,9 @@ parses (target <= 20)** (an earlier run of the same code: 9.9 s and 18.2 s); bef
 took 175-189 s and 498-550 s (docs/hand-analysis-noise.md section 8). Class grading (lab 2, 6 students at
 0.5 to 1.5 times the reference's widths, tt/ss/ff): 1 job 57.8 s, 2 jobs 35.6 s, 8 jobs 33.4 s.
 
-`make demo` from a cold measurement cache (`time .venv/bin/lodge demo`, 8 cores): **6 min 03 s** (the labs'
-benches side by side, then the three layout flows side by side; target 10 min). CI (`taskset -c 0,1 bash
+`make demo` from a cold measurement cache (`time make demo` on a fresh clone, 8 cores): **9 min 45 s** (the labs'
+benches side by side, then the three layout flows side by side; target 10 min; 6 min 03 s before the 1.8 V
+block's larger booster). CI (`taskset -c 0,1 bash
 .ci/run` on a fresh clone, every lab and all three blocks' layouts, short form): **1751 s (29.2 min) on two
 cores**, 376 tests (969 s on 8 cores; 1333 s and 804 s before the 1.8 V block's larger booster, whose extracted
 netlist simulates more slowly: lab9_layout's short form takes 477 s of the two-core run).
