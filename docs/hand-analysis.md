@@ -856,7 +856,7 @@ and MPR 10 um).
   | the same with MCP 6 um and MXK (nfet, vdd to x, gate clkb, 1 um), which lifts x to VDD - Vth at the start of hold so MTG stops draining bt | 0.071-0.110 V (14 short-form points) | three more devices (inverter, MXK) |
   | the same with MIN 1, MCP 9, MXP 1 um (with MCP 6 and MPR 8 instead: 0.108 V, Vds back to 1.879 V) | 0.095 V (14 points); after layout (`lodge layout lab9 ... --short`) 0.099-0.155 V, was 0.26-0.38 | after layout SFDR 65.5 dB (fs 1.62 V 125 C) and Vds 1.959-2.003 V at three cold points at 1.62 and 1.80 V: rows that pass today would fail |
   | the same with MXN gated by n1 (x falls only once n1 is up) | 0.075 V (14 points) | Ron variation 10.3 % (fs 1.62 V 125 C), Vds 1.975 V (ss 1.62 V -40 C); on today's design without MXK the booster stops at 125 C (Ron variation 941 %, ff 1.62 V 125 C) |
-  | the same with MIN 0.5 and MPR 8 um: the best found | 0.065 V (14 points), every other row passing; after layout 0.101-0.155 V | after layout SFDR 64.7 dB and Ron variation 12.5 % (fs and ff 1.62 V 125 C), Vds 1.96-2.00 V at three cold points at 1.62 and 1.80 V; area 1495 um2 |
+  | the same with MIN 0.5 and MPR 8 um (where the layout steps below began) | 0.065 V (14 points), every other row passing; after layout 0.101-0.155 V | after layout SFDR 64.7 dB and Ron variation 12.5 % (fs and ff 1.62 V 125 C), Vds 1.96-2.00 V at three cold points at 1.62 and 1.80 V; area 1495 um2 |
   | charger split in two: a weak pfet from vdd to a node c in the vdd n-well (1/0.5 um, gate on vss) and MCP from c in bt's n-well: no vdd p+ in bt's well | MCP's c-to-bt 0.047-0.064 V, but c rises above vdd by 0.12-0.31 V at the start of track (tt, ff 1.95 V 125 C, ss 1.62 V -40 C) | at the start of track MCP is still on and passes charge into c (1.4 fC at tt, first bullet above), which is enough to lift so small a node by tenths of a volt; a strong clkb-gated pfet (4 or 8 um) from vdd to c in parallel: 0.115-0.17 V (its gate edge couples into c) |
   | the split charger with bb held at 0 for 0.5-2 ns into track (ideal delayed clock on a 1-2 um MBG, hand deck) and MIN 0.5 um | c above vdd 0.05-0.08 V, c-to-bt 0.06-0.09 V (ff 1.95 V 125 C, ss 1.62 V -40 C) | needs a delay element; the margin is gone before layout adds its share |
   | a 5-20 fF capacitor from the inverter of n1 to bt | 0.22-0.31 V | Vds 2.18-2.46 V |
