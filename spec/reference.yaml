@@ -1,8 +1,9 @@
-# Frozen reference specification (milestone 1), 2026-12-16.
+# Frozen reference specification (milestone 1), 2026-12-16; the specification's own limits restored 2026-12-17.
 # 10 bits, 2 V input span (0.5 to 2.5 V), fs = 10 MS/s, coherent fin near 4.9 MHz, VDD = 3.3 V,
 # thick-oxide nfet/pfet_g5v0d10v5, hold capacitor cap_mim_m3_1.
-# Every row of the brief's table is here with the brief's figure beside the frozen limit; where the limit
-# or its figure differs from the brief (brief_limit is the brief's number), `reason` says why (hand analysis: docs/hand-analysis.md).
+# Every row of the table of "Sampling-switch lab set: specification" is here, its limit equal to the
+# specification's figure (`brief` quotes the figure as written, `brief_limit` is its number): no limit is eased.
+# A figure a reference does not meet stays graded at this limit and is listed in spec/unmet.yaml.
 # This file is frozen: spec/reference.sha256 records its checksum and a test fails if they disagree.
 frozen: 2026-12-16
 design:
@@ -57,35 +58,19 @@ rows:
     corners: [tt, ss, ff]
     definition: >-
       Pedestal = held value (read 40 ns into hold) minus the input at the sampling instant, for DC
-      inputs 0.5, 1.0, 1.5, 2.0 and 2.5 V. For a switch with a charge-injection dummy (lab 3) the figure
-      is the largest |pedestal|; for the pseudo-differential pair it is |mean| + 3 sigma of the
-      differential pedestal over the Monte Carlo seeds.
-    reason: >-
-      For the bootstrapped top-plate switch (lab 4) the limit holds on the part of the pedestal that
-      depends on the signal beyond a straight line (largest deviation from the line through the
-      pedestals at 0.5 V and 2.5 V). With Vgs held near VDD its channel charge is nearly constant: the
-      pedestal is an offset (about -40 mV, hand analysis section 5) plus a gain error (the gate-overlap
-      charge after turn-off grows with Vin); both cancel in the pseudo-differential pair's common mode
-      and neither distorts. What distorts is the curved remainder, and that is what 1 LSB bounds.
+      inputs over the span (0.5, 1.0, 1.5, 2.0 and 2.5 V at least). The figure is the largest |pedestal|
+      over those inputs (the signed values are reported beside it); for the pseudo-differential pair it is
+      |mean| + 3 sigma of the differential pedestal over the Monte Carlo seeds.
   ron_variation:
     brief: "<= 10 % over the input span"
     brief_limit: 10.0
     op: "<="
-    limit: 20.0
+    limit: 10.0
     unit: "%"
     corners: [tt, ss, ff]
     definition: >-
       (max - min) / min of the bootstrapped switch's on-resistance in track mode over DC inputs
       0.5 to 2.5 V (transient bench: the booster is running, a 100 uA probe current late in track).
-    reason: >-
-      Body effect (hand analysis section 5). The thick-oxide nfet sits in the p-substrate, so its bulk
-      is at 0 V while its source follows Vin: Vth rises from 0.95 V at Vin = 0.5 V to 1.25 V at 2.5 V
-      (kit model, tt, W = 10 um, L = 0.5 um). With the gate boosted by a constant Vgs the overdrive falls
-      by those 0.29 V and, to first order, Ron rises by (Vgs - 0.95)/(Vgs - 1.25) - 1. The largest Vgs
-      the 5.5 V oxide rating allows on the switch gate at Vin = 2.5 V is 3.0 V, which gives 16.7 %; the
-      booster's charge sharing leaves Vgs near 2.92 V, which gives 17.6 %. No gate drive within the
-      rating reaches the brief's 10 % with the bulk at ground; the limit is set at 20 %, just above the
-      booster's body-effect floor, and SFDR (>= 66 dB) is the row that holds the distortion it causes.
   jitter_snr:
     brief: "within 1 dB of 50.2 dB at tau = 100 ps"
     brief_limit: 1.0

@@ -1,11 +1,15 @@
-# Figures of the brief, or of a block's spec, that are not yet met. One entry per figure, with the value
-# measured and the issue that should meet it. Nothing else may be skipped or relaxed: a figure leaves this
-# list only when a measurement meets it. CI prints this list at the end of its summary, and `make release`
-# refuses to tag while it holds an entry (lodge unmet --release). Format: tests/test_unmet.py.
+# Figures of the specification, or of a block's spec, that are not yet met, and every row, block, bench or
+# fault of the specification not yet built. One entry per figure, with the value measured and the work that
+# should meet it. Nothing else may be skipped or eased: a figure leaves this list only when a measurement meets
+# it. CI prints this list at the end of its summary, and `make release` refuses to tag while it holds an entry
+# (lodge unmet --release). Format: tests/test_unmet.py.
 #
-# Fields: figure (row name), block (circuit or lab), brief (the brief's own figure, as written),
-# limit (what the brief asks, number and unit), measured (value(s) with condition and how measured),
-# issue (the issue that should meet it), note (optional).
+# Fields: figure (row name), block (circuit or lab), brief (the specification's own figure, as written),
+# limit (what the specification asks, number and unit), measured (value(s) with condition and how measured),
+# issue (the work that should meet it), note (optional). An entry whose rows are graded names them under
+# `graded:` (labs, figures, and optionally vdd or conditions): CI then reports each such failing row as UNMET
+# and fails on any failing row not listed, and on a listed row that passes. An entry of something not yet
+# built says `built: false` instead.
 - figure: nwell_forward_bias_v (booster n-well, bt)
   block: blocks/bootstrap33 (labs 4 and 7)
   brief: "<= 0.3 V junction forward bias of every isolated well (issue 9)"
@@ -21,20 +25,63 @@
     p-well by 0.54 V (docs/hand-analysis.md section 10.6): not adopted.
   issue: issue-9 follow-up (a charger in a switched isolated well, or a non-overlapping booster clock)
   note: The isolated p-well's own row (well_forward_bias_v) is graded and met (0.239 V pre, 0.267 V post, worst of 45).
+  built: false  # measured and shown in lab 4's notes and the datasheet; no graded row yet
 - figure: pedestal_mv (single-ended)
   block: blocks/bootstrap33 top-plate switch (labs 4 and 7)
   brief: "<= 1 LSB"
   limit: {op: "<=", value: 1.953, unit: mV}
   measured: >-
-    -27 to -48 mV raw single-ended pedestal over 0.5-2.5 V (14-25 LSB, sloped with Vin; lodge grade lab4
-    tests/cases/lab4/reference.yaml --short --feedback instructor, report notes: tt -30.1 to -43.6 mV,
-    fs 3.6 V 125 C -33.0 to -48.0 mV); the frozen row grades only its departure from a straight line
-    (0.09-0.25 mV short form).
-  issue: issue-10 (fully differential bottom-plate sampler)
+    Every one of the 45 PVT points fails, before and after layout (full form, `lodge datasheet --block
+    bootstrap33`, blocks/bootstrap33/datasheet.md): before layout 39.3 to 48.0 mV (20-25 LSB; worst fs 3.6 V
+    125 C, 48.04 mV at 2.5 V), the held value below the input at every level, -27.0 mV at 0.5 V to -48.0 mV at
+    2.5 V; after R+C extraction 35.3 to 41.4 mV (worst ff 3.6 V 125 C, 41.38 mV). The signed values per level
+    are in the row's detail (`lodge grade lab4 tests/cases/lab4/reference.yaml --short --feedback instructor`).
+  issue: "the open issue on bootstrap33's forward-biased junction and its single-ended pedestal (no attempt yet)"
   note: >-
-    Met by the bottom-plate block, not by this switch: lab 8's pedestal_diff_mv grades the whole differential
-    pedestal at the brief's 1 LSB (every condition, before and after layout). The entry stays while the
-    top-plate switch of labs 4 and 7 is graded on its curvature alone (issue 12: it belongs here until met).
+    Graded at the specification's definition (largest |held - input| over the DC levels) in labs 4 and 7, before
+    and after layout; the curvature beside it (pedestal_nonlinearity_mv) passes. Met differentially by the
+    bottom-plate block: lab 8's pedestal_diff_mv grades the whole differential pedestal at 1 LSB.
+  graded:
+    labs: [lab4, lab7]
+    figures: [pedestal_mv, post_pedestal_mv]
+- figure: pedestal_mv (single-ended, 1.8 V)
+  block: blocks/thinox18 top-plate switch (labs 9 and 9_layout)
+  brief: "<= 1 LSB"
+  limit: {op: "<=", value: 0.977, unit: mV}
+  measured: >-
+    About 11.2-11.4 mV before layout (11.5-11.7 LSB of this block; tt 11.24 mV at 1.4 V, the held value below
+    the input at every level, -7.2 mV at 0.4 V to -11.2 mV at 1.4 V; ss 1.8 V -40 C 11.42, ff 1.95 V 125 C
+    11.30, fs 1.62 V 125 C 11.44 mV); after R+C extraction 14.53 mV at tt (`lodge grade lab9
+    tests/cases/lab9/reference.yaml --short --corners tt --feedback instructor`; `lodge layout lab9_layout
+    tests/cases/lab9_layout/reference.yaml --short --corners tt`).
+  issue: "the open issue on thinox18 with margin after layout (the single-ended pedestal is listed there)"
+  note: The curvature beside it (pedestal_nonlinearity_mv) passes.
+  graded:
+    labs: [lab9, lab9_layout]
+    figures: [pedestal_mv, post_pedestal_mv]
+- figure: area_um2 (whole block)
+  block: blocks/bottomplate33 (lab 8 layout)
+  brief: "<= 2500 um2 (switch plus capacitors)"
+  limit: {op: "<=", value: 2500, unit: um2}
+  measured: >-
+    4312.5 um2 drawn (150.8 x 28.6 um bounding box, KLayout on the GDS; `lodge layout lab8
+    tests/cases/lab8/reference.yaml --short`), 1.73 times the limit: two samplers, each with its boost and hold
+    capacitors (0.5 pF each), its top-plate capacitor (0.25 pF), S2 and S3. The capacitors alone are about
+    1250 um2 of MIM at 2 fF/um2 (2 x 1.25 pF), half the limit (hand analysis section 12.11).
+  issue: "the open issue on bottomplate33 at 90 dB and inside 2500 um2"
+  graded:
+    labs: [lab8]
+    figures: [area_um2]
+- figure: shield_above_pct, shield_below_pct (shield of the bootstrapped gate net)
+  block: blocks/bottomplate33 and blocks/thinox18 layouts (labs 8 and 9_layout)
+  brief: "rule-based check that the shield of the bootstrapped gate net is present"
+  limit: {op: ">=", value: 90, unit: "%"}
+  measured: >-
+    Not built as a graded row in labs 8 and 9_layout (lab 7 grades it). The layout flow measures it already:
+    bottomplate33 gate_p shielded 0 % above, 95.64 % below; thinox18 gate 0.49 % above, 95.5 % below (blocks'
+    datasheets, `lodge datasheet`): neither block draws a shield above its gate net.
+  issue: "the open issues on layout checks from drawn connectivity and on gates proven at their edge"
+  built: false
 - figure: gate_stress_vgs_v, gate_stress_vgd_v, gate_stress_vgb_v, drain_stress_vds_v (at VDD = 1.95 V)
   block: blocks/thinox18 (labs 9 and 9_layout)
   brief: "every device within the rating at every PVT point (VDD 1.62 / 1.8 / 1.98 V)"

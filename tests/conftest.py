@@ -32,6 +32,29 @@ def failed_figures(report) -> set:
     return {r.figure for r in report.rows if not r.passed}
 
 
+def assert_caught(report, figure: str):
+    """A planted fault is caught only by a measurement: the run had no tool failure (an ERROR is never a
+    verdict) and the named row is measured and fails at every condition it was graded at."""
+    assert report.error is None, f"tool failure, not a verdict: {report.error}"
+    named = [r for r in report.rows if r.figure == figure]
+    assert named, f"no row {figure}"
+    assert all(r.value is not None for r in named), [(r.corner, r.note) for r in named if r.value is None]
+    assert not any(r.passed for r in named), [(r.corner, r.value) for r in named if r.passed]
+    assert report.status == "FAIL"
+
+
+def assert_reference(report, lab_id: str):
+    """A reference passes every row it is graded on, except rows spec/unmet.yaml lists, which must be measured
+    and fail (UNMET); no row is unmeasured, none fails unlisted, none listed passes (the CI summary's rule)."""
+    from lodge.unmet import row_state
+    assert report.error is None, f"tool failure: {report.error}"
+    assert report.rows
+    states = {(r.figure, r.corner, r.value): row_state(lab_id, r.figure, r.corner, r.value, r.passed)
+              for r in report.rows}
+    bad = {k: s for k, s in states.items() if s not in ("PASS", "UNMET")}
+    assert not bad, bad
+
+
 def rows_named(report, keyword: str) -> list:
     return [r for r in report.rows if keyword in r.figure]
 

@@ -12,10 +12,7 @@ from lodge.params import validate
 
 
 def built(lab_id):
-    try:
-        return labs.get(lab_id)
-    except LodgeError:
-        pytest.skip(f"{lab_id} not built")
+    return labs.get(lab_id)  # a lab that does not load fails here, it is never skipped
 
 
 @pytest.mark.parametrize("lab_id", labs.LAB_IDS)

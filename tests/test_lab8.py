@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 import yaml
 
+from conftest import assert_caught, assert_reference
 from lodge import blocks
 from lodge.errors import LodgeError
 from lodge.labs import lab8
@@ -227,8 +228,7 @@ def test_planted_list_names_existing_cases_and_rows():
 def test_reference_passes_every_row_at_every_condition_of_the_short_form():
     report = graded("reference")
     assert report.corners == LAB.conditions.names(True)
-    bad = [(r.figure, r.corner, r.value, r.note) for r in report.rows if not r.passed]
-    assert not bad, bad
+    assert_reference(report, "lab8")
     assert all(r.value is not None for r in report.rows)
     mc = next(r for r in report.rows if r.figure == "pedestal_mc_mean_3sigma_mv")
     assert mc.extra["seeds"] == len(lab8.SEEDS_SHORT) and mc.extra["sigma_mv"] > 0  # mismatch is on
@@ -239,8 +239,8 @@ def test_reference_passes_every_row_at_every_condition_of_the_short_form():
 def test_planted_answer_fails_its_named_row(case):
     graded_together(CIRCUIT_CASES, ("tt",))
     report = graded(case, ("tt",))
-    named = {row for c, row in PLANTED if c == case}
-    assert named <= failed(report), (named, failed(report))
+    for row in {row for c, row in PLANTED if c == case}:
+        assert_caught(report, row)
 
 
 @pytest.mark.sim
@@ -254,7 +254,7 @@ def test_late_bottom_plate_is_seen_by_settling_not_by_sfdr_or_pedestal():
 @pytest.mark.layout
 def test_layout_reference_passes_every_row_at_every_condition_of_the_short_form():
     rep = laid_out("reference")
-    assert rep.passed, [(r.figure, r.corner, r.value, r.note) for r in rep.rows if not r.passed]
+    assert_reference(rep, "lab8")  # the whole block's area against 2500 um2 is listed in spec/unmet.yaml
     for fig in POST_ROWS:
         assert all(r.value is not None for r in rep.rows if r.figure == fig)
     out = OUT / "layout_reference"
@@ -268,7 +268,8 @@ def test_layout_reference_passes_every_row_at_every_condition_of_the_short_form(
 def test_planted_layout_fault_fails_its_named_row_at_one_condition(case):
     rep = laid_out(case, ("tt",))
     named = {row for c, row in PLANTED if c == case}
-    assert named <= failed(rep), (named, failed(rep))
+    for row in named:
+        assert_caught(rep, row)
     if "lvs_match" in named:  # an extraction of a layout that is not the schematic is not simulated
         assert all(r.value is None for r in rep.rows if r.figure in POST_ROWS)
 

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 import yaml
 
+from conftest import assert_caught, assert_reference
 from lodge import blocks, netlist, unmet
 from lodge.errors import LodgeError
 from lodge.grade import grade
@@ -18,6 +19,7 @@ from lodge.layout import flow
 from lodge.params import load_params
 from lodge.paths import CASES, LABS, REPO
 from lodge.render import render
+from lodge.spec import row_specs
 
 OUT = REPO / "build" / "test"
 LAB9, LAYOUT = lab9.LAB, lab9_layout.LAB
@@ -49,11 +51,6 @@ def laid_out(case: str, corners=None):
         _cache[key] = flow.layout("lab9_layout", CASES / "lab9_layout" / f"{case}.yaml", corners, True,
                                   OUT / "lab9_layout" / case)
     return _cache[key]
-
-
-def unlisted_failures(report, lab_id):
-    return [(r.figure, r.corner, r.value) for r in report.rows
-            if not r.passed and not unmet.listed(lab_id, r.figure, r.corner)]
 
 
 def listed_rows(report, lab_id):
@@ -136,7 +133,7 @@ def test_spec_grades_the_kits_range_at_its_supplies():
     full = cond.names(False)
     assert len(full) == 45 and {cond.get(n).vdd for n in full} == {1.62, 1.8, 1.95}
     assert set(cond.names(True)) <= set(full) and "tt" in cond.names(True)
-    limits = {r["figure"]: r.get("limit") for r in LAB9.row_data()}
+    limits = {s.figure: s.limit for s in row_specs(LAB9.row_data())}
     for fig in ("gate_stress_vgs_v", "gate_stress_vgd_v", "gate_stress_vgb_v", "drain_stress_vds_v"):
         assert limits[fig] == 1.95
     assert limits["ron_variation_pct"] == 10.0 and limits["pfet_forward_bias_v"] == 0.1
@@ -148,7 +145,7 @@ def test_spec_grades_the_kits_range_at_its_supplies():
 
 
 def test_every_unmet_entry_of_the_block_names_rows_it_grades():
-    entries = [e for e in unmet.load_unmet() if "thinox18" in e["block"]]
+    entries = [e for e in unmet.load_unmet() if "thinox18" in e["block"] and e.get("built") is not False]
     assert entries, "the thin-oxide block's unmet figures are listed"
     figures = {r["figure"] for r in LAYOUT.row_data()} | {r["figure"] for r in LAB9.row_data()}
     for e in entries:
@@ -198,10 +195,8 @@ def test_layout_refuses_a_switch_it_does_not_draw():
 def test_reference_short_form_passes_every_row_not_listed_as_unmet():
     report = graded("reference")
     assert {r.corner for r in report.rows} == set(LAB9.conditions.names(True))
-    assert all(r.value is not None for r in report.rows)
-    assert not unlisted_failures(report, "lab9")
-    listed = listed_rows(report, "lab9")
-    assert listed and not any(r.passed for r in listed), [(r.figure, r.corner, r.value) for r in listed if r.passed]
+    assert_reference(report, "lab9")
+    assert listed_rows(report, "lab9")
 
 
 PLANTED9 = [(p["case"], p["row"]) for p in PLANTED if p["lab"] == "lab9"]
@@ -210,9 +205,7 @@ PLANTED9 = [(p["case"], p["row"]) for p in PLANTED if p["lab"] == "lab9"]
 @pytest.mark.sim
 @pytest.mark.parametrize("case,row", PLANTED9)
 def test_planted_wrong_answer_fails_its_row(case, row):
-    report = graded(case, PLANTED_AT)
-    named = [r for r in report.rows if r.figure == row]
-    assert named and not any(r.passed for r in named), [(r.corner, r.value) for r in named]
+    assert_caught(graded(case, PLANTED_AT), row)
 
 
 # ---------------------------------------------------------------- layout (Magic, netgen, KLayout, ngspice)
@@ -233,8 +226,7 @@ def test_layout_reference_passes_drc_lvs_and_every_post_layout_row_not_listed():
     rows = {(r.figure, r.corner): r for r in report.rows}
     for fig in ("drc_magic_errors", "drc_klayout_errors", "lvs_match", "lvs_label_conflicts", "area_um2"):
         assert rows[(fig, "-")].passed, rows[(fig, "-")]
-    assert not unlisted_failures(report, "lab9_layout")
-    assert not any(r.passed for r in listed_rows(report, "lab9_layout"))
+    assert_reference(report, "lab9_layout")
     assert {r.corner for r in report.rows if r.figure.startswith("post_")} == set(LAB9.conditions.names(True))
 
 
@@ -247,6 +239,9 @@ def test_planted_layout_fault_is_caught(name):
     ref_failed = {r.figure for r in ref.rows if not r.passed}
     assert FAULTS[name] <= failed
     assert failed - ref_failed <= FAULTS[name]
+    for p in PLANTED:  # what the CI summary calls caught: measured and failing
+        if p["lab"] == "lab9_layout" and p["case"] == name:
+            assert_caught(rep, p["row"])
     if name == "wrong_switch_width":
         note = next(r for r in rep.rows if r.figure == "lvs_match").note
         assert "property errors" in note
@@ -256,7 +251,8 @@ def test_planted_list_agrees_with_the_tests():
     listed = {(p["case"], p["row"]) for p in PLANTED if p["lab"] == "lab9_layout"}
     assert {case for case, _ in listed} == set(FAULTS)
     assert all(row in FAULTS[case] for case, row in listed)
-    assert {case for case, _ in PLANTED9} == {"wrong_thick_booster", "wrong_small_boost", "wrong_bulk_grounded"}
+    assert {case for case, _ in PLANTED9} == {"wrong_thick_booster", "wrong_small_boost", "wrong_bulk_grounded",
+                                             "wrong_small_hold"}
 
 
 def test_cache_key_follows_the_inherited_measurement_code(monkeypatch):

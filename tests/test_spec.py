@@ -37,19 +37,15 @@ def test_every_revision_has_a_written_reason():
             assert len(str(row.get("reason", "")).split()) >= 20, f"{key}: limit revised without a reason"
 
 
-def test_ron_variation_revision_is_the_one_recorded():
-    row = load_reference()["rows"]["ron_variation"]
-    assert row["limit"] == 20.0 and "body effect" in row["reason"].lower()
-
-
 def test_checksum_matches_frozen_file():
     assert recorded_checksum() == reference_checksum(), \
         "spec/reference.yaml changed: update spec/reference.sha256 in the same commit, with the reason"
 
 
-@pytest.mark.skipif(shutil.which("git") is None or not (REPO / ".git").exists(), reason="not a git checkout")
 def test_every_commit_of_the_frozen_file_carries_its_checksum():
-    """Each commit that changed spec/reference.yaml after the freeze also holds the matching checksum."""
+    """Each commit that changed spec/reference.yaml after the freeze also holds the matching checksum. CI runs
+    on a clone: without git or its history this fails, it is not skipped."""
+    assert shutil.which("git") and (REPO / ".git").exists(), "not a git checkout: the frozen file's history is unread"
     def git(*args):
         return subprocess.run(["git", *args], cwd=REPO, capture_output=True, check=True).stdout
     spec, checksum = REFERENCE_SPEC.relative_to(REPO), REFERENCE_CHECKSUM.relative_to(REPO)
@@ -64,10 +60,7 @@ def test_every_commit_of_the_frozen_file_carries_its_checksum():
 
 @pytest.mark.parametrize("lab_id", labs.LAB_IDS)
 def test_lab_rows_are_well_formed(lab_id):
-    try:
-        lab = labs.get(lab_id)
-    except LodgeError:
-        pytest.skip(f"{lab_id} not built")
+    lab = labs.get(lab_id)  # a lab that does not load fails here
     specs = row_specs(lab.row_data())
     assert specs, f"{lab_id} has no rows"
     names = [s.figure for s in specs]

@@ -18,22 +18,35 @@ def test_format_of_every_entry():
             assert str(e[f]).strip(), f"{e.get('figure')}: no {f}"
         assert e["limit"]["op"] in ("<=", ">=") and isinstance(e["limit"]["value"], (int, float))
         assert any(ch.isdigit() for ch in str(e["measured"])), f"{e['figure']}: no measured value"
-        assert str(e["issue"]).startswith("issue-")
+        # graded rows (CI reports them UNMET and fails on any other failing row), or something not yet built
+        assert ("graded" in e) != (e.get("built") is False), f"{e['figure']}: graded rows or built: false"
+        if "graded" in e:
+            for lab_id in e["graded"]["labs"]:
+                lab = labs.get(lab_id)
+                data = lab.row_data() + (lab.layout_row_data() if hasattr(lab, "layout_row_data") else [])
+                assert set(e["graded"]["figures"]) & {r["figure"] for r in data}, (e["figure"], lab_id)
 
 
 def test_the_known_unmet_figures_are_listed():
-    entries = {(e["figure"], e["brief"]) for e in unmet.load_unmet()}
-    # the top-plate switch's single-ended pedestal stays listed until that switch meets 1 LSB (issue 12);
-    # the bottom-plate sampler meets the brief's figure on a graded row at the brief's own limit (issue 10)
-    assert any(f.startswith("pedestal_mv") for f, _ in entries)
+    """The figures the references are measured not to meet, each graded at the specification's limit."""
+    graded = {(lab, fig) for e in unmet.load_unmet() for lab in e.get("graded", {}).get("labs", [])
+              for fig in e["graded"]["figures"]}
+    # the top-plate switches' single-ended pedestal, before and after layout, at 1 LSB of each block
+    for lab in ("lab4", "lab9"):
+        assert (lab, "pedestal_mv") in graded
+    for lab in ("lab7", "lab9_layout"):
+        assert (lab, "post_pedestal_mv") in graded
+    assert ("lab8", "area_um2") in graded  # the whole bottom-plate block against 2500 um2
+    # the bottom-plate sampler meets the specification's pedestal differentially, at its own limit
     row = spec.row_spec(labs.get("lab8"), "pedestal_diff_mv")
     brief = spec.load_reference()["rows"]["pedestal"]["brief_limit"]
     assert (row.op, row.limit, row.unit) == ("<=", brief, "mV")
-    # issue 9: the switched-bulk reference meets the brief's Ron flatness (10 %) at every PVT point before and
-    # after layout (blocks/bootstrap33/datasheet.md), so it left the list; the booster's n-well joined it
-    assert not any(f == "ron_variation_pct" for f, _ in entries)
+    # the switched-bulk reference meets Ron flatness at 10 % at every PVT point before and after layout
+    assert not any(fig.endswith("ron_variation_pct") for _, fig in graded)
     nwell = next(e for e in unmet.load_unmet() if e["figure"].startswith("nwell_forward_bias_v"))
     assert nwell["limit"]["value"] == 0.3 and "0.561" in nwell["measured"]
+    # what is not built yet: the gate shield check of the layouts of labs 8 and 9
+    assert any(e.get("built") is False and "shield" in e["figure"] for e in unmet.load_unmet())
 
 
 def test_a_malformed_list_is_an_error_not_an_empty_one(tmp_path, monkeypatch):
@@ -58,15 +71,18 @@ def test_release_is_refused_while_a_row_is_listed(tmp_path, monkeypatch):
 
 
 def test_make_release_stops_before_tagging():
-    if not unmet.load_unmet():
-        pytest.skip("nothing unmet: the release would go ahead")
+    """The list is checked before the tag, and `lodge unmet --release` refuses while the list holds a row (one
+    listed row refuses, an empty list allows: test_release_is_refused_while_a_row_is_listed)."""
     run = subprocess.run(["make", "-n", "release", "TAG=v0-test"], cwd=REPO, capture_output=True, text=True)
     lines = run.stdout.splitlines()
     check = next(i for i, l in enumerate(lines) if "unmet --release" in l)
     tag = next(i for i, l in enumerate(lines) if "git tag" in l)
     assert check < tag
     real = subprocess.run([str(REPO / ".venv" / "bin" / "lodge"), "unmet", "--release"], capture_output=True, text=True)
-    assert real.returncode == 1 and "release refused" in real.stderr
+    if unmet.load_unmet():
+        assert real.returncode == 1 and "release refused" in real.stderr
+    else:
+        assert real.returncode == 0
 
 
 def test_ci_summary_prints_the_list_last(monkeypatch, tmp_path):

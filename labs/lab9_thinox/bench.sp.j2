@@ -2,5 +2,13 @@
     supply and the span; lodge.labs.lab4). On the schematic the block writes its well junctions from the
     drawn well areas (blocks/thinox18/sampler.sp.j2, sz.wells); on an extracted netlist (lab9_layout) Magic
     has already extracted the same wells as capacitances (p-wells to the deep n-well, the bt n-well and the
-    deep n-well to the substrate), so nothing is added there: a junction added again would count twice. -#}
+    deep n-well to the substrate), so nothing is added there: a junction added again would count twice.
+    The kT/C noise deck (the bench "ktc_noise", a second stage sized from the static bench) is its own
+    template, noise.sp.j2, with the same sampler; its digest is written after lab 4's benches so that the
+    measurement cache, keyed on the first stage's decks, follows it too. -#}
+{% if "ktc_noise" in benches %}
+{% include noise_template %}
+{% else %}
 {% include "lab4_bootstrap/bench.sp.j2" %}
+* Stage 2 of this condition, the kT/C noise deck, is written from {{ noise_template }} (sha256 {{ noise_template_sha256 }}).
+{% endif %}

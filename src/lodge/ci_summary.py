@@ -1,8 +1,14 @@
 """One-screen CI summary from the reports the test suite wrote under build/test/.
 
-For every lab: the reference's rows of the brief's table (figure, corner, measured, limit, brief figure,
-PASS/FAIL) and its wall time; for every planted fault in tests/cases/planted.yaml: the row that must catch
-it, its value and whether it was caught. Exit 1 if a reference row fails or a planted fault is missed.
+Verdicts, each on what was measured, never on what is missing:
+- the frozen table: every row's limit equals the specification's figure (an eased row fails);
+- every lab's reference report must be there (a missing one fails). A reference row passes, or fails with a
+  measured value where spec/unmet.yaml lists it (UNMET); an unmeasured row (no value: a tool failure, ERROR)
+  is never a pass and never UNMET; a failing row not listed fails; a listed row that passes fails too (the
+  list has gone stale: the figure is met and leaves it);
+- every planted fault in tests/cases/planted.yaml must have its report, with no tool error, and its named row
+  measured and failing at every condition graded (caught); an unmeasured row is not caught.
+Exit 1 unless every verdict holds. The list of figures not yet met is printed last.
 """
 import json
 import re
@@ -11,19 +17,24 @@ from pathlib import Path
 
 import yaml
 
+from .labs import LAB_IDS
 from .paths import CASES, REPO
 from .spec import load_reference
-from .unmet import listed
+from .unmet import print_unmet, row_state
 
 TEST_OUT = REPO / "build" / "test"
+# Every lab's reference report the test suite writes (folder under TEST_OUT), and lab 8's layout reference
+# (`lodge layout lab8`), which the suite writes beside its circuit reference.
+REFERENCES = [(lab, "reference") for lab in LAB_IDS] + [("lab8", "layout_reference")]
 
 
 def _report(lab: str, case: str):
+    """(report.json as a dict, wall time in s) or (None, None) when the suite wrote no report there."""
     path = TEST_OUT / lab / case / "report.json"
     if not path.exists():
         return None, None
-    md = (path.parent / "report.md").read_text()
-    wall = re.search(r"^Wall time: ([0-9.]+) s", md, re.M)
+    md = path.parent / "report.md"
+    wall = re.search(r"^Wall time: ([0-9.]+) s", md.read_text(), re.M) if md.exists() else None
     return json.loads(path.read_text()), float(wall.group(1)) if wall else None
 
 
@@ -37,56 +48,80 @@ def _margin(r) -> float:
     return r["limit"] - r["value"] if r["op"] == "<=" else r["value"] - r["limit"]
 
 
-def summarize(stream=sys.stdout) -> bool:
+def planted_state(report: dict | None, row: str) -> tuple[str, dict | None]:
+    """('caught' | why not, the first named row): caught only when the report exists without a tool error and
+    the named row is measured and failing at every condition it was graded at."""
+    if report is None:
+        return "not run", None
+    rows = [r for r in report.get("rows", []) if r["figure"] == row]
+    first = rows[0] if rows else None
+    if report.get("status") == "ERROR":
+        return "ERROR (tool failure)", first
+    if not rows:
+        return f"no row {row}", None
+    if any(r["value"] is None for r in rows):
+        return "ERROR (row not measured)", first
+    if any(r["pass"] for r in rows):
+        return "MISSED", next(r for r in rows if r["pass"])
+    return "caught", first
+
+
+def _frozen(stream) -> bool:
     ok = True
-    print("== Frozen specification (spec/reference.yaml) ==", file=stream)
+    print("== Frozen specification (spec/reference.yaml): every limit the specification's figure ==", file=stream)
     for key, row in load_reference()["rows"].items():
-        print(f"{key:<14} brief {row['brief'][:44]:<44} frozen {row['op']} {row['limit']:g} {row['unit']}"
-              + (" (revised)" if row["limit"] != row["brief_limit"] else ""), file=stream)
-    print("\n== References (short form): each lab, then its rows that carry a brief figure (worst corner) ==",
-          file=stream)
-    for lab_dir in sorted(p for p in TEST_OUT.glob("lab*") if p.is_dir()):
-        report, wall = _report(lab_dir.name, "reference")
-        if report is None:
-            continue
-        rows = report["rows"]
-        passed = sum(r["pass"] for r in rows)
-        # a failing row that spec/unmet.yaml lists for this lab and condition is a known unmet figure
-        unmet_rows = [r for r in rows if not r["pass"] and listed(lab_dir.name, r["figure"], r["corner"])]
-        ok &= passed + len(unmet_rows) == len(rows)
-        least = min((r for r in rows if r["limit"]), key=lambda r: _margin(r) / abs(r["limit"]), default=rows[0])
-        verdict = "PASS" if passed == len(rows) else ("PASS but unmet" if passed + len(unmet_rows) == len(rows)
-                                                      else "FAIL")
-        print(f"{lab_dir.name:<5} {verdict} {passed}/{len(rows)} rows"
-              f"{f' ({len(unmet_rows)} listed in spec/unmet.yaml)' if unmet_rows else ''} in {_cell(wall)} s; "
-              f"least relative margin {least['figure']} {least['corner']} {_cell(least['value'])} {least['op']} "
-              f"{_cell(least['limit'])} {least['unit']}", file=stream)
-        worst = {}
-        for r in rows:
-            if r["brief"] and r["corner"] != "-" or not r["pass"] or r["figure"].startswith(("drc", "lvs", "area")):
-                if r["figure"] not in worst or _margin(r) < _margin(worst[r["figure"]]):
-                    worst[r["figure"]] = r
-        for r in worst.values():
-            state = "PASS" if r["pass"] else ("UNMET" if listed(lab_dir.name, r["figure"], r["corner"]) else "FAIL")
-            print(f"      {r['figure'][:30]:<30} {r['corner']:<3} {_cell(r['value']):>10} {r['op']} "
-                  f"{_cell(r['limit']):<8} {r['unit']:<6} brief: {(r['brief'] or '-')[:30]:<30} "
-                  f"{state}", file=stream)
+        eased = row["limit"] != row["brief_limit"]
+        ok &= not eased
+        print(f"{key:<14} specification {row['brief'][:44]:<44} graded {row['op']} {row['limit']:g} {row['unit']}"
+              + ("  EASED: FAIL" if eased else ""), file=stream)
+    return ok
+
+
+def _reference(lab: str, case: str, stream) -> bool:
+    report, wall = _report(lab, case)
+    name = f"{lab}/{case}"
+    if report is None:
+        print(f"{name:<22} MISSING: the suite wrote no reference report", file=stream)
+        return False
+    rows = report.get("rows", [])
+    if report.get("status") == "ERROR" or not rows:
+        print(f"{name:<22} ERROR: {report.get('error') or 'no row graded'}", file=stream)
+        return False
+    states = [row_state(lab, r["figure"], r["corner"], r["value"], r["pass"]) for r in rows]
+    bad = [s for s in states if s not in ("PASS", "UNMET")]
+    counts = ", ".join(f"{states.count(s)} {s}" for s in ("PASS", "UNMET", "FAIL", "ERROR", "STALE") if s in states)
+    least = min([r for r in rows if r["limit"]] or rows, key=lambda r: _margin(r) / (abs(r["limit"]) or 1.0))
+    print(f"{name:<22} {'FAIL' if bad else 'PASS'} {len(rows)} rows ({counts}) in {_cell(wall)} s; least relative "
+          f"margin {least['figure']} {least['corner']} {_cell(least['value'])} {least['op']} {_cell(least['limit'])} "
+          f"{least['unit']}", file=stream)
+    worst = {}
+    for r, state in zip(rows, states):
+        if r["brief"] or state != "PASS" or r["figure"].startswith(("drc", "lvs", "area")):
+            if r["figure"] not in worst or _margin(r) < _margin(worst[r["figure"]][0]):
+                worst[r["figure"]] = (r, state)
+    for r, state in worst.values():
+        print(f"      {r['figure'][:30]:<30} {r['corner']:<14} {_cell(r['value']):>10} {r['op']} "
+              f"{_cell(r['limit']):<8} {r['unit']:<6} specification: {(r['brief'] or '-')[:30]:<30} {state}",
+              file=stream)
+    return not bad
+
+
+def summarize(stream=sys.stdout) -> bool:
+    ok = _frozen(stream)
+    print("\n== References (short form): each report, then its rows that carry a figure of the specification "
+          "(worst condition) ==", file=stream)
+    for lab, case in REFERENCES:
+        ok &= _reference(lab, case, stream)
     print("\n== Planted faults ==", file=stream)
     for p in yaml.safe_load((CASES / "planted.yaml").read_text()):
         report, wall = _report(p["lab"], p["case"])
-        if report is None:
-            print(f"{p['lab']:<5} {p['case']:<26} {p['row']:<28} not run", file=stream)
-            ok = False
-            continue
-        rows = [r for r in report["rows"] if r["figure"] == p["row"]]
-        caught = bool(rows) and not any(r["pass"] for r in rows)
-        ok &= caught
-        r = rows[0] if rows else {"value": None, "op": "", "limit": None}
-        print(f"{p['lab']:<5} {p['case']:<26} {p['row']:<28} {_cell(r['value']):>10} {r['op']} {_cell(r['limit']):<8} "
-              f"{'caught' if caught else 'MISSED'} ({_cell(wall)} s)", file=stream)
+        state, r = planted_state(report, p["row"])
+        ok &= state == "caught"
+        r = r or {"value": None, "op": "", "limit": None}
+        print(f"{p['lab']:<11} {p['case']:<26} {p['row']:<28} {_cell(r['value']):>10} {r['op']} "
+              f"{_cell(r['limit']):<8} {state} ({_cell(wall)} s)", file=stream)
     print("", file=stream)
-    from .unmet import print_unmet
-    print_unmet(stream)  # last: what the brief asks that no design meets yet (spec/unmet.yaml)
+    print_unmet(stream)  # last: what the specification asks that no design meets yet (spec/unmet.yaml)
     return ok
 
 

@@ -142,7 +142,6 @@ def bootstrap33(out_dir: Path) -> list[str]:
     figures = [r["figure"] for r in lab4.LAB.row_data()]
     circuit = pre.param_values
     wells = post.pre_post["wells"] or {}
-    ron = max(r.value for (f, _), r in {**a, **b}.items() if f == "ron_variation_pct" and r.value is not None)
     # The booster's n-well: shown against the p-well's 0.3 V, not a graded row (spec/unmet.yaml)
     nwell = {c: tuple(f"{res.data['nwell_forward_bias'][0]:.3f}" if "nwell_forward_bias" in res.data else "—"
                       for res in (post.pre_post["pre"].get(c), post.pre_post["post"].get(c)) if res is not None)
@@ -158,8 +157,6 @@ def bootstrap33(out_dir: Path) -> list[str]:
         "Magic) are the kit's pw2dn / ps2dn cards at the drawn areas: "
         + ", ".join(f"{k} {v:g}" for k, v in wells.items()) + " (um2, um). Design: docs/hand-analysis.md section 10.",
         "", "## Worst case and margin, pre- and post-layout", ""] + summary_lines(figures, a, b) + [
-        "", f"The brief's own Ron flatness, <= 10 %: **{'met' if ron <= 10 else 'not met'}** (worst {ron:.2f} % over "
-        "every condition before and after layout; the frozen limit stays 20 %).",
         f"The booster's n-well (bt) forward bias, shown against the same 0.3 V, is "
         f"**{'met' if nw and max(nw) <= 0.3 else 'not met'}**: {min(nw):.3f} to {max(nw):.3f} V (MCP's vdd source at "
         "the start of hold; docs/hand-analysis.md section 10.6)." if nw else ""] + unmet_lines("bootstrap33") + [

@@ -14,18 +14,20 @@ from . import labs
 from .errors import LodgeError
 from .grade import grade, stderr_progress
 from .paths import CASES, REPO
-from .unmet import listed
+from .unmet import row_state
 
 
 def verdict(lab_id: str, report) -> str:
-    if getattr(report, "error", None):
+    """ERROR (a tool failure or nothing graded), PASS, PASS but unmet (every failing row measured and listed
+    in spec/unmet.yaml, none listed that passes) or FAIL; as CI's summary judges a reference."""
+    if getattr(report, "error", None) or not report.rows:
         return "ERROR"
-    failing = [r for r in report.rows if not r.passed]
-    if not failing:
+    states = {row_state(lab_id, r.figure, r.corner, r.value, r.passed) for r in report.rows}
+    if states == {"PASS"}:
         return "PASS"
-    if all(listed(lab_id, r.figure, r.corner) for r in failing):
+    if states <= {"PASS", "UNMET"}:
         return "PASS but unmet"
-    return "FAIL"
+    return "ERROR" if "ERROR" in states else "FAIL"
 
 
 def _runs(lab) -> list[str]:
@@ -74,9 +76,11 @@ def run_demo(corners, short: bool, out_root: Path | None = None, pvt: bool = Fal
     for lab_id in labs.LAB_IDS:
         try:
             jobs += [(lab_id, command) for command in _runs(labs.get(lab_id))]
-        except LodgeError as exc:
-            print(f"[demo] {lab_id}: skipped ({exc})", flush=True)
-    done = {}
+        except LodgeError as exc:  # a lab that does not load fails the demo, it is never left out
+            print(f"[demo] {lab_id}: FAIL, the lab does not load ({exc})", flush=True)
+            jobs.append((lab_id, "load"))
+    done = {(lab_id, "load"): (f"| {lab_id} | - | FAIL: does not load | - | - | - |", False)
+            for lab_id, command in jobs if command == "load"}
     for stage in ("grade", "layout"):
         todo = [j for j in jobs if j[1] == stage]
         with ThreadPoolExecutor(max_workers=max(1, len(todo))) as pool:

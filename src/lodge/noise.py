@@ -226,3 +226,94 @@ def expected_jitter_snr_db(fin_hz: float, tau_s: float, n: int, excluded_bins: i
     excluded_bins of the n/2 bins from the noise: the excluded bins carry their share of white noise."""
     base = -20.0 * math.log10(2.0 * math.pi * fin_hz * tau_s)
     return base - 10.0 * math.log10(1.0 - 2.0 * excluded_bins / n)
+
+
+# ---------------------------------------------------------------- windowed noise source (lab 9)
+def interpolated_source_rc_variance_ratio(nt_over_tau: float) -> float:
+    """Variance of a single-pole RC (time constant tau) driven by a white source written as a PWL through
+    independent Gaussian values of rms NA a step NT apart (linear interpolation between them, sized by
+    white_source_amplitude: its low-frequency density is that of held steps, NA^2 NT two-sided), read at
+    one of the source's points, over kT/C.
+
+    Exact for the RC: across one step the output obeys y_{k+1} = a y_k + b0 u_k + b1 u_{k+1} with x = NT/tau,
+    a = exp(-x), b1 = 1 - (1 - a)/x, b0 = (1 - a)/x - a (the response to a ramp). Stationary at a point:
+    var = NA^2 [b1^2 + (a b1 + b0)^2 / (1 - a^2)], and kT/C = NA^2 x / 2. About 1 - x/2 for small x (the
+    same as held steps read half a step in): 0.9516 at NT = tau/10, 0.9754 at tau/20."""
+    x = float(nt_over_tau)
+    if not (x > 0 and math.isfinite(x)):
+        raise ValueError("NT/tau must be a positive number")
+    if x < 1e-4:  # the closed form loses digits to cancellation; its series is exact to x^2 here
+        return 1.0 - x / 2.0 + x * x / 6.0
+    a = math.exp(-x)
+    b1 = 1.0 - (1.0 - a) / x
+    b0 = (1.0 - a) / x - a
+    return (b1 ** 2 + (a * b1 + b0) ** 2 / (1.0 - a * a)) * 2.0 / x
+
+
+def windowed_noise_pwl(window_ends_fs, n_steps: int, nt_fs: int, na_v: float, seed: int) -> list:
+    """PWL points (t in s, v in V) of a seeded white noise source that is zero except in a window of n_steps
+    steps of nt_fs femtoseconds ending at each of window_ends_fs (integer femtoseconds, ascending): in each
+    window it runs from 0 at the window's start through n_steps independent Gaussian values of rms na_v
+    (numpy default_rng(seed), drawn in window order, so the same seed gives the same source), the last one
+    at the window's end, and back to 0 one step later. Linear between points (ngspice's PWL): one
+    breakpoint a step, where held steps need two. Times are whole femtoseconds, as pwl_text writes them."""
+    ends = [int(e) for e in window_ends_fs]
+    if n_steps < 1 or nt_fs < 1 or na_v < 0:
+        raise ValueError("need at least one step of at least 1 fs and a non-negative amplitude")
+    span = n_steps * nt_fs
+    if ends and ends[0] - span <= 0:
+        raise ValueError("the first window starts before t = 0")
+    if any(b - span <= a + nt_fs for a, b in zip(ends, ends[1:])):
+        raise ValueError("noise windows overlap")
+    values = np.random.default_rng(seed).standard_normal((len(ends), n_steps)) * na_v
+    pts = [(0.0, 0.0)]
+    for end, vals in zip(ends, values):
+        start = end - span
+        pts.append((start * 1e-15, 0.0))
+        pts += [((start + (j + 1) * nt_fs) * 1e-15, float(v)) for j, v in enumerate(vals)]
+        pts.append(((end + nt_fs) * 1e-15, 0.0))
+    return pts
+
+
+def ktc_capacitance_f(variance_v2: float, gain: float = 1.0, temp_k: float = T_ROOM) -> float:
+    """The capacitance whose kT/C equals a sampled noise variance referred to the input: C = kT g^2 / var,
+    g the gain from input to the sampled value (the variance over g^2 is the input-referred one). Zero,
+    negative or non-finite variance (a bench without noise) gives NaN, never a huge passing capacitance."""
+    if not (math.isfinite(variance_v2) and variance_v2 > 0.0 and math.isfinite(gain) and gain > 0.0):
+        return float("nan")
+    return BOLTZMANN * temp_k * gain ** 2 / variance_v2
+
+
+def step_corrected_capacitance_f(c_raw_f: float, r_ohm: float, nt_s: float, iterations: int = 50) -> float:
+    """A capacitance from kT/var (c_raw_f) corrected for the noise source's finite step: the source reads
+    interpolated_source_rc_variance_ratio(NT/(R C)) of kT/C, so C = c_raw ratio(NT/(R C)), solved by fixed
+    point (the ratio moves slowly with C: converged to 1e-12 in a few iterations for NT < tau). NaN stays NaN."""
+    if not (math.isfinite(c_raw_f) and c_raw_f > 0):
+        return float("nan")
+    if not (r_ohm > 0 and nt_s > 0):
+        raise ValueError("need a positive resistance and step")
+    c = c_raw_f
+    for _ in range(iterations):
+        new = c_raw_f * interpolated_source_rc_variance_ratio(nt_s / (r_ohm * c))
+        if abs(new - c) <= 1e-12 * c:
+            return new
+        c = new
+    return c
+
+
+def settled_fraction(lead_s: float, tau_s: float) -> float:
+    """Share of its stationary variance an RC output reaches lead_s after a white source starts from a quiet
+    node: 1 - exp(-2 lead/tau)."""
+    if not (lead_s >= 0 and tau_s > 0):
+        raise ValueError("need lead >= 0 and tau > 0")
+    return 1.0 - math.exp(-2.0 * lead_s / tau_s)
+
+
+def symmetric_probe_resistance(drop_plus_v: float, drop_minus_v: float, current_a: float) -> float:
+    """Small-signal resistance at an operating point from the drops a probe of +I and of -I cause (the
+    node's fall when +I is drawn from it, and its fall, negative, when -I is): (drop+ - drop-) / (2 I). A
+    resistance whose drop bends with the current, V = R0 I + a I^2, gives R0 exactly; one probe alone gives
+    R0 + a I."""
+    if not current_a > 0:
+        raise ValueError("the probe current must be positive")
+    return (drop_plus_v - drop_minus_v) / (2.0 * current_a)

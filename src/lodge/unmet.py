@@ -1,5 +1,6 @@
-"""spec/unmet.yaml: the one list of figures not yet met (figure, block, brief's figure, limit, measured
-value, issue). CI prints it; `make release` refuses to tag while it holds an entry."""
+"""spec/unmet.yaml: the one list of figures not yet met and of what the specification asks that is not built yet
+(figure, block, the specification's figure, limit, measured value, the work that should meet it). CI prints it;
+`make release` refuses to tag while it holds an entry."""
 import sys
 
 import yaml
@@ -52,14 +53,27 @@ def listed(lab_id: str, figure: str, condition: str) -> dict | None:
     return None
 
 
+def row_state(lab_id: str, figure: str, condition: str, value, passed: bool) -> str:
+    """A reference row's state: PASS; UNMET (measured, failing, listed here); ERROR (not measured: a tool
+    failure is never a verdict on the design, listed or not); STALE (listed but passing: the figure is met
+    and its entry must go); FAIL (failing, not listed)."""
+    entry = listed(lab_id, figure, condition)
+    if value is None:
+        return "ERROR"
+    if passed:
+        return "STALE" if entry else "PASS"
+    return "UNMET" if entry else "FAIL"
+
+
 def print_unmet(stream=sys.stdout) -> int:
     entries = load_unmet()
     print(f"== Figures not yet met (spec/unmet.yaml): {len(entries)} ==", file=stream)
     for e in entries:
         lim = e["limit"]
         measured = " ".join(str(e["measured"]).split())
-        print(f"- {e['figure']} [{e['block']}]: brief {e['brief']}; limit {lim['op']} {lim['value']:g} {lim['unit']}",
-              file=stream)
+        kind = "not built yet" if e.get("built") is False else "graded, UNMET"
+        print(f"- {e['figure']} [{e['block']}] ({kind}): specification {e['brief']}; limit {lim['op']} "
+              f"{lim['value']:g} {lim['unit']}", file=stream)
         print(f"    measured: {measured}", file=stream)
         print(f"    to be met by: {e['issue']}", file=stream)
     return len(entries)

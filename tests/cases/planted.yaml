@@ -41,6 +41,7 @@
 - {lab: lab9, case: wrong_small_boost, row: sfdr_db}
 - {lab: lab9, case: wrong_small_boost, row: ron_variation_pct}
 - {lab: lab9, case: wrong_bulk_grounded, row: gate_stress_vgb_v}
+- {lab: lab9, case: wrong_small_hold, row: hold_cap_ktc_ff}
 - {lab: lab9_layout, case: wrong_switch_width, row: lvs_match}
 - {lab: lab9_layout, case: wrong_open_gate, row: lvs_match}
 - {lab: lab9_layout, case: wrong_short, row: lvs_match}

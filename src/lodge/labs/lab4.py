@@ -130,6 +130,12 @@ class Lab4(Lab):
         ron = np.array(ron)
         ped = held_level_values(t, out, splan["level_periods"]) - levels
         res.figures["ron_variation_pct"] = measure.ron_variation_pct(levels, ron, lo, hi)
+        # The specification's pedestal: the largest |held - input| over the levels, signed values beside it;
+        # its departure from the straight line through the end points is the extra row beside it.
+        worst = int(np.argmax(np.abs(ped)))
+        res.figures["pedestal_mv"] = 1e3 * abs(ped[worst])
+        res.extras["pedestal_mv"] = {"level_v": float(levels[worst]),
+                                     "signed_mv_at_v": ", ".join(f"{1e3 * p:+.3f} at {v:g}" for v, p in zip(levels, ped))}
         res.figures["pedestal_nonlinearity_mv"] = 1e3 * measure.endpoint_nonlinearity(levels, ped)
         res.data.update(levels=levels, ron=ron, pedestal=ped)
 
@@ -272,9 +278,9 @@ class Lab4(Lab):
                       "|---|---|---|---|"]
             for c, (v, at) in nw.items():
                 lines.append(f"| {c} | {v:.3f} | {at['junction']} | {at['bench']} {at['time_ns']} ns, {at['phase']} |")
-        lines += ["", "The pedestal is an offset plus a gain error (both removed by the pseudo-differential pair "
-                  "or by calibration); the graded figure is its departure from the straight line through its "
-                  "end points (frozen pedestal row, reason in spec/reference.yaml)."]
+        lines += ["", "The pedestal row grades the largest |held - input| over the levels (the specification's "
+                  "definition); the nonlinearity row beside it grades its departure from the straight line "
+                  "through its end points, the part an offset and gain calibration would not remove."]
         return "\n".join(lines)
 
 

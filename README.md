@@ -19,8 +19,13 @@ through `lodge layout`), full form, at every process corner at the lab's nominal
 brief's tt, ss, ff; sf and fs where a lab grades them), and writes `build/demo/summary.md` with a report per
 lab. The sign-off sweep of the three blocks (45 PVT points each, before and after layout) is `make signoff`,
 which rewrites the blocks' datasheets (`lodge demo --pvt` grades the same sweep without them). `.ci/run` runs
-`make test` (every lab's short form) and prints a one-screen summary: each reference's rows that carry a
-brief figure, every planted fault and the row that caught it, and the figures not yet met.
+`make test` (every lab's short form) and prints a one-screen summary (`lodge.ci_summary`): the frozen table
+(an eased row fails), each reference's rows that carry a figure of the specification, every planted fault and
+the row that caught it, and, last, the figures not yet met. It fails on a missing reference report, a row not
+measured (a tool failure is never a pass, never UNMET and never a caught fault), a failing row that
+`spec/unmet.yaml` does not list, a listed row that passes, and a planted fault not caught by a measured row.
+`tests/test_pinned.py` holds every limit, condition set, Monte Carlo seed count, simulator option and
+extraction and DRC setting against values written in the test from the specification: an easing fails it.
 
 Stack (pinned in `requirements.txt`; every package the brief names is served by PyPI here, none replaced):
 Python 3.11, jinja2 3.1.6, numpy 2.4.6, scipy 1.17.1, pytest 9.2.0, spicelib 1.6.4, PyYAML 6.0.5,
@@ -95,8 +100,9 @@ generated from the spec between `<!-- lodge:... -->` markers: `make handouts` re
 `build/student-pack/`: the grader, the labs' benches, specs and handouts and the frozen spec, without
 tests/cases, datasheets, the hand analysis or spec/unmet.yaml.
 
-**Figures not yet met.** `spec/unmet.yaml` lists every figure of the brief or of a block's spec not yet
-met (figure, block, the brief's figure, limit, measured value, the issue that should meet it). CI prints it
+**Figures not yet met.** `spec/unmet.yaml` lists every figure of the specification or of a block's spec not
+yet met, and every row, block, bench or fault of the specification not yet built (figure, block, the
+specification's figure, limit, measured value, the work that should meet it). CI prints it
 at the end of its summary; `make release TAG=vX.Y` refuses to tag while it holds an entry.
 
 ## The labs
@@ -121,12 +127,14 @@ measurement cache does not already hold):
 
 | block | area (um2) | SFDR (dB, >= 66) | Ron variation (%) | hold feedthrough (mV pk-pk) | worst oxide stress (V) / rating |
 |---|---|---|---|---|---|
-| bootstrap33, 3.3 V thick oxide, switched bulk (labs 4, 7) | 1318 | 69.95 (fs 3.0 V 125 C) | 4.82 (frozen limit 20, brief 10: met) | 0.056 | 4.23 / 5.0 |
-| bottomplate33, 3.3 V fully differential bottom-plate (lab 8) | 4313 | 68.35 differential (fs 3.0 V -40 C) | — (input switch as block 1) | 0.136 | 4.06 / 5.0 |
+| bootstrap33, 3.3 V thick oxide, switched bulk (labs 4, 7) | 1318 | 69.95 (fs 3.0 V 125 C) | 4.82 (limit 10: met) | 0.056 | 4.23 / 5.0 |
+| bottomplate33, 3.3 V fully differential bottom-plate (lab 8) | 4313 (limit 2500: unmet) | 68.35 differential (fs 3.0 V -40 C) | — (input switch as block 1) | 0.136 | 4.06 / 5.0 |
 | thinox18, 1.8 V thin oxide (labs 9, 9_layout) | 1546 | 66.43 (fs 1.62 V 125 C) | 9.55 (limit 10) | 0.282 | 1.92 at <= 1.80 V; 2.05 at 1.95 V (unmet) / 1.95 |
 
-Figures a block does not meet are in `spec/unmet.yaml` with their measured values (the top-plate switch's
-single-ended pedestal, met only differentially by the bottom-plate block; the 3.3 V booster's n-well forward bias; the 1.8 V block at its 1.95 V supply). A listed figure that fails in a reference's report is printed as UNMET by CI; any
+Figures a block does not meet are in `spec/unmet.yaml` with their measured values (the top-plate switches'
+single-ended pedestal of both blocks, met only differentially by the bottom-plate block; the bottom-plate block's
+area against 2500 um2 for the whole block; the 3.3 V booster's n-well forward bias; the 1.8 V block at its 1.95 V
+supply), and so is what is not built yet (the gate-shield check of the layouts of labs 8 and 9). A listed figure that fails in a reference's report is printed as UNMET by CI; any
 other failing row fails the build.
 
 The frozen reference specification (brief's table, frozen limits, reasons) is `spec/reference.yaml`,
@@ -143,7 +151,8 @@ and layout writers loaded by path), `layout/` (drawing primitives, Magic writer,
 connectivity checks, the block-generic flow). Every bench of one lab at one condition runs in one ngspice
 process (one model load), except where a lab splits a condition into independent decks run side by side
 (lab 5's noise runs, lab 6's samplers: measured faster than one long circuit, extra loads counted in
-`make bench`); conditions run in parallel. Generated files (decks, raw waveforms, GDS, extraction
+`make bench`) or sizes a second stage from the first one's results (lab 5's clocked noise decks; lab 9's
+kT/C noise deck, sized from its static bench's Ron); conditions run in parallel. Generated files (decks, raw waveforms, GDS, extraction
 netlists, reports) go under `build/`, which git ignores.
 
 ## Benchmark (`make bench`, writes `build/bench.md`)

@@ -12,8 +12,8 @@ tt) as the hand analysis's parameters; every other number follows from them by h
 | hold_cap | >= 13 fF | >= 13.0 fF | C inferred from measured sampled noise, kT/v_n^2 (lab 5) | confirmed (13.03 fF) |
 | settling | 0.5 LSB in 50 ns | <= 0.977 mV | error at the start of the sampling edge after a 2 V step | confirmed |
 | sfdr | >= 66 dB, bootstrapped | >= 66 dB | SFDR of held samples, N = 128, M = 63 | confirmed |
-| pedestal | <= 1 LSB | <= 1.953 mV | lab 3: max abs pedestal with dummies, and MC mean + 3 sigma; lab 4: pedestal's departure from its end-point line | revised definition for the bootstrapped switch (section 6) |
-| ron_variation | <= 10 % | <= 20 % | (max - min)/min of Ron over 0.5-2.5 V | revised: body effect (section 5); the switched-bulk reference meets the brief's 10 % (section 10.1) |
+| pedestal | <= 1 LSB | <= 1.953 mV | max abs(held - input) over the DC levels (labs 3, 4, 7; lab 8 differential), and MC mean + 3 sigma; the departure from the end-point line is an extra row beside it (labs 4, 7, 9), never in its place | the specification's definition; the top-plate switch of labs 4 and 7 does not meet it (spec/unmet.yaml) |
+| ron_variation | <= 10 % | <= 10 % | (max - min)/min of Ron over 0.5-2.5 V | the specification's figure: a 20 % limit once set from the body effect of a grounded bulk (section 5) was an easing and is withdrawn; the switched-bulk reference meets 10 % (section 10.1) |
 | jitter_snr | within 1 dB of 50.2 dB | <= 1.0 dB | abs(SNR - formula) at tau = 100 ps | confirmed (50.23 dB) |
 | area | <= 2500 um2 | <= 2500 um2 | drawn bounding box of the laid-out sampler | confirmed (capacitors 500 um2 of it) |
 
@@ -77,7 +77,7 @@ read 45 ns into hold; two periods are simulated before the record so that the bo
 SFDR is the tone over the largest other bin (DC excluded); SNR excludes DC, the tone and its first seven
 harmonics; SNDR excludes only DC and the tone.
 
-## 5. Ron flatness of a bootstrapped thick-oxide nfet (row ron_variation, revised)
+## 5. Ron flatness of a bootstrapped thick-oxide nfet (row ron_variation)
 
 Kit Vth(Vsb) of nfet_g5v0d10v5: 0.838 V at 0, **0.951 V at 0.5 V, 1.245 V at 2.5 V** (fit: Vth0 = 0.837 V,
 gamma = 0.40 V^0.5, 2 phi_F = 0.53 V). The nfet sits in the p-substrate, so its bulk stays at 0 V while
@@ -92,7 +92,8 @@ span. In the square law Ron is proportional to 1 / (Vgs - Vth), so
 
 The brief's 10 % cannot be met by any gate drive within the oxide rating while the bulk is grounded
 (a deep-n-well isolated p-well tied to the source would remove the body effect; it is out of this
-term's scope). The frozen limit is **20 %**: just above the reference booster's body-effect floor. The
+term's scope). A limit of 20 % was once frozen here, just above that booster's body-effect floor: it eased
+the specification's row and is withdrawn (the row is graded at 10 %). The grounded-bulk
 simulated reference measures 15.6 % (tt), 17.0 % (ss), 14.3 % (ff) before layout and 16.3 %, 17.8 %,
 14.9 % after extraction (lab 7); the small-boost planted answer (boost capacitor / 10) measures about 1000 %.
 The layout adds about 16 fF from the boosted nodes to fixed ones (routing, the gate shield, the n-well on
@@ -105,8 +106,8 @@ from the hold node late in the track phase and Ron = (drop of v_hold) / 100 uA. 
 / min over the levels.
 
 Since issue 9 the reference is the switched-bulk sampler (section 10): the isolated p-well named above as the
-way out is drawn, and Ron varies 1.3 % (tt) to 1.95 % (worst of 45 PVT points): the brief's 10 % is met. The
-frozen 20 % stays as frozen; the figures above are the grounded-bulk design's and explain why it was set.
+way out is drawn, and Ron varies 1.3 % (tt) to 1.95 % (worst of 45 PVT points): the specification's 10 % is met,
+and is the graded limit. The figures above are the grounded-bulk design's; they show why it could not meet it.
 
 ## 6. Pedestal from charge injection (row pedestal)
 
@@ -128,15 +129,19 @@ Pseudo-differential pair (Monte Carlo, lab 3): both halves sample the same input
 differential pedestal is zero and what remains is mismatch. sigma(Vth) = 8.2 mV um / sqrt(W L) is 5.8 mV
 for the 4/0.5 NMOS; the dummies' and the MIM's mismatch add. The row holds |mean| + 3 sigma <= 1 LSB.
 
-Bootstrapped switch (lab 4), revised definition. With Vgs held near 2.9 V the channel charge is
+Bootstrapped switch (lab 4). With Vgs held near 2.9 V the channel charge is
 Cox W L (Vgs - Vth(Vin)) = 28 fC at 0.5 V and 24 fC at 2.5 V, and after turn-off the gate keeps falling
 from Vin + Vth to 0 through the overlap capacitance, which adds a charge proportional to Vin. So the
 pedestal is an offset (the simulation: -42 mV) plus a gain error (-10 mV over the span, 0.5 %),
 both linear in Vin to first order. Offset and gain error cancel in the pseudo-differential pair's common
 mode or are calibrated, and neither distorts. A top-plate switch of this size cannot bring the raw
-pedestal under 1 LSB (that is the bottom-plate sampler of next term). The frozen pedestal row therefore
-holds, for the bootstrapped switch, the pedestal's departure from the straight line through its values
-at 0.5 V and 2.5 V to 1 LSB: that curved remainder is what distorts. Simulated: 0.36 mV (tt).
+pedestal under 1 LSB (that is the bottom-plate sampler, lab 8). The pedestal row is graded as the
+specification defines it, the largest |held - input| over the DC levels, at 1 LSB; the top-plate switch fails
+it at every one of the 45 PVT points (39.3 to 48.0 mV before layout, 35.3 to 41.4 mV after) and it is listed
+in spec/unmet.yaml. Beside
+it, never in its place, a second row holds the pedestal's departure from the straight line through its values at
+0.5 V and 2.5 V to 1 LSB: that curved remainder is what distorts (0.09 to 0.25 mV before layout, 0.23 to 0.36 mV
+after, short form).
 
 ## 7. Gate-oxide stress (lab 4 gate_stress rows, lab 7 post_gate_stress rows): rating 5.0 V
 
@@ -205,8 +210,8 @@ Vgs = k VDD with k = Cb/(Cb + Cp); gate - in = 3.01 V at tt 3.3 V (k = 0.913). I
 (scaled from the kit's 216 ohm at W 10, Vgs 3.3 V). *Pre*: 376.1 ohm at 0.5 V, 378.9 at 1.5 V, 381.2 at
 2.5 V (tt, 100 uA probe). The first-order variation is zero; what remains, **1.3 % (tt) to 1.95 %
 (fs 3.0 V 125 C)** (*post* 3.3 % to 4.82 %: the layout's capacitance on the boosted nodes lowers k), comes from k moving with Vin (the reverse-biased junctions on the gate node shrink as Vin
-rises) and the probe's own drop. **The brief's 10 % is met at every PVT point, before and after layout**; the frozen 20 % stays as
-frozen (spec/reference.yaml), the brief's figure is shown beside it, and spec/unmet.yaml no longer lists it.
+rises) and the probe's own drop. **The specification's 10 % is met at every PVT point, before and after layout**, and
+it is the graded limit (spec/reference.yaml).
 
 The Ron probe is the frozen definition's 100 uA (lab 4 used 50 uA before; the code now follows the frozen
 text): 100 uA x 380 ohm = 38 mV, 2 % of the span, enough above the simulator's resolution and far from moving
@@ -610,9 +615,9 @@ first order. Common centroid is not used for the hold capacitors: a gradient of 
 area of 0.1 % across the block changes one CH against the other by 0.1 % and the differential pedestal by
 0.1 % of the 9.5 mV common-mode pedestal, 0.01 mV (0.005 LSB); the gain of each side does not depend on CH
 to first order (C_o/C). The pair that sets the differential pedestal, S2_p and S2_m, sits next to the axis,
-2.8 um apart (each at its ring's inner edge, the rings 1.4 um apart across the axis). Area: two samplers
-with the brief's switch and capacitors, each with S2, S3 and CT added: 5000 um2 (the brief's 2500 um2 per
-sampler); *measured* 150.8 x 28.6 um = 4313 um2 (CB drawn 26.2 x 9.34 um under the booster rows, the same
+2.8 um apart (each at its ring's inner edge, the rings 1.4 um apart across the axis). Area: the specification's
+2500 um2 holds for the whole block (a limit of 5000 um2, two samplers' worth, was an easing and is withdrawn);
+*measured* 150.8 x 28.6 um = 4313 um2 (CB drawn 26.2 x 9.34 um under the booster rows, the same
 0.5 pF; the LVS schematic carries the drawn W and L). DRC 0 on Magic's and KLayout's decks, LVS unique with
 sizes, six guard rings. Post-layout figures over all 45 conditions: `blocks/bottomplate33/datasheet.md`;
 what moved most: SFDR at fs 3.0 V -40 C (72.1 -> 68.4 dB: the extracted gate-net capacitance takes boost
@@ -640,8 +645,9 @@ and `labs/lab4_bootstrap/spec.yaml`):
 | kT/C bound (hold_cap) | >= 13.0 fF | >= 52.1 fF | 12 kT 2^20 / (1 V)^2 |
 | settling | <= 0.977 mV | <= 0.488 mV | 0.5 LSB |
 | sfdr | >= 66 dB | >= 66 dB | brief |
-| ron_variation | <= 20 % (body effect) | <= 10 % (brief's) | 13.5 |
-| pedestal (end-point NL) | <= 1.953 mV | <= 0.977 mV | 1 LSB |
+| ron_variation | <= 10 % | <= 10 % | the specification's, 13.5 |
+| pedestal (max abs held - input) | <= 1.953 mV | <= 0.977 mV | 1 LSB of this block |
+| pedestal end-point nonlinearity (extra row) | <= 1.953 mV | <= 0.977 mV | 1 LSB of this block |
 | hold_feedthrough | <= 0.977 mV | <= 0.488 mV | 0.5 LSB |
 | gate stress Vgs, Vgd, Vgb | <= 5.5 V | <= 1.95 V | kit device details, 13.1 |
 | drain stress Vds | (not graded) | <= 1.95 V | kit device details, 13.1 |
@@ -703,7 +709,8 @@ edge is Vin + Vcb - VDD + Vth(MPR), which the 1.95 V figure caps near Vin = 1.4 
 0.4 V keeps the input clear of the held well (pb = 0 in hold). kT/C <= Delta^2/12: C >= 12 kT 2^20 / (1 V)^2
 = **52.1 fF** at 300 K. The reference draws 0.5 pF (91 uV rms, 9.9 dB under quantisation): ten times the
 bound, because the distortion of the switched well scales with C_j(out-pb)/C_H (13.6). Row hold_cap_ktc_ff
-grades the drawn capacitance against the bound (lab 5's noise bench measures kT/C for the 3.3 V block).
+grades the hold node's capacitance measured from the sampler's own sampled noise against the bound, before and
+after layout (13.11), as lab 5 measures kT/C for the 3.3 V switch.
 
 ### 13.3 fs, settling
 
@@ -893,6 +900,7 @@ and MPR 10 um).
 | wrong_thick_booster | booster_topology 1: the 3.3 V booster's devices and widths, L 0.15 | gate_stress_vgb_v, gate_stress_vgd_v |
 | wrong_small_boost | c_boost_pf 0.04 (the reference's 0.4 shrunk tenfold) | sfdr_db, ron_variation_pct |
 | wrong_bulk_grounded | bulk_mode 1: MSW's bulk on vss | gate_stress_vgb_v |
+| wrong_small_hold | c_hold_pf 0.03, below the 52.1 fF bound | hold_cap_ktc_ff (33.8 fF measured at tt, 13.11) |
 
 Layout faults (lab9_layout, graded at tt: DRC and LVS catch them before any simulation): the switch drawn
 2 um wide (LVS property error), the gate link cut (LVS), in and out bridged in metal 1 (LVS), a via1 cut 0.14 um
@@ -907,3 +915,108 @@ before layout), ff 1.95 V 125 C (feedthrough before layout), sf 1.62 V 125 C (fe
 1.95 V 125 C (pfet forward bias after layout), sf 1.95 V -40 C and ff 1.95 V -40 C (well forward bias before and
 after layout); at the passing supplies the oxide rows' worst points, sf 1.80 V -40 C, fs 1.80 V -40 C and ss
 1.80 V -40 C; at 1.95 V (unmet) theirs, sf and ss at -40 C: 12 conditions.
+
+### 13.11 The hold capacitance from the sampled noise (row hold_cap_ktc_ff)
+
+The specification grades the hold capacitor by its noise (Sampling-switch lab set: specification, the labs'
+list, lab 5, "kT/C with a trnoise source sized from .noise", and its planted wrong answers, "hold capacitor
+below the kT/C bound (noise row)"). The row first graded the MIM as the netlist draws it, which is no
+measurement and misses the node's parasitics. It is now measured from the noise the sampler itself samples:
+the same X1 as lab 4's benches, the schematic before layout and the extracted R+C netlist after it (lab9_layout
+swaps it in as for every other row), so post_hold_cap_ktc_ff carries the extracted hold node.
+
+**The bench** (a second stage of each condition, sized from the first stage's static bench). ngspice's
+transient devices make no noise (the specification's opening paragraph), so a white Gaussian source in series
+with the sampler's input stands for the switch's thermal noise: density 4 k T Ron at the condition's
+temperature, rms NA = sqrt(2 k T Ron / NT) for values a step NT apart. Ron is the static bench's at 0.9 V, the
+noise bench's DC level (lab 4's 100 uA probe, 30-50 ns into the period). The source is written by Python as a
+PWL from numpy's default_rng with a fixed seed (9109, plus 1000 per further deck), zero except in a window
+before each sampling edge: an 8 tau lead-in, then 12 reads of the hold node 3 tau apart, the last at the start
+of the sampling edge (41 tau, 5.6 ns at tt), with tau = Ron C_plan, C_plan = max(C_H drawn, 52.1 fF), and NT =
+tau/8. The windows start no earlier than 15 ns into the period (5 ns after the clock rises); a design whose Ron
+C_plan exceeds 1.1 ns gets fewer reads a window, above 5.6 ns a shorter lead-in (5 tau at least), and above 9
+ns it cannot be measured and fails the row with that reason (its track phase is then under 5.6 tau). After the
+last window the same deck measures two more figures, in four periods without noise: the gain from input to the
+value read (the input at 0.9 V -10 mV, then +10 mV, read at the same instant of the period; a symmetric
+difference), and the switch's small-signal Ron at the level (+10 uA, then -10 uA drawn from the hold node from
+15 ns into the period to 1 ns before the sampling edge; the symmetric difference of the node under them). Not
+ngspice's TRRANDOM, which is seeded but runs through the whole period: at a step of 17 ps that is 5900 source
+steps a period against 328 in the window. Linear between the values rather than held steps: the same
+low-frequency density (NA^2 NT two-sided), one breakpoint a step instead of two; ngspice takes about 4.6 time
+steps for each breakpoint (measured on the tt deck), which sets the deck's cost.
+
+**Reads in track, not held values.** A source of fixed density cannot follow the channel as it turns off. A
+real channel's noise rises with its resistance R(t) as the gate falls, and equipartition leaves kT/C on the
+node when it freezes; the fixed source's share falls as Ron/R(t), and the node loses variance for as long as
+R(t) C is still short against the edge. Measured with the source running through the edge (300 samples each,
+NT = tau/20): at 0.5 pF the held values read 635 and 583 fF where the tracked ones read 539 and 475 fF (two
+seeds: the held variance 82-85 % of the tracked one), and at 30 fF the held values read **84.0 fF**, the tracked
+ones 32.6 fF: the held reading would pass a hold capacitor below the bound. The gate removes the overdrive in
+about 0.07 ns at tt (static bench, 0.9 V: from 2.50 V as the clock's fall ends to Vin + Vth, about 1.6 V),
+half of tau at 0.5 pF (lodge.noise.turn_off_variance_ratio gives 0.86 of kT/C for that) and seven tau at 30
+fF. The row therefore reads the hold node at the instant the sampling edge starts (the clock still at its top,
+the gate not yet moving): the last fully tracked value, whose variance is kT/C_node with the fixed source as
+with a real channel. It is referred to the input by the gain from input to that value, 1.00000 (the deck's
+own +-10 mV); the held gain, 0.9959 before layout and 0.9936 after (the static bench's pedestal slope), scales
+the held signal and the tracked noise alike and cancels when referred to the input, so it is shown, not
+applied. C_node = k T g^2 / var x (R_source / R_small-signal) x the step's correction below; the graded figure
+is C_node x 300 K / T (the bound is at 300 K: a hot node samples more noise, as lab 8's row, section 12.5).
+
+**Systematic errors**, each measured at tt before layout unless said:
+* the source's step: an RC driven by the interpolated source reads (2/x)[b1^2 + (a b1 + b0)^2/(1 - a^2)] of
+  kT/C at a source point (x = NT/tau, a = e^-x, b1 = 1 - (1 - a)/x, b0 = (1 - a)/x - a; about 1 - x/2): 0.9416
+  at tt, where NT/tau = 0.122. The figure is corrected by it with tau = Ron C_node (fixed point). On the
+  sampler, many seeds: 513.0 fF +- 1.6 % (8064 reads, NT = tau/8), 506.5 +- 1.6 % (8000, tau/10), 498.7 +- 2.2 %
+  (4000, tau/20): no trend beyond the statistics;
+* Ron at the level: the source is sized with the static bench's Ron, and the figure referred to the deck's
+  own small-signal Ron (a node of C reads kT R_source / (R C)). At tt 273.4 against 273.5 ohm (273.2 ohm with
+  a 1 uA probe, 273.3 ohm from the decay of a charge pulse, below); after layout 487.4 against 491.5 ohm
+  (491.2 ohm with 1 uA; the extraction adds 138 ohm of in column and 61 ohm of out column). Where they part,
+  the static bench's probe is the one that errs: a 2 pF hold capacitor on a 0.42 um switch (Ron C 4.9 ns)
+  reads 2293 ohm there, whose 100 uA probe drops 0.23 V and has not settled in its 20 ns, against 2450 ohm
+  small-signal and settled (2430 ohm from the charge pulse's decay); without the referral the figure read
+  2263 fF, with it 2130 fF;
+* stationarity: each window's lead-in gives 1 - e^-16 of the variance; the bench checks at least 4 measured tau;
+* the reads' spacing: successive reads correlate by e^-3 = 0.05 (measured lag-1: 0.04-0.07): 0.5 % fewer
+  effective samples;
+* the step cap: 2 ns in the noise deck (in the window the breakpoints set the step); against lab 4's 0.2 ns no
+  read moves by more than 0.007 uV (0.005 uV after layout), and the deck takes a fifth fewer time steps.
+
+**Statistics.** 1008 reads in the short form (84 windows of 12), 4032 in the full form (four decks side by
+side): the rms is known to 1/sqrt(2(N - 1)) = 2.23 % and 1.11 %, the figure to twice that, **4.46 % and 2.23 %**.
+The reference's margin is ten times; a design at the bound is read within 13 % (3 standard errors). Every
+condition and both sides of the layout draw the same seeds, so the conditions differ by their circuits, not by
+their draws (C_node 513.2, 513.7 and 512.8 fF at tt, ss 1.80 V -40 C and ff 1.95 V 125 C). The same run twice
+gives the same figures to the last bit.
+
+**Independent checks** (a 1 fC charge pulse into out, 3 ns before the sampling edge in track, and in hold).
+At 0.5 pF the pulse decays as one exponential (137.8 ps) from 1.983 mV: 504.2 fF, and 502.1 fF in hold; the
+noise reads 513.2 fF (1008 reads, 0.4 standard errors above) and 513.0 fF (8064 reads). At 30 fF drawn the
+pulse gives 33.3 fF in track and 32.2 fF in hold, the noise 33.8 fF (the planted case). The 2 pF design above:
+2000.6 fF by the pulse, 2130 fF by the noise (1008 reads) and 2087 fF +- 2.2 % (4000), 1.9 standard errors
+high. After layout (tt) the noise reads 540.7 fF (1008 reads, the seed of the short form) and 533 fF +- 2.2 %
+(4032), against 528.5 fF by the pulse in hold (the MIM, 24.5 fF of extracted routing on out, the switch's
+junction); the track pulse there is one exponential of 272 ps from 1.728 mV (579 fF), which disagrees with
+both: the extracted network is not a single pole in track, so the pulse check is made before layout only.
+The sim test takes the drawn 500 fF with at most 2 % of switch capacitance on it (a 3 x 0.15 um switch:
+junction, overlap, channel) and 3 standard errors either side: 433-578 fF.
+
+**Cost** (one core, on a shared machine at a load of 6-7 on 8 cores): the noise deck takes 16.7-19.1 s at tt,
+ss 1.80 V -40 C, ff 1.95 V 125 C and fs 1.62 V 125 C, beside lab 4's deck's 16.1-17.6 s (`lodge grade lab9
+... --short --corners tt`: 17.0 s before, 33-35 s after); after layout 46 s at tt, beside the extracted lab-4
+deck's 58 s. A design with one read a window (Ron C above 4 ns) simulates a period a read: 85 s a deck.
+Graded figures (short form, hold_cap_ktc_ff, fF at 300 K): 513.0 at tt, 661.0 at ss 1.80 V -40 C, 386.4 at
+ff 1.95 V 125 C; after layout 540.4 at tt.
+
+**The bench's own checks** are tool errors, never a failed row: a read-out instant where the clock is below
+99 % of the supply (not in track), a lead-in shorter than 4 measured tau (the window did not reach
+stationarity; a source that made no noise ends here too, its near-zero variance being a huge capacitance), no
+static level either side of 0.9 V, a gain or a small-signal Ron from the deck's own probes that is not a
+positive number. A design's faults fail the row with the reason: no positive Ron at 0.9 V on the static bench,
+or a Ron C the track phase cannot hold.
+
+**Planted wrong answer** wrong_small_hold: the reference with a 0.03 pF hold capacitor. The layout writer draws
+no hold capacitor below 0.09 pF (it no longer reaches the vss track), and lab 9's schematic takes its well
+junctions from that writer; the wells do not depend on the hold capacitor (the same junctions from 0.09 to
+2 pF), so lab 9 draws them with 0.1 pF below that. Caught at tt by hold_cap_ktc_ff, 33.8 fF measured against
+52.1 fF (SFDR, 52.8 dB, and the pedestal fail too: the switch's charge on 30 fF).

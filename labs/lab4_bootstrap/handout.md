@@ -20,9 +20,10 @@ every process corner, supply (3.0 / 3.3 / 3.6 V) and temperature (-40 / 27 / 125
 | figure | limit | brief's figure | graded at | what is measured |
 |---|---|---|---|---|
 | `sfdr_db` | >= 66 dB | >= 66 dB, bootstrapped | every condition of the run | Spurious-free dynamic range of the held samples (read 45 ns into hold) of a 2 Vpp sine at 1.5 V, coherently sampled at 10 MS/s: N = 128 samples, M = 63 cycles, fin = 4.921875 MHz (short form N = 64, M = 31, fin = 4.84375 MHz); rectangular window; tone power over the largest other bin. |
-| `ron_variation_pct` | <= 20 % | <= 10 % over the input span | every condition of the run | (max - min) / min of the bootstrapped switch's on-resistance in track mode over DC inputs 0.5 to 2.5 V (transient bench: the booster is running, a 100 uA probe current late in track). |
+| `ron_variation_pct` | <= 10 % | <= 10 % over the input span | every condition of the run | (max - min) / min of the bootstrapped switch's on-resistance in track mode over DC inputs 0.5 to 2.5 V (transient bench: the booster is running, a 100 uA probe current late in track). |
 | `settling_error_mv` | <= 0.977 mV | within 0.5 LSB of 1.95 mV in a 50 ns track phase | every condition of the run | A full-scale step (0.5 -> 2.5 V and back) arrives while the switch holds; the track phase that follows (50 ns between the 50 % points of the clock edges) must bring the hold node within 0.5 LSB = 0.977 mV of the new input by the moment the sampling edge starts to fall. Worst of both steps. |
-| `pedestal_nonlinearity_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Largest deviation of the pedestal (held value 40 ns into hold minus the DC input) from the straight line through its values at 0.5 V and 2.5 V; levels every 0.25 V (short form every 0.5 V). |
+| `pedestal_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Largest \|held value - input\| over the DC inputs 0.5 to 2.5 V (held value 40 ns into hold), levels every 0.25 V (short form every 0.5 V); the signed pedestal at each level is reported beside it. |
+| `pedestal_nonlinearity_mv` | <= 1.953 mV | — (reason in spec.yaml) | every condition of the run | Largest deviation of the pedestal (held value 40 ns into hold minus the DC input) from the straight line through its values at 0.5 V and 2.5 V; levels every 0.25 V (short form every 0.5 V). |
 | `pedestal_mc_mean_3sigma_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Pseudo-differential pair of two samplers (the block twice, on one input and one clock), mismatch on (the kit's MC_MM_SWITCH), fixed seeds 1-30 (short form 1-8): the difference of the two held values 40 ns into hold at 0.5, 1.5 and 2.5 V; \|mean\| + 3 sigma over the seeds at the level where it is largest. Both halves sample the same level, so the nominal difference is zero and the figure is what mismatch adds; the pedestal's common part (offset, gain, curvature) is the row above. |
 | `gate_stress_vgs_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\| of any transistor of the sampler over every bench (static, FFT, feedthrough). |
 | `gate_stress_vgd_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgd\| of any transistor of the sampler over every bench. |
@@ -35,6 +36,12 @@ Conditions: full form 45 conditions, tt, ss, ff, sf, fs x 3 V, 3.3 V, 3.6 V x -4
 
 Plots: Ron(Vin), the spectrum, and the gate voltage against the input.
 
+The pedestal row is the specification's: the largest |held value - input| over the DC levels, at 1 LSB
+(1.953 mV). A top-plate switch alone leaves tens of millivolts of channel charge on the hold capacitor, mostly
+an offset and a gain error: the reference design does not meet this row either (it is listed among the
+figures not yet met), and lab 8's bottom-plate sampler is the circuit that does, differentially. The row beside
+it, `pedestal_nonlinearity_mv`, grades what is left once the straight line through the end points is removed.
+
 ## Questions
 1. The gate rises to Vin + VDD Cb/(Cb + Cp). What sets Cp, and what happens to Ron flatness and to the
    oxide stress as you grow or shrink Cb?
@@ -42,3 +49,5 @@ Plots: Ron(Vin), the spectrum, and the gate voltage against the input.
 3. With the bulk grounded, no gate drive within the oxide rating makes Ron flat to 10 %: why? What does
    tying the bulk to the input in track remove, and why must the bulk go back to 0 V in hold?
 4. A pseudo-differential pair cancels the pedestal's common part. What is left in the Monte Carlo row?
+5. Your pedestal row reads tens of millivolts while its nonlinearity row passes: which terms of the channel
+   charge make the offset and the slope, and which circuit removes each?

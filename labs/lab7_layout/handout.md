@@ -59,9 +59,10 @@ Every row and its limit (from the spec):
 | `shield_above_pct` | >= 90 % | rule-based check that the shield of the bootstrapped gate net is present | once (no condition) | Share of the area of the gate net's wiring (poly off the diffusion, li, metal 1 to 3) whose first conductor of another net above it is metal joined to the vss port pin. |
 | `shield_below_pct` | >= 90 % | — (reason in spec.yaml) | once (no condition) | Share of the area of the gate net's wiring (poly off the diffusion, li, metal 1 to 3) whose first conductor of another net below it is joined to the vss port pin, or that has none (substrate below). |
 | `post_sfdr_db` | >= 66 dB | >= 66 dB, bootstrapped | every condition of the run | Spurious-free dynamic range of the held samples (read 45 ns into hold) of a 2 Vpp sine at 1.5 V, coherently sampled at 10 MS/s: N = 128 samples, M = 63 cycles, fin = 4.921875 MHz (short form N = 64, M = 31, fin = 4.84375 MHz); rectangular window; tone power over the largest other bin. |
-| `post_ron_variation_pct` | <= 20 % | <= 10 % over the input span | every condition of the run | (max - min) / min of the bootstrapped switch's on-resistance in track mode over DC inputs 0.5 to 2.5 V (transient bench: the booster is running, a 100 uA probe current late in track). |
+| `post_ron_variation_pct` | <= 10 % | <= 10 % over the input span | every condition of the run | (max - min) / min of the bootstrapped switch's on-resistance in track mode over DC inputs 0.5 to 2.5 V (transient bench: the booster is running, a 100 uA probe current late in track). |
 | `post_settling_error_mv` | <= 0.977 mV | within 0.5 LSB of 1.95 mV in a 50 ns track phase | every condition of the run | A full-scale step (0.5 -> 2.5 V and back) arrives while the switch holds; the track phase that follows (50 ns between the 50 % points of the clock edges) must bring the hold node within 0.5 LSB = 0.977 mV of the new input by the moment the sampling edge starts to fall. Worst of both steps. |
-| `post_pedestal_nonlinearity_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Lab 4's figure on the extracted netlist: largest deviation of the pedestal from the straight line through its values at 0.5 V and 2.5 V. |
+| `post_pedestal_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Lab 4's pedestal on the extracted netlist: largest \|held value - input\| over the DC inputs 0.5 to 2.5 V, the signed values beside it. |
+| `post_pedestal_nonlinearity_mv` | <= 1.953 mV | — (reason in spec.yaml) | every condition of the run | Lab 4's figure on the extracted netlist: largest deviation of the pedestal from the straight line through its values at 0.5 V and 2.5 V. |
 | `post_pedestal_mc_mean_3sigma_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Lab 4's pseudo-differential Monte Carlo on the extracted netlist: two extracted samplers on one input, mismatch on, fixed seeds 1-30 (short form 1-8), \|mean\| + 3 sigma of the difference of the held values at the level where it is largest. |
 | `post_gate_stress_vgs_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\| of any transistor over every bench of lab 4, extracted netlist. |
 | `post_gate_stress_vgd_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgd\| of any transistor over every bench, extracted netlist. |

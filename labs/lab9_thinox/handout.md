@@ -45,13 +45,14 @@ clk_fall_ns: 0.1
 | `sfdr_db` | >= 66 dB | >= 66 dB, bootstrapped | every condition of the run | Spurious-free dynamic range of the held samples (read 45 ns into hold) of a 1 Vpp sine at 0.9 V, coherently sampled at 10 MS/s: N = 128, M = 63, fin = 4.921875 MHz (short form N = 64, M = 31, fin = 4.84375 MHz); rectangular window; tone power over the largest other bin. |
 | `ron_variation_pct` | <= 10 % | <= 10 % over the input span | every condition of the run | (max - min) / min of the switch's on-resistance in track mode over DC inputs 0.4 to 1.4 V (booster running, a 50 uA probe late in track); levels every 0.125 V (short form every 0.25 V). |
 | `settling_error_mv` | <= 0.488 mV | within 0.5 LSB of 1.95 mV in a 50 ns track phase | every condition of the run | A full-scale step (0.4 -> 1.4 V and back) arrives while the switch holds; the error of the hold node when the sampling edge of the next track phase starts to fall. Worst of both steps. |
-| `pedestal_nonlinearity_mv` | <= 0.977 mV | <= 1 LSB | every condition of the run | Largest deviation of the pedestal (held value 40 ns into hold minus the DC input) from the straight line through its values at 0.4 V and 1.4 V; levels every 0.125 V (short form every 0.25 V). |
+| `pedestal_mv` | <= 0.977 mV | <= 1 LSB | every condition of the run | Largest \|held value - input\| over the DC inputs 0.4 to 1.4 V (held value 40 ns into hold), levels every 0.125 V (short form every 0.25 V); the signed pedestal at each level is in the report's notes. |
+| `pedestal_nonlinearity_mv` | <= 0.977 mV | — (reason in spec.yaml) | every condition of the run | Largest deviation of the pedestal (held value 40 ns into hold minus the DC input) from the straight line through its values at 0.4 V and 1.4 V; levels every 0.125 V (short form every 0.25 V). |
 | `hold_feedthrough_mv` | <= 0.488 mV | — (reason in spec.yaml) | every condition of the run | Peak-to-peak of the hold node over the last three input periods of a run with the clock held in hold and a 1 Vpp sine at the FFT's input frequency on in. |
 | `gate_stress_vgs_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\| of any transistor of the sampler over both clocked transients. |
 | `gate_stress_vgd_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgd\| of any transistor of the sampler over both clocked transients. |
 | `gate_stress_vgb_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgb\| of any transistor of the sampler over both clocked transients. |
 | `drain_stress_vds_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vds\| of any transistor of the sampler over both clocked transients. |
-| `hold_cap_ktc_ff` | >= 52.1 fF | — (reason in spec.yaml) | every condition of the run | The hold capacitance as drawn (cap_mim_m3_1, 2.0 fF/um2 x (W + 0.15)(L + 0.15) of the square the netlist gives). |
+| `hold_cap_ktc_ff` | >= 52.1 fF | — (reason in spec.yaml) | every condition of the run | The hold node's capacitance from the sampler's own sampled noise (after layout, the extracted netlist's): a seeded white Gaussian source (numpy default_rng, fixed seed) of density 4 k T Ron in series with the input at 0.9 V, Ron the static bench's at 0.9 V, non-zero only in a window of up to 41 tau before each sampling edge (steps of tau/8, tau = Ron max(C_H drawn, 52.1 fF)); the hold node is read at the start of each sampling edge and every 3 tau before it, 1008 reads (full form 4032). C = k T g^2 / var (g the gain from input to the value read, +-10 mV), referred from the source's Ron to the switch's small-signal Ron (+-10 uA, the same deck) and corrected for the source's step; graded at 300 K (k 300 K / v^2, v sampled at the condition's temperature). Relative standard error of the figure sqrt(2/(N-1)): 4.5 % (full form 2.2 %). |
 | `well_forward_bias_v` | <= 0.3 V | — (reason in spec.yaml) | every condition of the run | Largest forward bias of the junction between an isolated p-well and the n-diffusions in it: over every bench and every nfet whose bulk is not the substrate (vss), max of V(bulk) - V(drain) and V(bulk) - V(source). |
 | `pfet_forward_bias_v` | <= 0.1 V | — (reason in spec.yaml) | every condition of the run | Largest forward bias of a pfet's source or drain junction to its n-well over every bench: max of V(drain) - V(well) and V(source) - V(well). |
 
