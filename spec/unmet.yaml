@@ -49,11 +49,11 @@
   brief: "<= 1 LSB"
   limit: {op: "<=", value: 0.977, unit: mV}
   measured: >-
-    About 11.2-11.4 mV before layout (11.5-11.7 LSB of this block; tt 11.24 mV at 1.4 V, the held value below
-    the input at every level, -7.2 mV at 0.4 V to -11.2 mV at 1.4 V; ss 1.8 V -40 C 11.42, ff 1.95 V 125 C
-    11.30, fs 1.62 V 125 C 11.44 mV); after R+C extraction 14.53 mV at tt (`lodge grade lab9
-    tests/cases/lab9/reference.yaml --short --corners tt --feedback instructor`; `lodge layout lab9_layout
-    tests/cases/lab9_layout/reference.yaml --short --corners tt`).
+    Every one of the 45 PVT points fails, before and after layout (full form, `lodge datasheet --block
+    thinox18`, blocks/thinox18/datasheet.md): before layout 9.7 to 12.5 mV (10-13 LSB of this block; worst fs
+    1.95 V 125 C, 12.53 mV), the held value below the input at every level (tt: -7.2 mV at 0.4 V to -11.2 mV at
+    1.4 V); after R+C extraction 12.4 to 16.4 mV (worst fs 1.95 V 125 C, 16.42 mV). Signed values per level in
+    the row's detail (`lodge grade lab9 tests/cases/lab9/reference.yaml --short --feedback instructor`).
   issue: "the open issue on thinox18 with margin after layout (the single-ended pedestal is listed there)"
   note: The curvature beside it (pedestal_nonlinearity_mv) passes.
   graded:

@@ -1,6 +1,6 @@
 # Datasheet: Fully differential bottom-plate sampler (3.3 V, thick oxide) (block bottomplate33; lab 8 reference)
 
-Generated 2026-12-16 by `lodge datasheet --block bottomplate33`: the full form of the reference at all 45 conditions, `lodge grade lab8` (pre-layout: the schematic) and `lodge layout lab8` (post-layout: the extracted R+C netlist through the same benches). Pre-layout: **PASS**; layout and post-layout: **PASS**.
+Generated 2026-12-17 by `lodge datasheet --block bottomplate33`: the full form of the reference at all 45 conditions, `lodge grade lab8` (pre-layout: the schematic) and `lodge layout lab8` (post-layout: the extracted R+C netlist through the same benches). Pre-layout: **PASS**; layout and post-layout: **FAIL**.
 
 ## Conditions
 
@@ -21,6 +21,8 @@ fs = 10 MS/s (clk high 10 -> 60 ns of each 100 ns period; clke falls `advance_ns
 | gate_stress_v | <= 5 V | — | 4.014 (fs_3.6V_125C) | 0.986 V | 4.056 (ss_3.6V_27C) | 0.944 V | 0 / 0 of 45 |
 | well_forward_bias_v | <= 0.3 V | — | 0.2325 (ff_3.6V_125C) | 0.0675 V | 0.2765 (ff_3.6V_-40C) | 0.0235 V | 0 / 0 of 45 |
 
+Figures of this block not yet met, with their measured values: `spec/unmet.yaml` (area_um2 (whole block); shield_above_pct, shield_below_pct (shield of the bootstrapped gate net)).
+
 ## Layout
 
 Drawn cell 150.84 x 28.59 um = 4312.5 um2 (GDS bounding box). Each side (mirror images): capacitors (cap_mim_m3_1) CB 26.2 x 9.34 um, CT 11.03 x 11.03 um, CH 15.66 x 15.66 um; isolated p-well 42.8 um2 / 28.5 um, deep n-well 76.4 um2 / 36.7 um.
@@ -35,7 +37,7 @@ Gate-net wiring 31.32 um2; shielded above 0 %, below 95.64 %. By layer (um2 wiri
 | drc_magic_errors | 0 errors | <= 0 | PASS |  |
 | drc_klayout_errors | 0 errors | <= 0 | PASS |  |
 | lvs_match | 1 match | >= 1 | PASS |  |
-| area_um2 | 4313 um2 | <= 5000 | PASS |  |
+| area_um2 | 4313 um2 | <= 2500 | FAIL |  |
 | guard_ring_count | 6 rings | >= 6 | PASS |  |
 | lvs_label_conflicts | 0 labels | <= 0 | PASS |  |
 
