@@ -185,9 +185,10 @@ took 175-189 s and 498-550 s (docs/hand-analysis-noise.md section 8). Class grad
 `make demo` from a cold measurement cache (`time make demo` on a fresh clone, 8 cores): **9 min 45 s** (the labs'
 benches side by side, then the three layout flows side by side; target 10 min; 6 min 03 s before the 1.8 V
 block's larger booster). CI (`taskset -c 0,1 bash
-.ci/run` on a fresh clone, every lab and all three blocks' layouts, short form): **1751 s (29.2 min) on two
-cores**, 376 tests (969 s on 8 cores; 1333 s and 804 s before the 1.8 V block's larger booster, whose extracted
-netlist simulates more slowly: lab9_layout's short form takes 477 s of the two-core run).
+.ci/run` on a fresh clone, every lab and all three blocks' layouts, short form): **3157 s (52.6 min) on two
+cores**, 450 tests (1592 s on 8 cores, another 45-point sign-off running beside it). Lab 9's kT/C noise deck (a
+second stage at each of its 12 conditions, before and after layout) is most of the growth: lab9_layout's short
+form took 929 s of the two-core run, lab 9's 284 s (1751 s and 376 tests before it).
 
 Regrade after a limit change (`lodge.regrade`, the last table of `make bench`): 30 lab-2 students at tt, ss,
 ff (short form) graded once in 159 s (90 ngspice runs), then regraded with a limit moved and no ngspice run
