@@ -2,7 +2,7 @@
 # 10 bits, 2 V input span (0.5 to 2.5 V), fs = 10 MS/s, coherent fin near 4.9 MHz, VDD = 3.3 V,
 # thick-oxide nfet/pfet_g5v0d10v5, hold capacitor cap_mim_m3_1.
 # Every row of the table of "Sampling-switch lab set: specification" is here, its limit equal to the
-# specification's figure (`brief` quotes the figure as written, `brief_limit` is its number): no limit is eased.
+# specification's figure (each row quotes the figure as written and gives its number): no limit is eased.
 # A figure a reference does not meet stays graded at this limit and is listed in spec/unmet.yaml.
 # This file is frozen: spec/reference.sha256 records its checksum and a test fails if they disagree.
 frozen: 2026-12-16

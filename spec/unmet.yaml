@@ -4,7 +4,7 @@
 # it. CI prints this list at the end of its summary, and `make release` refuses to tag while it holds an entry
 # (lodge unmet --release). Format: tests/test_unmet.py.
 #
-# Fields: figure (row name), block (circuit or lab), brief (the specification's own figure, as written),
+# Fields: figure (row name), block (circuit or lab), specification (its own figure, as written),
 # limit (what the specification asks, number and unit), measured (value(s) with condition and how measured),
 # issue (the work that should meet it), note (optional). An entry whose rows are graded names them under
 # `graded:` (labs, figures, and optionally vdd or conditions): CI then reports each such failing row as UNMET
@@ -12,7 +12,7 @@
 # built says `built: false` instead.
 - figure: nwell_forward_bias_v (booster n-well, bt)
   block: blocks/bootstrap33 (labs 4 and 7)
-  brief: "<= 0.3 V junction forward bias of every isolated well (issue 9)"
+  specification: "<= 0.3 V junction forward bias of every isolated well (issue 9)"
   limit: {op: "<=", value: 0.3, unit: V}
   measured: >-
     0.433 to 0.561 V pre-layout at every one of the 45 PVT points (worst ff 3.6 V 125 C; lodge grade lab4
@@ -28,7 +28,7 @@
   built: false  # measured and shown in lab 4's notes and the datasheet; no graded row yet
 - figure: pedestal_mv (single-ended)
   block: blocks/bootstrap33 top-plate switch (labs 4 and 7)
-  brief: "<= 1 LSB"
+  specification: "<= 1 LSB"
   limit: {op: "<=", value: 1.953, unit: mV}
   measured: >-
     Every one of the 45 PVT points fails, before and after layout (full form, `lodge datasheet --block
@@ -46,7 +46,7 @@
     figures: [pedestal_mv, post_pedestal_mv]
 - figure: pedestal_mv (single-ended, 1.8 V)
   block: blocks/thinox18 top-plate switch (labs 9 and 9_layout)
-  brief: "<= 1 LSB"
+  specification: "<= 1 LSB"
   limit: {op: "<=", value: 0.977, unit: mV}
   measured: >-
     Every one of the 45 PVT points fails, before and after layout (full form, `lodge datasheet --block
@@ -61,7 +61,7 @@
     figures: [pedestal_mv, post_pedestal_mv]
 - figure: area_um2 (whole block)
   block: blocks/bottomplate33 (lab 8 layout)
-  brief: "<= 2500 um2 (switch plus capacitors)"
+  specification: "<= 2500 um2 (switch plus capacitors)"
   limit: {op: "<=", value: 2500, unit: um2}
   measured: >-
     4312.5 um2 drawn (150.8 x 28.6 um bounding box, KLayout on the GDS; `lodge layout lab8
@@ -74,7 +74,7 @@
     figures: [area_um2]
 - figure: shield_above_pct, shield_below_pct (shield of the bootstrapped gate net)
   block: blocks/bottomplate33 and blocks/thinox18 layouts (labs 8 and 9_layout)
-  brief: "rule-based check that the shield of the bootstrapped gate net is present"
+  specification: "rule-based check that the shield of the bootstrapped gate net is present"
   limit: {op: ">=", value: 90, unit: "%"}
   measured: >-
     Not built as a graded row in labs 8 and 9_layout (lab 7 grades it). The layout flow measures it already:
@@ -84,7 +84,7 @@
   built: false
 - figure: gate_stress_vgs_v, gate_stress_vgd_v, gate_stress_vgb_v, drain_stress_vds_v (at VDD = 1.95 V)
   block: blocks/thinox18 (labs 9 and 9_layout)
-  brief: "every device within the rating at every PVT point (VDD 1.62 / 1.8 / 1.98 V)"
+  specification: "every device within the rating at every PVT point (VDD 1.62 / 1.8 / 1.98 V)"
   limit: {op: "<=", value: 1.95, unit: V}
   measured: >-
     Reference, full form, 45 conditions (lodge datasheet --block thinox18, blocks/thinox18/datasheet.md): every

@@ -9,14 +9,14 @@ import yaml
 
 from lodge import ci_summary, spec, unmet
 
-LISTED = {"figure": "pedestal_mv", "block": "b", "brief": "<= 1 LSB", "limit": {"op": "<=", "value": 1.953, "unit": "mV"},
+LISTED = {"figure": "pedestal_mv", "block": "b", "specification": "<= 1 LSB", "limit": {"op": "<=", "value": 1.953, "unit": "mV"},
           "measured": "30 mV", "issue": "issue-x", "graded": {"labs": ["labA"], "figures": ["pedestal_mv"]}}
 
 
-def row(figure, value, limit=1.0, op="<=", corner="tt", brief="<= 1"):
+def row(figure, value, limit=1.0, op="<=", corner="tt", quoted="<= 1"):
     passed = value is not None and (value <= limit if op == "<=" else value >= limit)
     return {"figure": figure, "corner": corner, "value": value, "limit": limit, "op": op, "unit": "mV",
-            "brief": brief, "pass": passed}
+            "brief": quoted, "pass": passed}  # the report's key for the quoted figure
 
 
 def write(root, lab, case, rows, status=None, error=None):

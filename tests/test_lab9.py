@@ -278,7 +278,7 @@ def test_unmet_listing_names_rows_by_lab_figure_and_condition():
 def test_unmet_listing_by_condition_name_or_at_every_condition(tmp_path, monkeypatch):
     # `conditions:` names the failing points one by one; with neither `conditions:` nor `vdd:` an entry lists
     # its figures at every condition (no entry of today's list needs either form: written cases)
-    entry = {"figure": "f", "block": "b", "brief": "x", "limit": {"op": "<=", "value": 0.3, "unit": "V"},
+    entry = {"figure": "f", "block": "b", "specification": "x", "limit": {"op": "<=", "value": 0.3, "unit": "V"},
              "measured": "m", "issue": "i",
              "graded": {"labs": ["lab9_layout"], "figures": ["post_well_forward_bias_v"], "conditions": ["sf_1.62V_-40C"]}}
     everywhere = {**entry, "graded": {"labs": ["lab9"], "figures": ["pfet_forward_bias_v"]}}

@@ -52,9 +52,9 @@ def test_the_known_unmet_figures_are_listed():
 def test_a_malformed_list_is_an_error_not_an_empty_one(tmp_path, monkeypatch):
     bad = tmp_path / "unmet.yaml"
     monkeypatch.setattr(unmet, "UNMET", bad)
-    bad.write_text(yaml.safe_dump([{"figure": "x", "block": "b", "brief": "", "limit": 1, "measured": "2",
+    bad.write_text(yaml.safe_dump([{"figure": "x", "block": "b", "specification": "", "limit": 1, "measured": "2",
                                     "issue": "issue-1"}]))
-    with pytest.raises(LodgeError, match="missing brief"):
+    with pytest.raises(LodgeError, match="missing specification"):
         unmet.load_unmet()
     bad.write_text(yaml.safe_dump({"figure": "x"}))
     with pytest.raises(LodgeError, match="a list"):

@@ -9,7 +9,7 @@ from .errors import LodgeError
 from .paths import REPO
 
 UNMET = REPO / "spec" / "unmet.yaml"
-FIELDS = ("figure", "block", "brief", "limit", "measured", "issue")
+FIELDS = ("figure", "block", "specification", "limit", "measured", "issue")
 
 
 def load_unmet() -> list[dict]:
@@ -72,7 +72,7 @@ def print_unmet(stream=sys.stdout) -> int:
         lim = e["limit"]
         measured = " ".join(str(e["measured"]).split())
         kind = "not built yet" if e.get("built") is False else "graded, UNMET"
-        print(f"- {e['figure']} [{e['block']}] ({kind}): specification {e['brief']}; limit {lim['op']} "
+        print(f"- {e['figure']} [{e['block']}] ({kind}): specification {e['specification']}; limit {lim['op']} "
               f"{lim['value']:g} {lim['unit']}", file=stream)
         print(f"    measured: {measured}", file=stream)
         print(f"    to be met by: {e['issue']}", file=stream)
