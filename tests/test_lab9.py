@@ -95,10 +95,17 @@ def test_bench_simulates_the_drawn_well_junctions():
         assert re.search(rf"^X{j['name']} {j['anode']} {j['cathode']} sky130_fd_pr__model__parasitic__diode_"
                          rf"{j['kind']} area={j['area_um2']:g} ", deck, re.M), j
     assert "Vdd vdd 0 1.8" in deck and "SIN({vofs} {amp}" in deck
-    # an extracted netlist carries Magic's own well capacitances: nothing is added to it
+    # the same junction lines inside an extracted netlist (one junction model before and after layout, as for
+    # block bootstrap33), and once only
     post = render("lab9_thinox/bench.sp.j2", {**ctx, "sampler_netlist": ".subckt sampler in out clk clkb vdd vss\n"
                                               "R0 in out 1\n.ends sampler\n"})
-    assert "diode" not in post and "R0 in out 1" in post
+    assert "R0 in out 1" in post
+    for j in wells.values():
+        line = re.compile(rf"^X{j['name']} {j['anode']} {j['cathode']} sky130_fd_pr__model__parasitic__diode_"
+                          rf"{j['kind']} area={j['area_um2']:g} ", re.M)
+        assert len(line.findall(post)) == 1 and len(line.findall(deck)) == 1, j
+    sub = post[post.index(".subckt sampler"):post.index(".ends sampler")]
+    assert all(f"X{name} " in sub for name in wells)  # inside the subcircuit, on its own nets
     no_pb = {j["name"] for j in BLOCK.well_junctions(params("wrong_bulk_grounded"))}
     assert "DPB" not in no_pb and "DBB" in no_pb
 

@@ -149,11 +149,14 @@ def test_static_bench_gives_ron_and_the_gains_at_the_level():
         held = p - 0.004 * (p - 0.9) - 0.009  # a pedestal of slope -4 mV/V: held gain 0.996
         out[m] = np.where(ph < 60, p, held)
         if k in splan["level_periods"]:
-            out[m] = np.where((ph > 30.5) & (ph < 50.0), out[m] - lab4.PROBE_A * 300.0, out[m])
-    f = lab9.static_level_figures(t, out, splan["levels"], splan["level_periods"], 0.9)
+            out[m] = np.where((ph > 30.5) & (ph < 50.0), out[m] - lab9.LAB.probe_a * 300.0, out[m])
+    f = lab9.static_level_figures(t, out, splan["levels"], splan["level_periods"], 0.9, lab9.LAB.probe_a)
     assert f["ron_ohm"] == pytest.approx(300.0, rel=1e-9) and f["held_gain"] == pytest.approx(0.996, abs=1e-12)
+    # the drop read with another probe current than the one drawn is another resistance: the current is the lab's
+    f2 = lab9.static_level_figures(t, out, splan["levels"], splan["level_periods"], 0.9, 2 * lab9.LAB.probe_a)
+    assert f2["ron_ohm"] == pytest.approx(150.0, rel=1e-9)
     with pytest.raises(BenchError):
-        lab9.static_level_figures(t, out, splan["levels"], splan["level_periods"], 1.4)  # no level above
+        lab9.static_level_figures(t, out, splan["levels"], splan["level_periods"], 1.4, lab9.LAB.probe_a)  # no level above
 
 
 def test_plan_sizes_the_source_from_ron_and_reads_in_track():

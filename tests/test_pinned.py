@@ -184,6 +184,26 @@ def test_lab9_noise_deck_settings_are_the_written_ones(short, reads):
         assert {float(m) for m in re.findall(r"^\s*tran\s+\S+\s+\S+\s+0\s+(\S+)n\s*$", text, re.M)} == {2.0}
 
 
+# The Ron probe each lab's ron_variation_pct row names (lab 4: the frozen definition's 100 uA; lab 9: its own
+# row's 50 uA), held against the row's text, the current the rendered static bench draws and the current the
+# measurement divides by.
+PROBE_UA = {"lab4": 100, "lab9": 50}
+
+
+@pytest.mark.parametrize("lab_id", sorted(PROBE_UA))
+def test_ron_probe_is_the_rows_written_current(lab_id):
+    lab = labs.get(lab_id)
+    row = next(s for s in row_specs(lab.row_data()) if s.figure == "ron_variation_pct")
+    assert re.findall(r"(\d+) uA probe", row.definition) == [str(PROBE_UA[lab_id])]
+    assert lab.probe_a == pytest.approx(PROBE_UA[lab_id] * 1e-6, rel=1e-12)
+    for short in (True, False):
+        drawn = set()
+        for text in _decks(lab_id, short):
+            for pwl in re.findall(r"^Iprobe out 0 PWL\((.*)\)$", text, re.M):
+                drawn |= {float(x) for x in re.findall(r"\{probe\*([-+\d.e]+)\}", pwl)}
+        assert sorted(drawn) == pytest.approx([0.0, PROBE_UA[lab_id] * 1e-6], rel=1e-12), (short, drawn)
+
+
 @pytest.mark.parametrize("lab_id", sorted(MC_SEEDS))
 def test_monte_carlo_seed_counts_are_the_written_ones(lab_id):
     full, short = MC_SEEDS[lab_id]

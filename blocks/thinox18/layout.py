@@ -30,8 +30,8 @@ Why so:
     Moving the tracks apart and widening the inverter (block.yaml) together cured it.
   * The hold capacitor sits in a closed p-tap ring on vss.
 well_junctions() returns the drawn wells' junctions (p-wells to the deep n-well, substrate to the deep
-n-well and to the bt n-well) for the schematic, which simulates them as the kit's diodes; Magic extracts the
-same wells as area and perimeter capacitances.
+n-well and to the bt n-well), which lab 9's benches simulate as the kit's diodes before and after layout;
+Magic extracts the same wells as area and perimeter capacitances, which the extraction keeps beside them.
 """
 import math
 from dataclasses import dataclass

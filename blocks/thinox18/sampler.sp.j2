@@ -40,16 +40,18 @@
     widths at L 0.15, MIN and MPR in the substrate, MBG and MXN on the clocks, no MXI, MNN, MNP, MHP, MHN
     or MXK): a planted wrong answer.
     bulk_mode 1 = the switch's bulk on vss: a planted wrong answer (gate-to-bulk Vin + Vcb).
-    sz.wells, when given (simulation only: lodge.labs.lab9, from the drawn wells of layout.py), lists the
-    well junctions as the kit's diodes; the LVS view has none (Magic extracts no diode device for them, only
-    their capacitance, which the extracted netlist carries). -#}
+    The well junctions are the bench's, as in block bootstrap33: `sampler_junctions(sz, geo)` writes the
+    drawn wells (geo: lodge.labs.lab9 well_geometry, from layout.py) as the kit's diodes, and the benches put
+    them inside the subcircuit (`extra`), the schematic's or the extracted one alike, the same lines before
+    and after layout; the LVS view has none (Magic extracts no diode device for them, only their capacitance,
+    which the extracted netlist keeps beside the diodes). -#}
 {%- import 'common/devices.j2' as dev -%}
-{%- macro well_junctions(sz) -%}
-{% for j in sz.wells %}
+{%- macro sampler_junctions(sz, geo) -%}
+{% for j in geo %}
 {{ dev.well_diode(j.name, j.anode, j.cathode, j.kind, j.area_um2, j.perim_um) }}
 {% endfor %}
 {%- endmacro -%}
-{%- macro sampler(sz) -%}
+{%- macro sampler(sz, extra="") -%}
 .subckt sampler in out clk clkb vdd vss
 {% if sz.bulk_mode == 0 %}
 {{ dev.nfet01("MSW", "out", "gate", "in", "pb", sz.w_switch_um, sz.l_switch_um) }}
@@ -85,8 +87,8 @@
 {% endif %}
 {{ dev.mim("CB", "bt", "bb", sz.c_boost_side_um, sz.c_boost_side_um) }}
 {{ dev.mim("CH", "out", "vss", sz.c_hold_side_um, sz.c_hold_side_um) }}
-{% if sz.wells is defined %}
-{{ well_junctions(sz) }}
+{% if extra %}
+{{ extra }}
 {% endif %}
 .ends sampler
 {%- endmacro -%}

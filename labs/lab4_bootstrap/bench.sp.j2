@@ -9,9 +9,10 @@
 
 {% set junctions = blk.sampler_junctions(sz, well_geo) if (well_geo and blk.sampler_junctions is defined) else "" %}
 {% if junctions %}
-* The isolation's junctions (isolated p-well to deep n-well, deep n-well to substrate), which Magic does not
-* extract: the kit's diode cards (units corrected, docs/hand-analysis.md section 11), areas and perimeters of
-* the drawn layout (the block's layout writer), the same lines before and after layout. LVS sees none.
+* The wells' junctions (isolated p-wells to the deep n-well, the deep n-well to the substrate, n-wells),
+* which Magic extracts only as capacitance: the kit's diode cards (units corrected, docs/hand-analysis.md
+* section 11), areas and perimeters of the drawn layout (the block's layout writer), the same lines before
+* and after layout. LVS sees none.
 {% endif %}
 {% if sampler_netlist is defined %}
 * The sampler as extracted from layout (lab 7), in place of the schematic.

@@ -1,8 +1,7 @@
 {#- Lab 9 runs lab 4's benches unchanged: one bench serves both blocks (the block gives the schematic, the
-    supply and the span; lodge.labs.lab4). On the schematic the block writes its well junctions from the
-    drawn well areas (blocks/thinox18/sampler.sp.j2, sz.wells); on an extracted netlist (lab9_layout) Magic
-    has already extracted the same wells as capacitances (p-wells to the deep n-well, the bt n-well and the
-    deep n-well to the substrate), so nothing is added there: a junction added again would count twice.
+    supply and the span; lodge.labs.lab4). The well junctions are the kit's diodes at the drawn well areas
+    (blocks/thinox18/sampler.sp.j2 sampler_junctions), added inside the schematic and inside an extracted
+    netlist (lab9_layout) alike, as for block bootstrap33: one junction model for both blocks.
     The kT/C noise deck (the bench "ktc_noise", a second stage sized from the static bench) is its own
     template, noise.sp.j2, with the same sampler; its digest is written after lab 4's benches so that the
     measurement cache, keyed on the first stage's decks, follows it too. -#}

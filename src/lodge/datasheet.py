@@ -215,8 +215,9 @@ def thinox18(out_dir: Path) -> list[str]:
     return _head("thinox18", "labs 9 and 9_layout reference", pre, post) + [
         "## Conditions", "",
         "10 bits, 1 V span 0.4-1.4 V (1 Vpp sine about 0.9 V), fs 10 MS/s, fin 4.921875 MHz (N = 128); supply "
-        "1.62 / 1.80 / 1.95 V, -40 / 27 / 125 C, tt ss ff sf fs. Pre-layout the wells' junctions are the kit's "
-        "diodes at the drawn areas; post-layout Magic's capacitances. Design: docs/hand-analysis.md section 13.", "",
+        "1.62 / 1.80 / 1.95 V, -40 / 27 / 125 C, tt ss ff sf fs. The wells' junctions are the kit's diodes "
+        "at the drawn areas before and after layout, as for block bootstrap33 (after layout Magic's well "
+        "capacitances stay beside them: that capacitance counted twice). Ron probe 50 uA. Design: docs/hand-analysis.md section 13.", "",
         "## Worst case and margin, pre- and post-layout", ""] + summary_lines(figures, a, b) + [
         "", "By supply (the worst of its conditions, pre-layout / post-layout):", ""] + by_supply + unmet_lines(
             "thinox18") + ["", "## Layout", ""] + layout_lines(post) + [""] + picture_lines(

@@ -17,7 +17,7 @@ from . import CornerResult, Lab
 from .timing import (PERIOD_NS, clock_context, fft_plan, held_level_values, sampling_instant_ns,
                      staircase_pwl)
 
-PROBE_A = 100e-6  # Ron probe: the frozen definition's 100 uA (x ~400 ohm = 40 mV, small beside the 2 V span)
+PROBE_A = 100e-6  # lab 4's Ron probe: the frozen definition's 100 uA (x ~400 ohm = 40 mV, small beside the 2 V span)
 PROBE_FROM_NS, PROBE_TO_NS = 30.0, 50.0  # within the track phase (10..60 ns), clear of both edges
 PRIME_PERIODS = 2  # the boost capacitor starts empty: two periods to charge it
 MAX_STEP_NS = 0.2
@@ -48,11 +48,11 @@ def mc_plan(span: tuple, vcm: float) -> dict:
     return {"periods": periods, "level_periods": list(range(PRIME_PERIODS, len(periods))), "levels": levels}
 
 
-def _probe_pwl(plan):
+def _probe_pwl(plan, probe_a: float):
     pts = [(0.0, 0.0)]
     for k in plan["level_periods"]:
         t0, t1 = k * PERIOD_NS + PROBE_FROM_NS, k * PERIOD_NS + PROBE_TO_NS
-        pts += [(t0, 0.0), (t0 + 0.5, PROBE_A), (t1, PROBE_A), (t1 + 0.5, 0.0)]
+        pts += [(t0, 0.0), (t0 + 0.5, probe_a), (t1, probe_a), (t1 + 0.5, 0.0)]
     return pts
 
 
@@ -64,6 +64,7 @@ class Lab4(Lab):
     block_name = "bootstrap33"
     benches = ("static", "fft", "feedthrough", "montecarlo")
     chgtol = CHGTOL  # a block's lab may give its own, with its reason
+    probe_a = PROBE_A  # the Ron probe of the lab's ron_variation_pct row (tests/test_pinned.py reads it there)
 
     @property
     def block(self) -> blocks.Block:
@@ -100,7 +101,7 @@ class Lab4(Lab):
         mplan = mc_plan(blk.span, blk.vcm)
         return {"lab_title": f"{self.title} ({blk.title})", "vcm": blk.vcm, "amp": blk.amplitude, "fin_hz": plan.fin_hz,
                 "block_template": blk.template, "sz": blk.sizes(params),
-                "stair_pwl": staircase_pwl(splan["periods"]), "probe_pwl": _probe_pwl(splan),
+                "stair_pwl": staircase_pwl(splan["periods"]), "probe_pwl": _probe_pwl(splan, self.probe_a),
                 "static_stop_ns": len(splan["periods"]) * PERIOD_NS + 10.0, "fft_stop_ns": plan.stop_ns,
                 "feedthrough_stop_ns": FEEDTHROUGH_PERIODS * 1e9 / plan.fin_hz,
                 "mc_pwl": staircase_pwl(mplan["periods"]), "mc_stop_ns": len(mplan["periods"]) * PERIOD_NS + 10.0,
@@ -125,7 +126,7 @@ class Lab4(Lab):
         for k in splan["level_periods"]:
             v_before = np.interp((k * PERIOD_NS + PROBE_FROM_NS - 1.0) * 1e-9, t, out)
             v_during = np.interp((k * PERIOD_NS + PROBE_TO_NS - 1.0) * 1e-9, t, out)
-            ron.append((v_before - v_during) / PROBE_A)
+            ron.append((v_before - v_during) / self.probe_a)
         levels = np.array(splan["levels"])
         ron = np.array(ron)
         ped = held_level_values(t, out, splan["level_periods"]) - levels

@@ -4,9 +4,10 @@ Lab 4 with another block: the same benches (labs/lab9_thinox/bench.sp.j2 include
 measurements, plus the rows a thin-oxide block adds -- the drain-source stress (the kit rates V_DS as it rates
 V_GS: 1.95 V), the forward bias of every pfet junction (the pfets' n-well bt dips below vdd at the start of
 hold) and the kT/C bound on the hold capacitance, measured from the sampler's own sampled noise. The
-schematic simulates its well junctions as the kit's diodes with the drawn well areas of
-blocks/thinox18/layout.py; the extraction (lab9_layout) carries the same wells as Magic's area and perimeter
-capacitances.
+benches simulate its well junctions as the kit's diodes with the drawn well areas of
+blocks/thinox18/layout.py, on the schematic and on the extraction (lab9_layout) alike, as lab 4 does for block
+bootstrap33; after layout Magic's area and perimeter capacitances of the same wells stay beside them (that
+capacitance counted twice, as hand analysis section 10.4 says for block bootstrap33).
 
 Two stages per condition (lodge.labs.Lab.decks). Stage 1 is lab 4's deck (static, FFT, feedthrough, Monte
 Carlo). Stage 2 is the kT/C noise deck(s) (labs/lab9_thinox/noise.sp.j2), written from stage 1's static.raw:
@@ -33,7 +34,7 @@ import numpy as np
 from .. import blocks, measure, netlist, noise, waves
 from ..paths import LABS
 from . import BenchError, Deck
-from .lab4 import PRIME_PERIODS, PROBE_A, PROBE_FROM_NS, PROBE_TO_NS, Lab4, static_plan
+from .lab4 import PRIME_PERIODS, PROBE_FROM_NS, PROBE_TO_NS, Lab4, static_plan
 from .timing import PERIOD_NS, RISE_AT_NS, TRACK_NS
 
 K_BOLTZMANN = 1.380649e-23
@@ -62,7 +63,7 @@ GAIN_DV = 10e-3  # the noise deck's own gain to the value read: the input at -10
 # periods after the last window (a symmetric difference: the pedestal's curvature cancels)
 SS_PROBE_A = 10e-6  # the noise deck's own Ron probe: +10 uA, then -10 uA, in the two periods after those, drawn
 # from 5 ns after the clock rises to 1 ns before the sampling edge: the symmetric difference of the hold node under
-# them is the small-signal Ron the noise sees, settled; the static bench's 100 uA reads a large-signal drop, and
+# them is the small-signal Ron the noise sees, settled; the static bench's 50 uA reads a large-signal drop, and
 # settles only where Ron C is under 4 ns (hand analysis section 13.11)
 IN_TRACK = 0.99  # a read-out instant must find the clock at 99 % of the supply or more (the switch fully on)
 
@@ -103,9 +104,9 @@ def read_instant_fs(period: int, fall_ns: float) -> int:
     return round((period * PERIOD_NS + RISE_AT_NS + TRACK_NS - fall_ns / 2) * 1e6)
 
 
-def static_level_figures(t, out, levels, level_periods, level_v: float) -> dict:
-    """From the static bench: the switch's Ron at the DC level level_v (lab 4's probe: the drop of the hold
-    node when PROBE_A is drawn late in track), which sizes the noise source, and the gain from input to the
+def static_level_figures(t, out, levels, level_periods, level_v: float, probe_a: float) -> dict:
+    """From the static bench: the switch's Ron at the DC level level_v (the lab's probe: the drop of the hold
+    node when probe_a is drawn late in track), which sizes the noise source, and the gain from input to the
     held value (PEDESTAL read, the symmetric difference over the levels either side of level_v), shown."""
     levels = [float(v) for v in levels]
     j = next((i for i, v in enumerate(levels) if abs(v - level_v) < 1e-6), None)
@@ -116,7 +117,7 @@ def static_level_figures(t, out, levels, level_periods, level_v: float) -> dict:
     v_during = np.interp((k * PERIOD_NS + PROBE_TO_NS - 1.0) * 1e-9, t, out)
     held = [np.interp((p * PERIOD_NS + RISE_AT_NS + TRACK_NS + 40.0) * 1e-9, t, out)
             for p in (level_periods[j - 1], level_periods[j + 1])]
-    return {"ron_ohm": float((v_before - v_during) / PROBE_A),
+    return {"ron_ohm": float((v_before - v_during) / probe_a),
             "held_gain": float((held[1] - held[0]) / (levels[j + 1] - levels[j - 1]))}
 
 
@@ -301,6 +302,7 @@ class Lab9(Lab4):
     block_name = "thinox18"
     layout_lab = "lab9_layout"  # `lodge layout lab9` lays out this lab's block (lodge.layout.flow)
     stages = 2  # lab 4's benches, then the kT/C noise deck(s) sized from their static bench
+    probe_a = 50e-6  # its ron_variation_pct row's 50 uA: lab 4's 100 uA scaled with the span (1 V against 2 V)
 
     def well_junctions(self, params: dict) -> list[dict]:
         """The junctions of the wells as blocks/thinox18/layout.py draws them for these parameters. The wells do
@@ -310,9 +312,13 @@ class Lab9(Lab4):
         p = {**params, "c_hold_pf": max(params["c_hold_pf"], HOLD_CAP_WELLS_PF)}
         return blocks.layout_module(self.block_name).well_junctions(p)
 
+    def well_geometry(self, params: dict) -> list[dict]:
+        """The bench's junction lines come from the drawn wells (the block's `sampler_junctions`), before and
+        after layout, as for block bootstrap33."""
+        return self.well_junctions(params)
+
     def context(self, params, corner, short):
         ctx = super().context(params, corner, short)
-        ctx["sz"] = {**ctx["sz"], "wells": self.well_junctions(params)}
         ctx["noise_template"] = f"{self.folder}/{NOISE_TEMPLATE}"
         ctx["noise_template_sha256"] = noise_template_digest()
         return ctx
@@ -327,7 +333,8 @@ class Lab9(Lab4):
         """The noise bench of this condition, from stage 1's static.raw (the same plan for decks and measure)."""
         st = waves.read(run_dir / "static.raw")
         splan = static_plan(short, self.block.span)
-        level = static_level_figures(st["time"], st["v(out)"], splan["levels"], splan["level_periods"], self.block.vcm)
+        level = static_level_figures(st["time"], st["v(out)"], splan["levels"], splan["level_periods"], self.block.vcm,
+                                     self.probe_a)
         return ktc_plan(level, self.c_drawn_f(params), self.ktc_bound_ff() * 1e-15, params["clk_fall_ns"],
                         self.conditions.get(corner).temp_c, short)
 

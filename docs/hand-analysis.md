@@ -929,7 +929,7 @@ swaps it in as for every other row), so post_hold_cap_ktc_ff carries the extract
 transient devices make no noise (the specification's opening paragraph), so a white Gaussian source in series
 with the sampler's input stands for the switch's thermal noise: density 4 k T Ron at the condition's
 temperature, rms NA = sqrt(2 k T Ron / NT) for values a step NT apart. Ron is the static bench's at 0.9 V, the
-noise bench's DC level (lab 4's 100 uA probe, 30-50 ns into the period). The source is written by Python as a
+noise bench's DC level (lab 9's 50 uA probe, 30-50 ns into the period). The source is written by Python as a
 PWL from numpy's default_rng with a fixed seed (9109, plus 1000 per further deck), zero except in a window
 before each sampling edge: an 8 tau lead-in, then 12 reads of the hold node 3 tau apart, the last at the start
 of the sampling edge (41 tau, 5.6 ns at tt), with tau = Ron C_plan, C_plan = max(C_H drawn, 52.1 fF), and NT =
