@@ -1,6 +1,7 @@
 """Shared test helpers. Simulating tests are marked `sim` (ngspice) or `layout` (Magic, netgen, KLayout).
 
-grade_case() grades a parameter file from tests/cases once per session (short form, tt/ss/ff) and hands the
+grade_case() grades a parameter file from tests/cases once per session (short form, the lab's short-form
+conditions unless told) and hands the
 Report to every test that asks for it, so a planted case is simulated once however many tests read it.
 """
 import os
@@ -20,8 +21,12 @@ def case_path(lab: str, name: str) -> Path:
     return CASES / lab / f"{name}.yaml"
 
 
-def grade_case(lab: str, name: str, corners=CORNERS, short: bool = True):
-    key = (lab, name, tuple(corners), short)
+def grade_case(lab: str, name: str, corners=None, short: bool = True):
+    """corners None: the lab's own set for the form (its short form is what CI runs, and what the CI summary
+    requires of a reference report)."""
+    from lodge.labs import get
+    corners = tuple(get(lab).conditions.names(short) if corners is None else corners)
+    key = (lab, name, corners, short)
     if key not in _cache:
         _cache[key] = grade(lab, case_path(lab, name), list(corners), short, OUT / lab / name,
                             feedback="instructor")  # the CI summary reads every value

@@ -19,21 +19,36 @@ def row(figure, value, limit=1.0, op="<=", corner="tt", quoted="<= 1"):
             "brief": quoted, "pass": passed}  # the report's key for the quoted figure
 
 
-def write(root, lab, case, rows, status=None, error=None):
+def write(root, lab, case, rows, status=None, error=None, corners=None):
     folder = root / lab / case
     folder.mkdir(parents=True, exist_ok=True)
     passed = bool(rows) and all(r["pass"] for r in rows) and not error
+    run = corners or sorted({r["corner"] for r in rows}, key=CONDITIONS.index)
     data = {"lab": lab, "status": status or ("ERROR" if error else ("PASS" if passed else "FAIL")), "pass": passed,
-            "rows": rows}
+            "corners": run, "rows": rows}
     if error:
         data["error"] = error
     (folder / "report.json").write_text(json.dumps(data))
     (folder / "report.md").write_text("Wall time: 1.0 s\n")
 
 
+CONDITIONS = ["tt", "ss", "ff"]  # the fake labs' short form: every reference is graded at all three
+SPECS = {"labA": [spec.RowSpec("sfdr_db", ">=", 66.0, "dB", ("tt",), "x"),
+                  spec.RowSpec("pedestal_mv", "<=", 1.953, "mV", ("tt",), "x")],
+         "labB": [spec.RowSpec("settling_error_mv", "<=", 0.977, "mV", ("tt",), "x")]}
+
+
+def at_every_condition(*rows_at_tt, override=None):
+    """The rows at each of CONDITIONS, the same value at each unless override[(figure, condition)] says."""
+    override = override or {}
+    return [row(r["figure"], override.get((r["figure"], c), r["value"]), r["limit"], r["op"], corner=c)
+            for r in rows_at_tt for c in CONDITIONS]
+
+
 @pytest.fixture
 def world(tmp_path, monkeypatch):
-    """Two labs' references (labA: one row UNMET and listed), one planted fault caught, one unmet entry."""
+    """Two labs' references at three conditions (labA: one row UNMET and listed), one planted fault caught, one
+    unmet entry."""
     out, cases = tmp_path / "test", tmp_path / "cases"
     cases.mkdir()
     (cases / "planted.yaml").write_text(yaml.safe_dump([{"lab": "labA", "case": "wrong_x", "row": "sfdr_db"}]))
@@ -43,8 +58,9 @@ def world(tmp_path, monkeypatch):
     monkeypatch.setattr(ci_summary, "CASES", cases)
     monkeypatch.setattr(ci_summary, "REFERENCES", [("labA", "reference"), ("labB", "reference")])
     monkeypatch.setattr(unmet, "UNMET", unmet_file)
-    write(out, "labA", "reference", [row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953)])
-    write(out, "labB", "reference", [row("settling_error_mv", 0.1, 0.977)])
+    monkeypatch.setattr(ci_summary, "expected", lambda lab, case: (CONDITIONS, SPECS[lab]))
+    write(out, "labA", "reference", at_every_condition(row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953)))
+    write(out, "labB", "reference", at_every_condition(row("settling_error_mv", 0.1, 0.977)))
     write(out, "labA", "wrong_x", [row("sfdr_db", 40.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953)])
     return out
 
@@ -74,10 +90,11 @@ def test_a_planted_report_with_a_tool_failure_is_not_caught(world):
 
 
 def test_a_planted_row_that_passes_is_missed(world):
-    write(world, "labA", "wrong_x", [row("sfdr_db", 40.0, 66.0, ">="),
-                                     row("sfdr_db", 66.01, 66.0, ">=", corner="ss")])
-    ok, text = verdict()
-    assert not ok and "MISSED" in text
+    rows = [row("sfdr_db", 40.0, 66.0, ">="), row("sfdr_db", 66.0, 66.0, ">=", corner="ss")]
+    for order in (1, -1):  # the condition that passes (at the limit, just inside) first or last
+        write(world, "labA", "wrong_x", rows[::order])
+        ok, text = verdict()
+        assert not ok and "MISSED" in text, order
 
 
 def test_a_planted_report_not_written_or_without_its_row_is_not_caught(world):
@@ -103,21 +120,59 @@ def test_an_error_reference_with_no_rows_fails_without_a_crash(world):
 
 
 def test_an_unmeasured_reference_row_fails_even_where_it_is_listed(world):
-    write(world, "labA", "reference", [row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", None, 1.953)])
+    write(world, "labA", "reference", at_every_condition(row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953),
+                                                         override={("pedestal_mv", "ff"): None}))
     ok, text = verdict()
     assert not ok and "ERROR" in text
 
 
 def test_a_failing_reference_row_passes_ci_only_where_it_is_listed(world):
-    write(world, "labB", "reference", [row("settling_error_mv", 0.978, 0.977)])
-    ok, text = verdict()
-    assert not ok and "FAIL" in text
-    write(world, "labB", "reference", [row("settling_error_mv", 0.976, 0.977)])
+    for bad in CONDITIONS:  # one condition just past, the others just inside: first, middle or last
+        write(world, "labB", "reference", at_every_condition(row("settling_error_mv", 0.976, 0.977),
+                                                             override={("settling_error_mv", bad): 0.978}))
+        ok, text = verdict()
+        assert not ok and "FAIL" in text, bad
+    write(world, "labB", "reference", at_every_condition(row("settling_error_mv", 0.977, 0.977)))
     assert verdict()[0]
 
 
+def test_a_reference_row_past_a_lower_limit_at_one_condition_fails(world):
+    for bad in CONDITIONS:
+        write(world, "labA", "reference", at_every_condition(
+            row("sfdr_db", 66.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953), override={("sfdr_db", bad): 65.99}))
+        ok, text = verdict()
+        assert not ok and "FAIL" in text, bad
+
+
+def test_a_reference_that_lost_a_row_or_a_condition_fails(world):
+    rows = at_every_condition(row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953))
+    write(world, "labA", "reference", [r for r in rows if r["figure"] != "sfdr_db"])  # every sfdr_db row lost
+    ok, text = verdict()
+    assert not ok and "INCOMPLETE" in text and "row sfdr_db at tt" in text
+    write(world, "labA", "reference", [r for r in rows if (r["figure"], r["corner"]) != ("sfdr_db", "ss")])
+    ok, text = verdict()
+    assert not ok and "row sfdr_db at ss" in text
+    write(world, "labA", "reference", [r for r in rows if r["corner"] != "ff"])  # a condition of the run lost
+    ok, text = verdict()
+    assert not ok and "condition ff" in text
+    write(world, "labA", "reference", rows)
+    assert verdict()[0]
+
+
+@pytest.mark.parametrize("lab_id", sorted({lab for lab, _ in ci_summary.REFERENCES}))
+def test_the_summary_expects_every_row_of_the_lab_at_its_short_form(lab_id):
+    from lodge import labs
+    lab = labs.get(lab_id)
+    for case in [c for lab_, c in ci_summary.REFERENCES if lab_ == lab_id]:
+        conditions, specs = ci_summary.expected(lab_id, case)
+        assert conditions == lab.conditions.names(True)
+        data = lab.layout_row_data() if case == "layout_reference" else lab.row_data()
+        assert [s.figure for s in specs] == [r["figure"] for r in data] and specs
+
+
 def test_a_listed_row_that_passes_fails_ci_until_the_list_loses_it(world):
-    write(world, "labA", "reference", [row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", 1.9, 1.953)])
+    write(world, "labA", "reference", at_every_condition(row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953),
+                                                         override={("pedestal_mv", "ss"): 1.9}))
     ok, text = verdict()
     assert not ok and "STALE" in text
 

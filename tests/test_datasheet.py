@@ -18,6 +18,14 @@ def test_margin_and_worst():
     assert datasheet.worst([]) is None
 
 
+def test_worst_in_both_orders_and_both_sides():
+    for order in (1, -1):
+        upper = [row("a", "tt", 0.2), row("a", "ss", 1.4), row("a", "ff", 0.9), row("a", "sf", -2.0)][::order]
+        assert datasheet.worst(upper).corner == "ss"  # the largest value against an upper limit
+        lower = [row("s", "tt", 70.0, ">=", 66.0), row("s", "ss", 65.5, ">=", 66.0), row("s", "ff", 80.0, ">=", 66.0)][::order]
+        assert datasheet.worst(lower).corner == "ss"  # the least value against a lower limit
+
+
 def test_summary_counts_failures_pre_and_post():
     pre = {("a", c): row("a", c, v) for c, v in (("tt", 0.2), ("ss", 0.5))}
     post = {("a", c): row("a", c, v) for c, v in (("tt", 0.7), ("ss", 1.2))}

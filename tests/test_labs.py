@@ -18,7 +18,9 @@ PLANTED = [(p["lab"], p["case"], p["row"]) for p in yaml.safe_load((CASES / "pla
 # Lab 4 grades PVT conditions: its reference at the short form (every row's worst condition, spec.yaml), its
 # planted wrong answers at tt, where each already fails its row (CI budget: lab 4 and 7 within 12 minutes on
 # two cores).
-LAB4_SHORT = tuple(__import__("lodge.labs", fromlist=["get"]).get("lab4").conditions.names(True))
+SHORT_FORM = {lab: tuple(__import__("lodge.labs", fromlist=["get"]).get(lab).conditions.names(True))
+              for lab in ("lab2", "lab3", "lab4")}
+LAB4_SHORT = SHORT_FORM["lab4"]
 PLANTED_AT = {"lab4": ("tt",)}
 
 
@@ -36,7 +38,7 @@ def test_lab1_reference_passes_and_lecture_copy_fails_only_its_row():
 @pytest.mark.sim
 @pytest.mark.parametrize("lab", ["lab2", "lab3", "lab4"])
 def test_reference_passes_every_row_at_every_corner(lab):
-    corners = LAB4_SHORT if lab == "lab4" else CORNERS
+    corners = SHORT_FORM[lab]  # what CI runs, and what its summary requires of a reference
     report = grade_case(lab, "reference", corners)
     assert_reference(report, lab)  # lab 4's single-ended pedestal is listed in spec/unmet.yaml: UNMET
     assert {r.corner for r in report.rows} == set(corners)
@@ -140,7 +142,7 @@ def test_junction_forward_bias_after_start_up():
 @pytest.mark.sim
 @pytest.mark.parametrize("lab", ["lab2", "lab3", "lab4"])
 def test_models_load_once_per_corner(lab):
-    corners = LAB4_SHORT if lab == "lab4" else CORNERS
+    corners = SHORT_FORM[lab]  # what CI runs, and what its summary requires of a reference
     grade_case(lab, "reference", corners)
     runs = [json.loads(line) for line in (OUT / lab / "reference" / "runs.jsonl").read_text().splitlines()]
     assert sorted(r["corner"] for r in runs) == sorted(corners)  # one ngspice process per corner

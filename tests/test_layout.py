@@ -238,6 +238,24 @@ def test_netgen_report_parsing():
         lvs.parse_report("netgen died", Path("r"))
 
 
+def test_each_term_of_the_lvs_verdict_fails_it_alone():
+    """The LVS verdict is the AND of its terms (match, no property error, pins, no black box of our own): each one
+    failing alone, the others holding, fails lvs_match, and the report of each names its own term only."""
+    terms = {"match": NETGEN_OK.replace("Final result: Circuits match uniquely.", "Final result: Netlists do not match."),
+             "property": NETGEN_OK.replace("Final result: Circuits match uniquely.",
+                                           "Final result: Circuits match uniquely with property errors.")
+             + " w circuit1: 6.07   circuit2: 6   (delta=1.2%, cutoff=1%)\nProperty errors were found.\n",
+             "pins": NETGEN_OK.replace("Cell pin lists are equivalent.", "Cell pin lists for sampler and sampler altered "
+                                       "to match.\nPin mismatch: in vs out."),
+             "black box": "Circuit 1 cell booster and Circuit 2 cell booster are black boxes.\n" + NETGEN_OK}
+    words = {"match": "netlists do not match", "property": "property errors", "pins": "pins do not match",
+             "black box": "black boxes"}
+    for term, text in terms.items():
+        r = lvs.parse_report(text, Path("r"))
+        assert not r.passed, term
+        assert [w for w in words.values() if w in r.reason] == [words[term]], (term, r.reason)
+
+
 def test_pex_merge_takes_resistors_from_one_run_and_capacitors_from_the_other():
     rc = (".subckt sampler in out clk clkb vdd vss\nX0 out.t0 gate.t1 in.t0 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5\n"
           "R0 out out.t0 3.1\nR1 in in.t0 2.0\nR2 gate gate.t1 400\nC0 gate.t1 vss 20f\n.ends\n")
@@ -347,6 +365,23 @@ def test_guard_ring_checker(tmp_path, case, rings):
         assert res.label_conflicts == []
     if case == "two_vss_ports":
         assert any("port pin vss on 2 nets" in n for n in res.notes)
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("ringed", [(True, True), (True, False), (False, True)])
+def test_guard_ring_count_is_per_target(tmp_path, ringed):
+    """Two guard targets (two hold capacitors): each ring counts for its own target only, so one target without
+    its ring, whichever, leaves the count one short of the targets (the row's limit is the number of targets)."""
+    shift = 12000
+    config = {**GUARD, "guard": [["hold capacitor", "out", "capm"], ["second capacitor", "in", "capm"]]}
+    second = [(ld, dt, x0 + shift, y0, x1 + shift, y1) for ld, dt, x0, y0, x1, y1 in HOLD]
+    boxes, texts = HOLD + second + VSS_PIN, [OUT_TEXT, (71, 5, 5000 + shift, 5000, "in"), (68, 5, 1150, 4150, "vss")]
+    for k, on in enumerate(ringed):
+        if on:
+            boxes += ring(1000 + k * shift, 1000, 9000 + k * shift, 9000)
+    boxes.append((68, 20, 1000, 4000, 9000 + shift, 4300))  # one vss metal-1 strap through both rings' left sides
+    res = run_checks(tmp_path, "two_" + "".join("1" if on else "0" for on in ringed), boxes, texts, config)
+    assert res.guard_rings == sum(ringed), (ringed, res.notes)
 
 
 GATE = [(69, 20, 0, 0, 20000, 300)]  # a 20 um gate wire on metal 2 (6 um2)

@@ -127,3 +127,31 @@ def test_oxide_stress_of_known_waveforms():
     s = np.array([0, 2.5, 2.5, 0, 0])
     res = measure.oxide_stress(g, np.zeros(5), s, np.zeros(5))
     assert res == {"vgs": pytest.approx(2.8), "vgd": pytest.approx(5.3), "vgb": pytest.approx(5.3)}
+
+
+# Every worst or greatest value that is judged or reported, on unequal inputs in both orders: min for max, or
+# the first element for the worst, fails here.
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_values_in_both_orders(order):
+    ped = np.array([-0.027, -0.031, 0.012, -0.048, 0.030])[::order]  # the largest |pedestal| is -48 mV
+    assert ped[measure.largest_abs_index(ped)] == -0.048
+    levels = np.linspace(0.5, 2.5, 5)[::order]
+    ron = np.array([380.0, 372.0, 365.0, 371.0, 395.0])[::order]
+    assert measure.ron_variation_pct(levels, ron, 0.5, 2.5) == pytest.approx(100 * (395 - 365) / 365)
+    assert measure.max_in_span(levels, ron, 0.5, 2.5) == 395.0
+    t = np.linspace(0, 4e-9, 5)
+    anode = np.array([0.0, 0.2, -0.1, 0.15, 0.05])[::order]
+    v, at = measure.junction_forward_bias(anode, np.zeros(5), t, 0.0)
+    assert v == 0.2 and at == t[list(anode).index(0.2)]
+    assert measure.forward_bias_v(anode, [np.zeros(5), np.full(5, 0.1)][::order]) == 0.2
+    g = np.array([0.0, 5.1, -0.2, 4.0, 0.0])[::order]
+    assert measure.oxide_stress(g, np.zeros(5), np.zeros(5), np.zeros(5))["vgs"] == pytest.approx(5.1)
+    stats = [measure.mean_plus_3sigma(np.array(x)) for x in ([1.0, 1.2, 0.8], [0.1, 2.0, -1.5], [0.0, 0.1, 0.0])][::order]
+    assert stats[measure.largest_abs_index([s[0] for s in stats])][0] == max(s[0] for s in stats)
+
+
+def test_largest_abs_index_refuses_no_values():
+    with pytest.raises(ValueError):
+        measure.largest_abs_index([])
+    with pytest.raises(ValueError):
+        measure.largest_abs_index([0.1, float("nan")])

@@ -2,7 +2,9 @@
 
 Verdicts, each on what was measured, never on what is missing:
 - the frozen table: every row's limit equals the specification's figure (an eased row fails);
-- every lab's reference report must be there (a missing one fails). A reference row passes, or fails with a
+- every lab's reference report must be there (a missing one fails), graded at every condition of the lab's short
+  form (what CI runs) with every row of its lab at each of them (a lost condition or row fails). A reference row
+  passes, or fails with a
   measured value where spec/unmet.yaml lists it (UNMET); an unmeasured row (no value: a tool failure, ERROR)
   is never a pass and never UNMET; a failing row not listed fails; a listed row that passes fails too (the
   list has gone stale: the figure is met and leaves it);
@@ -17,15 +19,37 @@ from pathlib import Path
 
 import yaml
 
+from . import labs
 from .labs import LAB_IDS
 from .paths import CASES, REPO
-from .spec import load_reference
+from .spec import NO_CORNER, load_reference, row_specs
 from .unmet import print_unmet, row_state
 
 TEST_OUT = REPO / "build" / "test"
 # Every lab's reference report the test suite writes (folder under TEST_OUT), and lab 8's layout reference
 # (`lodge layout lab8`), which the suite writes beside its circuit reference.
 REFERENCES = [(lab, "reference") for lab in LAB_IDS] + [("lab8", "layout_reference")]
+
+
+def expected(lab_id: str, case: str) -> tuple[list[str], list]:
+    """(the conditions a reference must be graded at, its row specs): the lab's short form, and the rows of the
+    lab (a layout reference of a lab that is its own circuit lab, lab 8: its layout rows)."""
+    lab = labs.get(lab_id)
+    data = lab.layout_row_data() if case.startswith("layout_") else lab.row_data()
+    return lab.conditions.names(True), row_specs(data)
+
+
+def missing_rows(report: dict, conditions: list[str], specs: list) -> list[str]:
+    """What a reference report lacks: conditions of the run it should cover, and (figure, condition) rows of
+    the lab's spec at the conditions it names (a row graded once, NO_CORNER, once). Empty when complete."""
+    run = list(report.get("corners") or [])
+    lost = [f"condition {c}" for c in conditions if c not in run]
+    have = {(r["figure"], r["corner"]) for r in report.get("rows", [])}
+    for spec in specs:
+        for c in ([NO_CORNER] if NO_CORNER in spec.corners else run):
+            if (spec.figure, c) not in have:
+                lost.append(f"row {spec.figure} at {c}")
+    return lost
 
 
 def _report(lab: str, case: str):
@@ -86,6 +110,11 @@ def _reference(lab: str, case: str, stream) -> bool:
     rows = report.get("rows", [])
     if report.get("status") == "ERROR" or not rows:
         print(f"{name:<22} ERROR: {report.get('error') or 'no row graded'}", file=stream)
+        return False
+    lost = missing_rows(report, *expected(lab, case))
+    if lost:
+        print(f"{name:<22} INCOMPLETE: {len(lost)} missing ({', '.join(lost[:6])}{', ...' if len(lost) > 6 else ''})",
+              file=stream)
         return False
     states = [row_state(lab, r["figure"], r["corner"], r["value"], r["pass"]) for r in rows]
     bad = [s for s in states if s not in ("PASS", "UNMET")]

@@ -160,6 +160,15 @@ def integrated_noise(freq: np.ndarray, psd_v2_per_hz: np.ndarray) -> np.ndarray:
     return np.sqrt(np.concatenate(([0.0], np.cumsum(steps))))
 
 
+def largest_abs_index(values) -> int:
+    """Index of the largest |value| (the first of equals): the level a worst-case figure such as the pedestal is
+    read at."""
+    values = np.abs(np.asarray(values, dtype=float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to take the largest of")
+    return int(np.argmax(values))
+
+
 def peak_abs(values: np.ndarray) -> float:
     return float(np.max(np.abs(np.asarray(values, dtype=float))))
 

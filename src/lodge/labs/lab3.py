@@ -74,7 +74,7 @@ class Lab3(Lab):
             diff.append(differential_pedestal(held_p, held_m, in_p, in_m))
         diff = np.array(diff)  # seeds x levels, V
         stats = [measure.mean_plus_3sigma(diff[:, j]) for j in range(len(MC_LEVELS))]
-        worst = int(np.argmax([s[0] for s in stats]))
+        worst = measure.largest_abs_index([s[0] for s in stats])
         res.figures["pedestal_mc_mean_3sigma_mv"] = 1e3 * stats[worst][0]
         res.extras["pedestal_mc_mean_3sigma_mv"] = {
             "level_v": MC_LEVELS[worst], "level_m_v": round(float(in_m[worst]), 6), "mean_mv": round(1e3 * stats[worst][1], 6),
@@ -96,7 +96,7 @@ class Lab3(Lab):
                                 f"pedestal_mv limit -{ped.limit:g} {ped.unit}": -ped.limit})]
         worst = {}
         for c, d in ok.items():
-            j = int(np.argmax([s[0] for s in d["mc_stats"]]))
+            j = measure.largest_abs_index([s[0] for s in d["mc_stats"]])
             worst[f"{c}, P at {MC_LEVELS[j]:g} V"] = 1e3 * d["mc_diff"][:, j]
         out.append(plots.histogram(worst, out_dir / "mc_histogram.png",
                                    "differential pedestal (held_p - held_m) - (in_p - in_m) (mV)",
@@ -116,7 +116,7 @@ class Lab3(Lab):
                 continue
             for v, p, q in zip(d["levels"], d["pedestal"], d["pedestal_no_dummy"]):
                 lines.append(f"| {c} | {v:.1f} | {1e3 * p:.3f} | {1e3 * q:.3f} |")
-            j = int(np.argmax([s[0] for s in d["mc_stats"]]))
+            j = measure.largest_abs_index([s[0] for s in d["mc_stats"]])
             extra.append(f"| {c} | {1e3 * np.ptp(d['pedestal']):.3f} | {1e3 * d['feedthrough']['nmos']:.3f} | "
                          f"{1e3 * d['feedthrough']['pmos']:.3f} | {1e3 * d['feedthrough']['nmos_alone']:.3f} | "
                          f"{1e3 * d['feedthrough']['pmos_alone']:.3f} | {1e3 * d['mc_stats'][j][1]:.4f} | "

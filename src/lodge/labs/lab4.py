@@ -133,7 +133,7 @@ class Lab4(Lab):
         res.figures["ron_variation_pct"] = measure.ron_variation_pct(levels, ron, lo, hi)
         # The specification's pedestal: the largest |held - input| over the levels, signed values beside it;
         # its departure from the straight line through the end points is the extra row beside it.
-        worst = int(np.argmax(np.abs(ped)))
+        worst = measure.largest_abs_index(ped)
         res.figures["pedestal_mv"] = 1e3 * abs(ped[worst])
         res.extras["pedestal_mv"] = {"level_v": float(levels[worst]),
                                      "signed_mv_at_v": ", ".join(f"{1e3 * p:+.3f} at {v:g}" for v, p in zip(levels, ped))}
@@ -225,7 +225,7 @@ class Lab4(Lab):
                         - held_level_values(w["time"], w["v(outm)"], mplan["level_periods"]))
         diff = np.array(diff)
         stats = [measure.mean_plus_3sigma(diff[:, j]) for j in range(len(mplan["levels"]))]
-        j = int(np.argmax([s[0] for s in stats]))
+        j = measure.largest_abs_index([s[0] for s in stats])  # |mean| + 3 sigma: never negative
         res.figures["pedestal_mc_mean_3sigma_mv"] = 1e3 * stats[j][0]
         res.extras["pedestal_mc_mean_3sigma_mv"] = {"level_v": mplan["levels"][j], "mean_mv": round(1e3 * stats[j][1], 6),
                                                     "sigma_mv": round(1e3 * stats[j][2], 6), "seeds": len(seeds)}

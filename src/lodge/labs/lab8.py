@@ -315,7 +315,7 @@ class Lab8(Lab):
             cm.append((hp + hm) / 2 - (vcmt + vcmb - levels))
         dm, cm = np.array(dm), np.array(cm)
         stats = [measure.mean_plus_3sigma(dm[:, j]) for j in range(dm.shape[1])]
-        j = int(np.argmax([s[0] for s in stats]))
+        j = measure.largest_abs_index([s[0] for s in stats])
         res.figures["pedestal_mc_mean_3sigma_mv"] = 1e3 * stats[j][0]
         res.extras["pedestal_mc_mean_3sigma_mv"] = {"seeds": len(seeds), "mean_mv": round(1e3 * stats[j][1], 4),
                                                     "sigma_mv": round(1e3 * stats[j][2], 4)}

@@ -21,9 +21,13 @@ lab. The sign-off sweep of the three blocks (45 PVT points each, before and afte
 which rewrites the blocks' datasheets (`lodge demo --pvt` grades the same sweep without them). `.ci/run` runs
 `make test` (every lab's short form) and prints a one-screen summary (`lodge.ci_summary`): the frozen table
 (an eased row fails), each reference's rows that carry a figure of the specification, every planted fault and
-the row that caught it, and, last, the figures not yet met. It fails on a missing reference report, a row not
+the row that caught it, and, last, the figures not yet met. It fails on a missing reference report, a
+reference that lost a condition of its lab's short form or a row of its lab at any of its conditions, a row not
 measured (a tool failure is never a pass, never UNMET and never a caught fault), a failing row that
-`spec/unmet.yaml` does not list, a listed row that passes, and a planted fault not caught by a measured row.
+`spec/unmet.yaml` does not list (at any one condition), a listed row that passes, and a planted fault not caught
+by a measured row at every condition. `tests/test_gates.py` grades every row of every lab just past its limit
+(it must fail), at it and as far inside (they must pass), and each condition alone just past (only it fails);
+it also runs the specification's lab-1 edge cases (`../shared/cases/c-lab1-edge`) through `lodge grade`.
 `tests/test_pinned.py` holds every limit, condition set, Monte Carlo seed count, simulator option and
 extraction and DRC setting against values written in the test from the specification: an easing fails it.
 
