@@ -68,6 +68,12 @@ def test_release_is_refused_while_a_row_is_listed(tmp_path, monkeypatch):
     empty.write_text("# nothing unmet\n[]\n")
     monkeypatch.setattr(unmet, "UNMET", empty)
     assert unmet.check_release(io.StringIO()) == 0
+    one = tmp_path / "one.yaml"  # just past: a single entry refuses the release
+    one.write_text(yaml.safe_dump([{"figure": "area_um2", "block": "b", "specification": "<= 2500 um2",
+                                    "limit": {"op": "<=", "value": 2500, "unit": "um2"},
+                                    "measured": "2500.5 um2", "issue": "x", "built": False}]))
+    monkeypatch.setattr(unmet, "UNMET", one)
+    assert unmet.check_release(io.StringIO()) == 1
 
 
 def test_make_release_stops_before_tagging():
