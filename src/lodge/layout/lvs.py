@@ -4,7 +4,10 @@ sizes) under the kit's setup file.
 netgen exits 0 whatever it finds, so the verdict comes from its report: a pass needs "Circuits match
 uniquely", no property errors, no failed pin matching, and no black box other than the kit's own device
 classes (with SPICE input, netgen holds every kit device as an empty placeholder cell and compares its
-properties; an own cell left as a black box would hide its contents)."""
+properties; an own cell left as a black box would hide its contents). Besides the report, the extracted
+subcircuit's ports must come in the schematic's order: netgen matches top-level pins by name, while every bench
+instantiates the block by position (`X1 in out clk clkb vdd vss sampler`), so a subcircuit line with two ports
+swapped is another block to every circuit that uses it."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -52,7 +55,37 @@ def run_lvs(mag: Path, schematic_text: str, top: str, work: Path) -> LvsResult:
     tools.run([tool("netgen"), "-batch", "lvs", f"{layout.name} {top}", f"{sch.name} {top}", str(setup_file()),
                report.name], work, "netgen.log", what="netgen")
     tools.require(report, work / "netgen.log", "netgen")
-    return parse_report(report.read_text(), report)
+    result = parse_report(report.read_text(), report)
+    order = port_order_difference(layout.read_text(), schematic_text, top)
+    if order:
+        reasons = ([] if result.passed else [result.reason]) + [order]
+        return LvsResult(passed=False, reason="; ".join(reasons), report=report)
+    return result
+
+
+def subckt_ports(text: str, top: str) -> list[str] | None:
+    """The ports of `.subckt top` in a SPICE text, in order (continuation lines joined); None if absent."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top:
+            return [w for w in words[2:] if "=" not in w]
+    return None
+
+
+def port_order_difference(layout_text: str, schematic_text: str, top: str) -> str | None:
+    """None when the extracted subcircuit's ports are the schematic's, in the schematic's order; else why not."""
+    lay, sch = subckt_ports(layout_text, top), subckt_ports(schematic_text, top)
+    if lay is None or sch is None:
+        return f"no subcircuit {top} in the {'layout' if lay is None else 'schematic'} netlist"
+    if lay != sch:
+        return f"port order differs (layout {' '.join(lay)}; schematic {' '.join(sch)})"
+    return None
 
 
 def parse_report(text: str, report: Path) -> LvsResult:

@@ -1,4 +1,4 @@
-# Planted fault: the main switch drawn 8 um wide against the schematic's 10 um
+# Planted fault: the main switch drawn 8 um wide against the schematic's 6 um
 # Caught by: lvs_match (property error on W)
 w_switch_um: 6
 l_switch_um: 0.5

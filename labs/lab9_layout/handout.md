@@ -38,7 +38,7 @@ capacitors square. The `fault_*` keys are the grader's own planted faults; leave
 |---|---|---|---|---|
 | `drc_magic_errors` | <= 0 errors | zero errors on the kit's full DRC deck | once (no condition) | Error count of Magic's drc(full) style (sky130A.tech) over the whole cell. |
 | `drc_klayout_errors` | <= 0 errors | zero errors on the kit's full DRC deck | once (no condition) | Items reported by KLayout's sky130A_mr.drc with feol, beol and offgrid on (density and fill are a tile's checks, not a block's). |
-| `lvs_match` | >= 1 match | matches its schematic in LVS with pins and device sizes | once (no condition) | 1 when netgen (kit setup file) reports "Circuits match uniquely" for the extracted layout against lab 9's sampler subcircuit (without the well junctions: Magic extracts no diode device for a well, only its capacitance), with no property error, no failed pin matching and no black box other than the kit's device classes; else 0. |
+| `lvs_match` | >= 1 match | matches its schematic in LVS with pins and device sizes | once (no condition) | 1 when netgen (kit setup file) reports "Circuits match uniquely" for the extracted layout against lab 9's sampler subcircuit (without the well junctions: Magic extracts no diode device for a well, only its capacitance), with no property error, no failed pin matching and no black box other than the kit's device classes, and the extracted subcircuit's ports in the schematic's order (netgen matches pins by name; the benches instantiate the block by position); else 0. |
 | `lvs_label_conflicts` | <= 0 labels | — (reason in spec.yaml) | once (no condition) | Number of text labels found on more than one net of the drawn connectivity (KLayout). |
 | `guard_ring_count` | >= 1 rings | rule-based check that the hold capacitor's guard ring is present | once (no condition) | Number of guarded targets -- the hold capacitor (capm on out) -- held inside the hole of a closed p-tap ring joined in metal to the vss port pin (the same connectivity check as labs 7 and 8). |
 | `area_um2` | <= 2500 um2 | <= 2500 um2 (switch plus capacitors) | once (no condition) | Area of the bounding box of every shape of the sampler cell in the GDS Magic writes (switch, booster, both capacitors, wells, hold capacitor's guard ring), measured by KLayout. |
