@@ -76,6 +76,28 @@ def test_pedestal_cmrr_is_common_over_differential_in_db():
     assert lab8.pedestal_cmrr_db(0.0, 1e-3) == -math.inf
 
 
+def _lorentzian(f, fc, s0=4e-17):
+    return s0 / (1 + (f / fc) ** 2)
+
+
+def test_noise_band_reaches_past_a_fast_networks_pole():
+    """A spectrum is integrated to 10 GHz, or to 20 times its own corner where that is higher: a hold network at
+    460 MHz (the reference) keeps the 10 GHz band; one at 5 GHz (10 fF of top plate) is carried to 100 GHz, where
+    its integral is 97 % of the power kT/C gives (2/pi atan 20), against 87 % at 10 GHz. Flicker below 1 MHz
+    does not move the corner."""
+    from lodge import measure, noise
+    f = np.logspace(3, 13, 201)
+    for fc, top in ((4.6e8, 1e10), (5e9, 1e11)):
+        psd = _lorentzian(f, fc) + 4e-13 / f  # white plus a flicker part (corner 10 kHz) that fades by 1 MHz
+        assert lab8.noise_band_top(f, psd) == pytest.approx(top, rel=0.02)
+        total2 = 4e-17 * fc * math.pi / 2  # the Lorentzian's whole power
+        v = noise.rms_up_to(f, measure.integrated_noise(f, _lorentzian(f, fc)), lab8.noise_band_top(f, psd))
+        assert v ** 2 / total2 == pytest.approx(2 / math.pi * math.atan(top / fc), rel=0.01)
+        assert v ** 2 / total2 > 0.96
+    with pytest.raises(lab8.BenchError):  # a corner past the sweep's twentieth: the sweep must reach further
+        lab8.noise_band_top(f[:160], _lorentzian(f[:160], 5e9))  # the sweep ends at 89 GHz
+
+
 def test_gain_error_of_a_fitted_line():
     vd = np.array([-1.0, -0.5, 0.0, 0.5, 1.0])
     assert lab8.gain_error_pct(vd, -0.9954 * vd + 3e-3) == pytest.approx(0.46, abs=1e-9)  # inverted, offset
@@ -241,6 +263,26 @@ def test_planted_answer_fails_its_named_row(case):
     report = graded(case, ("tt",))
     for row in {row for c, row in PLANTED if c == case}:
         assert_caught(report, row)
+
+
+@pytest.mark.sim
+def test_a_small_top_plate_capacitor_fails_the_noise_row(tmp_path):
+    """The specification's case (../shared/cases/c-lab8-small-top-cap): the reference with 10 fF of top plate
+    per side. Its hold network's pole lies near 5 GHz; integrated past it the noise gives about 21.7 fF, below
+    the 26.06 fF limit (the same deck cut at 10 GHz read 29.55 fF and passed)."""
+    import json
+    import subprocess
+    import sys
+    case = REPO.parent / "shared" / "cases" / "c-lab8-small-top-cap" / "ctop_10ff.yaml"
+    assert case.exists(), f"{case}: the specification's case is missing beside the repository"
+    run = subprocess.run([sys.executable, "-m", "lodge.cli", "grade", "lab8", str(case), "--short", "--corners", "tt",
+                          "--feedback", "instructor", "--out", str(tmp_path / "o"), "--quiet"],
+                         capture_output=True, text=True, cwd=REPO)
+    assert run.returncode == 1, run.stdout + run.stderr
+    rows = {r["figure"]: r for r in json.loads((tmp_path / "o" / "report.json").read_text())["rows"]}
+    noise = rows["noise_c_equiv_ff"]
+    assert noise["value"] is not None and not noise["pass"] and noise["value"] < 26.06
+    assert noise["value"] == pytest.approx(21.7, rel=0.05)  # 2kT/v^2 with the hold part carried to about 100 GHz
 
 
 @pytest.mark.sim

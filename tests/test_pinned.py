@@ -204,6 +204,17 @@ def test_ron_probe_is_the_rows_written_current(lab_id):
         assert sorted(drawn) == pytest.approx([0.0, PROBE_UA[lab_id] * 1e-6], rel=1e-12), (short, drawn)
 
 
+def test_lab8_noise_band_is_the_written_one():
+    """Lab 8's .noise: 20 points a decade from 1 kHz to 10 THz in each of its three analyses; each spectrum
+    integrated to 10 GHz, or to 20 times its half-power frequency (read against its value at 1 MHz) where
+    that is higher (hand analysis section 12.5)."""
+    from lodge.labs import lab8
+    sweeps = [line.split()[-4:] for text in _decks("lab8", True) for line in text.splitlines()
+              if line.startswith("noise ")]
+    assert len(sweeps) == 3 and all(s == ["dec", "20", "1000.0", "10000000000000.0"] for s in sweeps), sweeps
+    assert (lab8.NOISE_BAND_HZ, lab8.NOISE_POLE_MULTIPLE, lab8.NOISE_PLATEAU_HZ) == (1e10, 20, 1e6)
+
+
 @pytest.mark.parametrize("lab_id", sorted(MC_SEEDS))
 def test_monte_carlo_seed_counts_are_the_written_ones(lab_id):
     full, short = MC_SEEDS[lab_id]

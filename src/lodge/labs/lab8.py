@@ -16,12 +16,12 @@ import math
 import numpy as np
 import yaml
 
-from .. import blocks, measure, netlist, plots, waves
+from .. import blocks, measure, netlist, noise, plots, waves
 from ..models import library
 from ..paths import BLOCKS
 from ..render import render_string
 from ..spec import row_spec
-from . import CornerResult, Lab
+from . import BenchError, CornerResult, Lab
 from .timing import (PERIOD_NS, RISE_AT_NS, TRACK_NS, fft_plan, held_level_values,
                      mim_side_um, staircase_pwl)
 
@@ -33,7 +33,13 @@ SEEDS_FULL = tuple(range(1, 31))  # 30 fixed seeds
 SEEDS_SHORT = SEEDS_FULL[:6]  # CI: the first six of the same seeds
 FEEDTHROUGH_PERIODS = 5  # input periods after the one track phase; the figure reads the last FEEDTHROUGH_READ
 FEEDTHROUGH_READ = 3
-NOISE_PPD, NOISE_FSTART, NOISE_FSTOP = 20, 1e3, 1e10  # .noise sweep, integrated over all of it (hand analysis 12.5)
+NOISE_PPD, NOISE_FSTART, NOISE_FSTOP = 20, 1e3, 1e13  # .noise sweep (hand analysis 12.5)
+# Each noise spectrum is integrated from NOISE_FSTART to its band top, noise_band_top(): 10 GHz (a stage reading
+# the output: 0.1 ns clock edges), raised to NOISE_POLE_MULTIPLE times the spectrum's own half-power frequency
+# where the network is faster, so that the integral holds the network's kT/C (equipartition: whatever its R)
+# and is not cut at its pole (a 10 fF top-plate capacitor puts the hold network's pole near 5 GHz). The
+# half-power point is read against the spectrum at NOISE_PLATEAU_HZ, above the FETs' flicker noise.
+NOISE_BAND_HZ, NOISE_POLE_MULTIPLE, NOISE_PLATEAU_HZ = 1e10, 20, 1e6
 # Metal 3 to substrate in the kit's Magic extraction rules (sky130A.tech): area aF/um2, perimeter aF/um. The
 # pre-layout bench puts the estimate of each CH's metal-3 plate (0.14 um past capm on every side) on top.
 MET3_SUB_AREA_AF, MET3_SUB_PERIM_AF, MET3_PAST_CAPM_UM = 12.37, 40.99, 0.14
@@ -135,6 +141,18 @@ def mc_plan(center: float) -> dict:
     periods = [(center, center)] * PRIME_PERIODS + [(center + d, center + d) for d in (-0.5, 0.0, 0.5)] + \
         [(center + 0.5, center - 0.5), (center - 0.5, center + 0.5)]
     return {"periods": periods, "cm_idx": [PRIME_PERIODS, PRIME_PERIODS + 1, PRIME_PERIODS + 2]}
+
+
+def noise_band_top(freq, psd) -> float:
+    """The frequency a noise spectrum is integrated to: NOISE_BAND_HZ, or NOISE_POLE_MULTIPLE times its
+    half-power frequency above NOISE_PLATEAU_HZ where that is higher (a single pole keeps 2/pi atan(20) = 97 %
+    of its power below 20 times its corner). Past the sweep's end it is an error (the sweep must reach further)."""
+    f, s = np.asarray(freq, dtype=float), np.asarray(psd, dtype=float)
+    above = f >= NOISE_PLATEAU_HZ
+    top = max(NOISE_BAND_HZ, NOISE_POLE_MULTIPLE * noise.half_power_frequency(f[above], s[above]))
+    if top > f[-1] * (1 + 1e-9):
+        raise BenchError(f"the noise spectrum's band reaches {top:.3g} Hz, past the sweep's {f[-1]:.3g} Hz")
+    return top
 
 
 def pedestal_cmrr_db(ped_cm: float, ped_dm: float) -> float:
@@ -288,18 +306,20 @@ class Lab8(Lab):
 
     @staticmethod
     def _noise(res, run_dir):
-        parts = {}
+        parts, tops = {}, {}
         for name in ("hold", "tie_p", "tie_m"):
             spec = waves.read(run_dir / f"noise_{name}.raw")
-            psd = np.abs(spec["onoise_spectrum"]) ** 2
-            parts[name] = float(measure.integrated_noise(np.real(spec["frequency"]), psd)[-1])
+            f, psd = np.real(spec["frequency"]), np.abs(spec["onoise_spectrum"]) ** 2
+            tops[name] = noise_band_top(f, psd)
+            parts[name] = noise.rms_up_to(f, measure.integrated_noise(f, psd), tops[name])
         sampled2 = parts["tie_p"] ** 2 + parts["tie_m"] ** 2
         total = math.sqrt(sampled2 + parts["hold"] ** 2)
         res.figures["noise_c_equiv_ff"] = 2e15 * measure.BOLTZMANN * measure.T_ROOM / total ** 2 \
             if math.isfinite(total) and total > 0 else float("nan")
         res.extras["noise_c_equiv_ff"] = {"v_total_uv": round(1e6 * total, 1),
                                           "v_sampled_uv": round(1e6 * math.sqrt(sampled2), 1),
-                                          "v_hold_uv": round(1e6 * parts["hold"], 1)}
+                                          "v_hold_uv": round(1e6 * parts["hold"], 1),
+                                          "band_top_ghz": ", ".join(f"{k} {v / 1e9:.4g}" for k, v in tops.items())}
 
     @staticmethod
     def _monte_carlo(res, run_dir, short, vcmb, vcmt, cmrr_nominal):

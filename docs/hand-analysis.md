@@ -525,13 +525,23 @@ hold), 159 fF at tt; 115 fF at 125 C (kT rises, the row keeps 300 K) at worst. T
 is common to both sides: its own noise is common mode.
 
 Integration band. The design's poles lie below 1 GHz (S3 with C_T,hold: 1.3 kohm x 266 fF, 460 MHz; both
-plates tied: lower). `.noise` is integrated from 1 kHz to 10 GHz, which holds 98 % of the pre-layout
-integral (*measured* at tt: 183 of 187 uV to 1 THz for the hold part, 95.2 of 96.1 uV for the tied part).
-Above 10 GHz the extracted netlist's resistors (a few to tens of ohms) into sub-femtofarad node
-capacitances add noise that keeps growing to 1 THz (598 uV at 1 THz after layout, tt): real, but far above
-any stage reading this output (the clock edges are 0.1 ns, 3.5 GHz), so not part of the row. After layout
-(to 10 GHz) the figure is 133 fF at tt (the extracted resistors' own noise between 1 and 10 GHz adds 10 %
-to the hold part).
+plates tied: lower). Each `.noise` spectrum (swept from 1 kHz to 10 THz) is integrated to 10 GHz, which
+holds 98 % of the pre-layout integral (*measured* at tt: 183 of 187 uV to 1 THz for the hold part, 95.2 of
+96.1 uV for the tied part), or to 20 times the spectrum's own half-power frequency (read against its value
+at 1 MHz, above the flicker noise) where that is higher. The second term is what equipartition asks: the
+integrated noise of an RC network is kT/C whatever R is, so the integral must not stop at the network's own
+pole. With a small top-plate capacitor the hold network is fast: at CT = 10 fF per side (C_T,hold about
+23 fF) its pole is near 5 GHz, and cut at 10 GHz the integral read 511.8 uV of hold noise (2kT/v^2 =
+29.55 fF, a pass); carried to 20 times the pole (about 100 GHz) it reads 602.6 uV and the row gives
+21.7 fF, below the 26.06 fF limit (*measured*, tt; to 1 THz 19.6 fF). Twenty times a single pole keeps
+2/pi atan 20 = 97 % of its power. Above 10 GHz the extracted netlist's resistors (a few to tens of ohms)
+into sub-femtofarad node capacitances add noise that keeps growing to 1 THz (598 uV at 1 THz after layout,
+tt): the extraction places each net's capacitance at its label point, so a label node behind a wire's
+resistance reads kT over its own small share of the capacitance, a property of the lumped extraction that
+no stage reading the output sees (the clock edges are 0.1 ns, 3.5 GHz). The reference's hold pole lies
+between about 0.4 GHz (tt) and 0.87 GHz (ff 3.6 V -40 C), so its hold band is 10 to 17 GHz (the row's
+detail names each part's band). After layout (to 10 GHz) the figure is 133 fF at tt
+(the extracted resistors' own noise between 1 and 10 GHz adds 10 % to the hold part).
 
 ### 12.6 Common-mode rejection of the pedestal
 

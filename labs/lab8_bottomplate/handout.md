@@ -59,7 +59,7 @@ none.
 | `settling_error_mv` | <= 0.977 mV | within 0.5 LSB of 1.95 mV in a 50 ns track phase | every condition of the run | Per side, worst of both sides and every level of the static bench (each track phase starts from top = vcmt and out = its held value: steps up to 0.5 V, the per-side full-scale step): \|(v(top) - v(out)) - (v(in) - vcmb)\| at the instant clke starts to fall, i.e. what the hold capacitor holds against the input when its charge is frozen. |
 | `gain_error_pct` | <= 1 % | — (reason in spec.yaml) | every condition of the run | 100 (1 - \|slope\|) of the line fitted to the differential held output against the differential DC input (-1, 0, +1 V; full form also +-0.5 V), nominal deck; a gain above 1 counts as its magnitude. |
 | `hold_feedthrough_mv` | <= 0.977 mV | — (reason in spec.yaml) | every condition of the run | Peak-to-peak of v(outp) - v(outm) over the last three input periods of a run whose clock phases stay in hold after the first track phase, with the FFT's 2 Vpp differential sine on the inputs. |
-| `noise_c_equiv_ff` | >= 26.06 fF | >= 13 fF (kT/C bound), per sampled node | every condition of the run | 2 kT / v_n^2 at 300 K, v_n^2 the differential output noise: the charge noise the sampling edge freezes (.noise of out - top of each side with both plates tied, S2 and S3 on, summed over the sides) plus the hold-phase noise (.noise of v(outp) - v(outm) with S3 on in hold); 1 kHz to 10 GHz, FET models with tnoimod = 0. |
+| `noise_c_equiv_ff` | >= 26.06 fF | >= 13 fF (kT/C bound), per sampled node | every condition of the run | 2 kT / v_n^2 at 300 K, v_n^2 the differential output noise: the charge noise the sampling edge freezes (.noise of out - top of each side with both plates tied, S2 and S3 on, summed over the sides) plus the hold-phase noise (.noise of v(outp) - v(outm) with S3 on in hold); each spectrum from 1 kHz to 10 GHz, or to 20 times its own half-power frequency where that is higher (the integral carried past the network's pole: equipartition gives kT/C whatever R); FET models with tnoimod = 0. |
 | `gate_stress_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any transistor of the block (both sides: input switch, well switches, booster, S2, S3) over the static, FFT and feedthrough transients. |
 | `well_forward_bias_v` | <= 0.3 V | — (reason in spec.yaml) | every condition of the run | Largest forward bias of an isolated p-well (each side's pb) against the n-diffusions in it: max over every bench and every nfet whose bulk is not vss of V(bulk) - V(drain) and V(bulk) - V(source). |
 
