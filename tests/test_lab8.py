@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 import yaml
 
+import patched
 from conftest import assert_caught, assert_reference
 from lodge import blocks
 from lodge.errors import LodgeError
@@ -56,11 +57,14 @@ def graded_together(names, corners):
 
 
 def laid_out(name, corners=None):
+    """The layout flow on a parameter file, or on a patched copy for a planted layout fault (<name>.patch)."""
     key = ("layout", name, corners)
     if key not in _cache:
-        out = OUT / (name if name.startswith("wrong_layout_") else f"layout_{name}")  # the CI summary reads faults
-        _cache[key] = flow.layout("lab8", CASES / "lab8" / f"{name}.yaml", list(corners) if corners else None, True,
-                                  out)
+        if patched.patch_path("lab8", name).exists():
+            _cache[key] = patched.run("lab8", name, "layout", list(corners or LAB.conditions.names(True)))
+        else:  # the CI summary reads the layout reference under layout_<name>
+            _cache[key] = flow.layout("lab8", CASES / "lab8" / f"{name}.yaml", list(corners) if corners else None,
+                                      True, OUT / f"layout_{name}")
     return _cache[key]
 
 
@@ -175,13 +179,14 @@ def test_bench_deck_carries_the_phases_and_its_own_chgtol():
 
 def test_layout_keys_are_not_circuit_keys(tmp_path):
     assert set(LAB.layout_param_schema()) - set(LAB.param_schema()) == set(LAB.spec["layout_params"])
-    assert LAB.circuit_params(params("reference", layout=True, fault_open_top=1)) == params()
+    assert LAB.circuit_params(params("reference", layout=True)) == params()
     rows = [r["figure"] for r in LAB.layout_row_data()]
     assert {flow.POST + r["figure"] for r in LAB.row_data()} <= set(rows) and "lvs_match" in rows
     bad = tmp_path / "x.yaml"
     bad.write_text((CASES / "lab8" / "reference.yaml").read_text() + "fault_short_out: 1\n")
-    with pytest.raises(LodgeError, match="fault_short_out"):
-        load_params(LAB.param_schema(), bad)  # `lodge grade` refuses layout keys
+    for schema in (LAB.param_schema(), LAB.layout_param_schema()):  # no fault switch in either schema
+        with pytest.raises(LodgeError, match="fault_short_out"):
+            load_params(schema, bad)
 
 
 # ---------------------------------------------------------------- layout writer (no tools)
@@ -227,13 +232,19 @@ def test_drawn_isolation_is_what_the_benches_put_junctions_on():
         assert well[key] <= geo[key] < well[key] + 1.0, key
 
 
+def _faulted(case):
+    """The patched layout writer of a planted layout fault (tests/cases/lab8/<case>.patch)."""
+    return patched.layout_module("lab8", case, "bottomplate33")
+
+
 def test_planted_layout_faults_change_only_what_they_name():
     ref = _built().cell
-    assert len(_built(fault_open_top=1).cell.on("metal2")) == len(ref.on("metal2")) + 2
-    assert len(_built(fault_short_out=1).cell.on("metal1")) == len(ref.on("metal1")) + 4
-    assert len(_built(fault_cut_spacing_um=0.12).cell.on("via1")) == len(ref.on("via1")) + 1
-    wide = {d.name: d.w_um for d in BLOCK.devices(params(layout=True, fault_bottom_w_um=4.0))}
-    assert wide["MBP_p"] == 4.0 and "W=3.0" in BLOCK.schematic(params(layout=True, fault_bottom_w_um=4.0))
+    p = {**params(layout=True), "_source": "test"}
+    assert len(_faulted("wrong_layout_open_top").build(p).cell.on("metal2")) == len(ref.on("metal2")) + 2
+    assert len(_faulted("wrong_layout_short_out").build(p).cell.on("metal1")) == len(ref.on("metal1")) + 4
+    assert len(_faulted("wrong_layout_cut_spacing").build(p).cell.on("via1")) == len(ref.on("via1")) + 1
+    wide = _faulted("wrong_layout_bottom_width")
+    assert {d.name: d.w_um for d in wide.devices(p)}["MBP_p"] == 4.0 and "W=3.0" in wide.schematic(p)
 
 
 def test_planted_list_names_existing_cases_and_rows():
@@ -241,7 +252,7 @@ def test_planted_list_names_existing_cases_and_rows():
     layout_rows = {r["figure"] for r in LAB.layout_row_data()}
     assert CIRCUIT_CASES and LAYOUT_CASES
     for case, row in PLANTED:
-        assert (CASES / "lab8" / f"{case}.yaml").is_file(), case
+        assert (CASES / "lab8" / f"{case}.{'patch' if case in LAYOUT_CASES else 'yaml'}").is_file(), case
         assert row in (layout_rows if case in LAYOUT_CASES else grade_rows), (case, row)
 
 

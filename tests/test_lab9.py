@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 import yaml
 
+import patched
 from conftest import assert_caught, assert_reference
 from lodge import blocks, netlist, unmet
 from lodge.errors import LodgeError
@@ -46,10 +47,14 @@ def graded(case: str, corners=None):
 
 
 def laid_out(case: str, corners=None):
+    """The layout flow on a parameter file, or on a patched copy for a planted layout fault (<case>.patch)."""
     key = ("lab9_layout", case, tuple(corners or ()))
     if key not in _cache:
-        _cache[key] = flow.layout("lab9_layout", CASES / "lab9_layout" / f"{case}.yaml", corners, True,
-                                  OUT / "lab9_layout" / case)
+        if patched.patch_path("lab9_layout", case).exists():
+            _cache[key] = patched.run("lab9_layout", case, "layout", list(corners or LAYOUT.conditions.names(True)))
+        else:
+            _cache[key] = flow.layout("lab9_layout", CASES / "lab9_layout" / f"{case}.yaml", corners, True,
+                                      OUT / "lab9_layout" / case)
     return _cache[key]
 
 
@@ -182,12 +187,13 @@ def test_layout_draws_every_schematic_device_with_its_size_and_labels_every_node
 
 def test_layout_faults_change_only_what_they_name():
     ref = BLOCK.build(layout_params()).cell
-    assert len(BLOCK.build(layout_params(fault_open_gate=1)).cell.on("metal3")) == len(ref.on("metal3")) + 1
-    assert len(BLOCK.build(layout_params(fault_short=1)).cell.on("metal1")) == len(ref.on("metal1")) + 2
-    assert len(BLOCK.build(layout_params(fault_cut_gap_um=0.14)).cell.on("via1")) == len(ref.on("via1")) + 1
-    assert len(BLOCK.build(layout_params(fault_no_guard_ring=1)).cell.on("psubdiff")) == len(ref.on("psubdiff")) - 4
-    narrow = {d.name: d for d in BLOCK.build(layout_params(fault_switch_w_um=2)).devices}
-    schematic = {d.name: d for d in netlist.subckt_devices(BLOCK.schematic(layout_params(fault_switch_w_um=2)), "sampler")[1]}
+    faulted = lambda case: patched.layout_module("lab9_layout", case, "thinox18").build(layout_params())  # noqa: E731
+    assert len(faulted("wrong_open_gate").cell.on("metal3")) == len(ref.on("metal3")) + 1
+    assert len(faulted("wrong_short").cell.on("metal1")) == len(ref.on("metal1")) + 2
+    assert len(faulted("wrong_cut_spacing").cell.on("via1")) == len(ref.on("via1")) + 1
+    assert len(faulted("wrong_no_guard_ring").cell.on("psubdiff")) == len(ref.on("psubdiff")) - 4
+    narrow = {d.name: d for d in faulted("wrong_switch_width").devices}
+    schematic = {d.name: d for d in netlist.subckt_devices(BLOCK.schematic(layout_params()), "sampler")[1]}
     assert narrow["MSW"].w_um == 2 and float(schematic["XMSW"].params["W"]) == 3  # LVS holds the drawing to W 3
 
 
@@ -224,6 +230,7 @@ FAULTS = {
     "wrong_short": {"lvs_match"} | POST_ROWS,
     "wrong_cut_spacing": {"drc_magic_errors", "drc_klayout_errors"},
     "wrong_no_guard_ring": {"guard_ring_count"},
+    "wrong_dnwell_on_vss": {"lvs_match"} | POST_ROWS,
 }
 
 
@@ -252,6 +259,8 @@ def test_planted_layout_fault_is_caught(name):
     if name == "wrong_switch_width":
         note = next(r for r in rep.rows if r.figure == "lvs_match").note
         assert "property errors" in note
+    if name == "wrong_dnwell_on_vss":
+        assert "dnwell on vss" in next(r for r in rep.rows if r.figure == "lvs_match").note
 
 
 def test_planted_list_agrees_with_the_tests():

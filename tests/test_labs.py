@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 import yaml
 
+import patched
 from conftest import CORNERS, OUT, assert_caught, assert_reference, case_path, failed_figures, grade_case
 from lodge.cli import main
 from lodge.grade import grade
@@ -49,7 +50,20 @@ def test_reference_passes_every_row_at_every_corner(lab):
 @pytest.mark.sim
 @pytest.mark.parametrize("lab,case,row", PLANTED)
 def test_planted_wrong_answer_fails_its_row(lab, case, row):
-    assert_caught(grade_case(lab, case, PLANTED_AT.get(lab, CORNERS)), row)
+    assert_caught(planted(lab, case), row)
+
+
+_planted = {}
+
+
+def planted(lab, case):
+    """A planted wrong answer: a parameter file graded by the product, or a patch (a deliberate bug in the
+    block's own code, tests/cases/<lab>/<case>.patch) graded on a patched copy, once per session."""
+    if not patched.patch_path(lab, case).exists():
+        return grade_case(lab, case, PLANTED_AT.get(lab, CORNERS))
+    if (lab, case) not in _planted:
+        _planted[(lab, case)] = patched.run(lab, case, "grade", PLANTED_AT.get(lab, CORNERS))
+    return _planted[(lab, case)]
 
 
 @pytest.mark.sim
@@ -61,7 +75,7 @@ def test_slow_edge_spoils_only_sfdr():
 
 @pytest.mark.sim
 def test_lab4_bulk_tied_to_in_forward_biases_the_well_in_hold():
-    report = grade_case("lab4", "wrong_bulk_tied_to_in", PLANTED_AT["lab4"])
+    report = planted("lab4", "wrong_bulk_tied_to_in")
     row = next(r for r in report.rows if r.figure == "well_forward_bias_v")
     assert row.value > 0.5 and row.extra["phase"] == "hold" and "bulk in" in row.extra["junction"]
     ref = next(r for r in grade_case("lab4", "reference", LAB4_SHORT).rows
@@ -99,8 +113,13 @@ def test_lab4_bench_models_the_drawn_isolation_and_lvs_does_not(tmp_path):
     assert f"pb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area={geo['pw_area']} perim={geo['pw_perim']}" in deck
     assert "sky130_fd_pr__model__parasitic__diode_ps2dn" in deck and "chgtol=1e-14" in deck
     assert "diode" not in lab.sampler_text(params)
-    tied = load_params(lab.param_schema(), case_path("lab4", "wrong_bulk_tied_to_in"))
-    assert "XDPW in vdd" in lab.junction_text(tied) and " pb " not in lab.sampler_text(tied)
+    tied = patched.evaluate("lab4", "wrong_bulk_tied_to_in", f"""
+from lodge.labs import lab4
+from lodge.params import load_params
+p = load_params(lab4.LAB.param_schema(), {str(case_path("lab4", "reference"))!r})
+result = [lab4.LAB.junction_text(p), lab4.LAB.sampler_text(p)]
+""")
+    assert "XDPW in vdd" in tied[0] and " pb " not in tied[1]  # the planted tied bulk puts them on `in`
 
 
 def test_lab4_every_condition_rendered_at_once_models_the_junctions(tmp_path):

@@ -9,8 +9,9 @@ from pathlib import Path
 import pytest
 import yaml
 
+import patched
 from conftest import assert_caught, assert_reference
-from lodge import blocks, cli, netlist
+from lodge import blocks, cli, labs, netlist
 from lodge.errors import LodgeError
 from lodge.labs import lab4, lab7
 from lodge.layout import checks, draw, drc, flow, geometry, lvs, magic_writer, pex
@@ -37,10 +38,14 @@ _runs = ThreadPoolExecutor(max_workers=3)  # whole flows side by side; their too
 
 
 def _submit(name: str, corners=("tt",), simulate: bool = True):
+    """The reference through the product; a planted fault (tests/cases/lab7/<name>.patch) through a patched copy."""
     key = (name, tuple(corners), simulate)
     if key not in _cache:
-        _cache[key] = _runs.submit(flow.layout, "lab7", CASES / "lab7" / f"{name}.yaml", list(corners), True,
-                                   OUT / name, feedback="instructor", simulate=simulate)
+        if patched.patch_path("lab7", name).exists():
+            _cache[key] = _runs.submit(patched.run, "lab7", name, "layout", list(corners), simulate)
+        else:
+            _cache[key] = _runs.submit(flow.layout, "lab7", CASES / "lab7" / f"{name}.yaml", list(corners), True,
+                                       OUT / name, feedback="instructor", simulate=simulate)
     return _cache[key]
 
 
@@ -121,13 +126,24 @@ def test_well_geometry_is_the_drawn_isolation():
 
 
 def test_bulk_tied_to_in_drops_the_bulk_switches_in_schematic_and_layout():
-    p = params("wrong_bulk_tied_to_in")
-    text = lab4.LAB.sampler_text(LAB7.circuit_params(p))
+    """The planted design error (a patch to the block's template) is drawn as the schematic it makes."""
+    got = patched.evaluate("lab7", "wrong_bulk_tied_to_in", f"""
+from lodge import blocks, labs
+from lodge.labs import lab4
+from lodge.params import load_params
+lab7 = labs.get("lab7")
+p = {{**load_params(lab7.param_schema(), {str(CASES / "lab7" / "reference.yaml")!r}), "_source": "reference.yaml"}}
+built = blocks.layout_module("bootstrap33").build(p)
+result = {{"text": lab4.LAB.sampler_text(lab7.circuit_params(p)), "inner": list(built.inner),
+          "labels": sorted({{lab.text for lab in built.cell.labels}}), "saved": lab4.LAB.saved_nodes(lab7.circuit_params(p)),
+          "junctions": lab4.LAB.junction_text(lab7.circuit_params(p))}}
+""")
+    text = got["text"]
     assert "XMBI" not in text and "XMBH" not in text and "XMSW out gate in in " in text and "XMIN bb gate in in " in text
-    built = BLOCK.build(p)
-    assert "pb" not in built.inner and "pb" not in {lab.text for lab in built.cell.labels}
-    assert lab4.LAB.saved_nodes(LAB7.circuit_params(p)) == [*BLOCK.PORTS, "x1.bb", "x1.bt", "x1.gate", "x1.n1", "x1.x"]
-    assert "x1.pb" in lab4.LAB.saved_nodes(LAB7.circuit_params(params()))
+    assert "pb" not in got["inner"] and "pb" not in got["labels"]
+    assert got["saved"] == [*BLOCK.PORTS, "x1.bb", "x1.bt", "x1.gate", "x1.n1", "x1.x"]
+    assert "XDPW in vdd" in got["junctions"]
+    assert "x1.pb" in lab4.LAB.saved_nodes(LAB7.circuit_params(params()))  # the product's own, unpatched
 
 
 def test_tcl_script_paints_every_rectangle_and_saves_under_its_folder(tmp_path):
@@ -153,27 +169,51 @@ def _labels(cell, text):
     return [lab for lab in cell.labels if lab.text == text]
 
 
+def _faulted(case):
+    """The cell the planted fault's patched layout writer draws for the reference's parameters."""
+    return patched.layout_module("lab7", case, "bootstrap33").build(params())
+
+
 def test_faults_change_only_what_they_name():
     ref = BLOCK.build(params()).cell
     gate_y = _labels(ref, "gate")[0].y
     on_gate = lambda cell: [r for r in cell.on("metal3") if r.y0 < gate_y < r.y1 and r.y1 - r.y0 == BLOCK.GATE_W]
-    assert len(on_gate(ref)) == 1 and len(on_gate(BLOCK.build(params(fault_open_gate=1)).cell)) == 2
-    unshielded = BLOCK.build(params(fault_no_shield=1)).cell
+    assert len(on_gate(ref)) == 1 and len(on_gate(_faulted("wrong_open_gate").cell)) == 2
+    unshielded = _faulted("wrong_no_shield").cell
     # no metal-5 plate over the gate track (nor its via stack), no metal-3 plates over the heads
     assert ref.on("metal5") and not unshielded.on("metal5")
     assert len(unshielded.on("metal3")) < len(ref.on("metal3"))
-    assert len(BLOCK.build(params(fault_no_guard_ring=1)).cell.on("mvpsubdiff")) == len(ref.on("mvpsubdiff")) - 4
-    shorted = BLOCK.build(params(fault_short=1)).cell
+    assert len(_faulted("wrong_no_guard_ring").cell.on("mvpsubdiff")) == len(ref.on("mvpsubdiff")) - 4
+    shorted = _faulted("wrong_short").cell
     assert len(shorted.on("via1")) == len(ref.on("via1")) + 2
-    poly = BLOCK.build(params(fault_poly_gap_um=0.1)).cell
+    poly = _faulted("wrong_poly_spacing").cell
     assert len(poly.on("poly")) == len(ref.on("poly")) + 1
-    narrow = {d.name: d for d in BLOCK.devices(params(fault_switch_w_um=8))}
-    assert narrow["MSW"].w_um == 8 and params(fault_switch_w_um=8)["w_switch_um"] == 6
-    label_tied = BLOCK.build(params(fault_ring_label_tie=1)).cell
+    wide = {d.name: d for d in patched.layout_module("lab7", "wrong_switch_width", "bootstrap33").devices(params())}
+    assert wide["MSW"].w_um == 8 and params()["w_switch_um"] == 6
+    label_tied = _faulted("wrong_ring_label_tie").cell
     assert len(label_tied.on("via1")) == len(ref.on("via1")) - 1
     assert sorted(lab.port or 0 for lab in _labels(label_tied, "vss")) == [0, 6]
-    beside = BLOCK.build(params(fault_out_beside_in=1)).cell
+    beside = _faulted("wrong_out_beside_in").cell
     assert len(beside.on("metal2")) == len(ref.on("metal2")) + 1
+
+
+def test_the_product_offers_no_fault_switch(tmp_path):
+    """Faults are patches to a copy, not keys of the product: a parameter file with a fault key is refused as an
+    unknown parameter (exit 2, nothing graded), here and in the specification's case beside the repository."""
+    bad = tmp_path / "with_fault_key.yaml"
+    bad.write_text((CASES / "lab7" / "reference.yaml").read_text() + "fault_no_guard_ring: 1\n")
+    shared = REPO.parent / "shared" / "cases" / "c-lab7-fault-key" / "with_fault_key.yaml"
+    assert shared.exists(), f"{shared}: the specification's case is missing beside the repository"
+    for case in (bad, shared):
+        with pytest.raises(LodgeError, match="fault_no_guard_ring"):
+            load_params(LAB7.param_schema(), case)
+        assert cli.main(["layout", "lab7", str(case), "--short", "--corners", "tt", "--out", str(tmp_path / "o"),
+                         "--quiet"]) == 2
+        assert not (tmp_path / "o" / "report.json").exists()
+    for lab_id in labs.LAB_IDS:  # no lab's schema, circuit or layout, has a fault key
+        lab = labs.get(lab_id)
+        keys = set(lab.param_schema()) | set(getattr(lab, "layout_param_schema", dict)())
+        assert not {k for k in keys if k.startswith("fault_") or k == "bulk_tied_to_in"}, lab_id
 
 
 @pytest.mark.parametrize("aspect", [0.25, 0.5, 1, 2, 4])
@@ -202,8 +242,8 @@ def test_impossible_sizes_are_clean_errors():
 def test_schema_refuses_strings_and_unknown_keys(tmp_path):
     schema = LAB7.param_schema()
     good = {k: v for k, v in params().items() if not k.startswith("_")}
-    with pytest.raises(LodgeError, match="fault_short"):
-        validate(schema, {**good, "fault_short": "yes"}, tmp_path / "x.yaml")
+    with pytest.raises(LodgeError, match="switch_fingers"):
+        validate(schema, {**good, "switch_fingers": "yes"}, tmp_path / "x.yaml")
     with pytest.raises(LodgeError, match="unknown"):
         validate(schema, {**good, "shield_layer": 3}, tmp_path / "x.yaml")
     bad = tmp_path / "bad.yaml"
@@ -254,6 +294,31 @@ def test_each_term_of_the_lvs_verdict_fails_it_alone():
         r = lvs.parse_report(text, Path("r"))
         assert not r.passed, term
         assert [w for w in words.values() if w in r.reason] == [words[term]], (term, r.reason)
+
+
+def _ext_node(kind, net, areas):
+    """A Magic .ext node record: name, R, C, x, y, type, then area and perimeter for each resistance class."""
+    return f'{kind} "{net}" 10 20 0 0 m1 ' + " ".join(f"{a} {4 * int(a ** 0.5)}" for a in areas)
+
+
+def test_each_well_on_another_net_fails_lvs_alone():
+    """The well check reads the nets of the extracted wells (.ext areas by resistance class: pwell, dnwell,
+    nwell): the deep n-well on the junctions' net, each n-well on a pfet's bulk (or the deep n-well's net),
+    each p-well on an nfet's bulk or ground. One well on a wrong net, each kind alone, is one error."""
+    classes = lvs.well_classes()
+    assert classes == {"pwell": 0, "dnwell": 1, "nwell": 2}
+    sch = (".subckt sampler in out vdd vss\nXM1 out g in pb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+           "XM2 bt g vdd bt sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n.ends\n")
+    good = {"pb": [9e5, 0, 0], "vdd": [0, 4e6, 3e6], "bt": [0, 0, 7e5], "vss": [0, 0, 0]}
+    ext = lambda nets: "\n".join(_ext_node("substrate" if n == "vss" else "node", n, a + [0] * 4)  # noqa: E731
+                                 for n, a in nets.items())
+    assert lvs.well_tie_errors(lvs.well_nets(ext(good), classes), sch, "sampler", "vdd", "vss") == []
+    wrong = {"dnwell": {**good, "vdd": [0, 0, 3e6], "vss": [0, 4e6, 0]},  # the deep n-well on vss
+             "nwell": {**good, "bt": [0, 0, 0], "x": [0, 0, 7e5]},  # a pfet's n-well on a net no pfet has
+             "pwell": {**good, "pb": [0, 0, 0], "in": [9e5, 0, 0]}}  # the isolated p-well on another net
+    for kind, nets in wrong.items():
+        errors = lvs.well_tie_errors(lvs.well_nets(ext(nets), classes), sch, "sampler", "vdd", "vss")
+        assert len(errors) == 1 and errors[0].startswith(kind + " on "), (kind, errors)
 
 
 def test_pex_merge_takes_resistors_from_one_run_and_capacitors_from_the_other():
@@ -482,6 +547,7 @@ FAULTS = {
     "wrong_no_shield": {"shield_above_pct"},
     "wrong_ring_label_tie": {"guard_ring_count", "lvs_label_conflicts"},
     "wrong_out_beside_in": {"post_hold_feedthrough_mv"},
+    "wrong_dnwell_on_vss": {"lvs_match"} | POST_ROWS,
     "wrong_bulk_tied_to_in": {"post_well_forward_bias_v", "post_hold_feedthrough_mv", "post_sfdr_db",
                               "post_ron_variation_pct", "post_settling_error_mv", "post_pedestal_nonlinearity_mv"},
 }
@@ -510,6 +576,8 @@ def test_planted_fault_fails_its_row(name):
             assert r.value is None and "LVS failed" in r.note
     if name == "wrong_switch_width":
         assert "property errors" in row(rep, "lvs_match").note and "w 8 vs 6" in row(rep, "lvs_match").note
+    if name == "wrong_dnwell_on_vss":  # netgen matches (no device sits on the deep n-well): the drawn well's net
+        assert "dnwell on vss" in row(rep, "lvs_match").note
     if name == "wrong_ring_label_tie":  # extraction merges the label-tied ring into vss: LVS cannot see it
         assert row(rep, "lvs_match").passed
 

@@ -69,7 +69,8 @@ def test_lvs_fails_each_damage_just_past_the_tolerance_and_passes_just_inside(la
     block, mag, schematic, work = laid_out
     top = block.SUBCKT
     dev = _first_fet(schematic, top)
-    assert lvs.run_lvs(mag, schematic, top, work / "intact").passed  # the reference itself matches
+    intact = lvs.run_lvs(mag, schematic, top, work / "intact", block.DNWELL_NET, block.CHECKS["ground"])
+    assert intact.passed, intact.reason  # the reference itself matches, its wells on their nets
     cases = {"w_past": (scaled(schematic, dev, "W", 1.012), False, "property errors"),
              "l_past": (scaled(schematic, dev, "L", 1.0125), False, "property errors"),
              "w_inside": (scaled(schematic, dev, "W", 1.008), True, "circuits match uniquely"),

@@ -28,11 +28,12 @@ from dataclasses import dataclass
 from lodge.errors import LodgeError
 from lodge.layout import draw
 from lodge.layout.draw import (DEV_GAP, HEAD_GAP, HEAD_TOP, ISLAND, M3_SPACE, NDIFF_NWELL, NWELL_ENC, PTAP_NWELL,
-                               SHIELD_MARGIN, STRAP, TAP_GAP, TAP_W, TRACK_PITCH, TRACK_W, VIA1, VIA1_PAD, VIA2, CT)
+                               SHIELD_MARGIN, STRAP, TAP_GAP, TAP_W, TRACK_PITCH, TRACK_W, VIA1, VIA1_PAD, VIA2)
 from lodge.layout.geometry import Cell, um
 
 SUBCKT = "sampler"
 PORTS = ("in", "out", "clk", "clkb", "vdd", "vss")  # subcircuit order of lab 4's `sampler`
+DNWELL_NET = "vdd"  # the deep n-well's net (the benches' pw2dn and ps2dn junctions): LVS checks the drawn one
 GROUND = "vss"
 BOOSTER_FINGER_UM = 4.0  # booster devices are cut into fingers at most this wide: a low, even row
 # Row order (devices not named keep the schematic's order at the end of their group).
@@ -84,13 +85,11 @@ def schematic(p: dict) -> str:
 
 
 def devices(p: dict) -> list:
-    """The schematic's transistors as drawn: the switch with the parameter file's finger count (and the
-    planted wrong width, if set), booster devices in fingers of at most BOOSTER_FINGER_UM."""
+    """The schematic's transistors as drawn: the switch with the parameter file's finger count, booster
+    devices in fingers of at most BOOSTER_FINGER_UM."""
     devs = draw.devices_from_schematic(circuit_text(p), SUBCKT, {"MSW": p["switch_fingers"]}, BOOSTER_FINGER_UM)
     out = []
     for d in devs:
-        if d.name == "MSW" and p["fault_switch_w_um"]:  # a planted fault draws another W than the schematic
-            d = draw.Device(d.name, d.kind, d.d, d.g, d.s, d.b, p["fault_switch_w_um"], d.l_um, d.nf)
         if d.kind == "p" and d.b != "bt":
             raise LodgeError(f"{d.name}: well on {d.b}; the layout puts every pfet in the n-well on bt")
         out.append(d)
@@ -165,7 +164,7 @@ class _Floorplan:
         self.band_y0 = iso_ring_y1 + 400
         band_y1 = self.band_y0 + BAND_LOW + BAND_HOLE + BAND_HIGH
         self.gate_c = self.band_y0 + BAND_LOW + BAND_HOLE // 2
-        nets = ["in"] + (["out"] if p["fault_out_beside_in"] else []) + ([] if tied else ["pb"]) + \
+        nets = ["in"] + ([] if tied else ["pb"]) + \
             ["bb", "x", "n1", "bt", "clk", "clkb", "vdd"]
         self.ch = draw.Channel(c, band_y1 + 400, nets)
         msw = isodevs[-1]
@@ -251,17 +250,6 @@ class _Floorplan:
         bar_x0 = ring2[2] + M3_SPACE
         bus = c.add("metal2", min(out_x) - TRACK_PITCH // 2, y_bus - ISLAND // 2, bar_x0 + 600, y_bus + ISLAND // 2)
 
-        if p["fault_poly_gap_um"]:
-            # Planted DRC fault: the switch's first gate head reaches to within the gap of MBI's gate.
-            mbi_head, msw_head = drawn["MBI"].heads[-1], msw_f.heads[0]
-            pc0 = y_top + HEAD_GAP
-            c.add("poly", mbi_head[2] + um(p["fault_poly_gap_um"]), pc0 - 40, msw_head[1] + 10, pc0 + CT + 40)
-        if p["fault_short"]:
-            # Planted short: a metal-1 jumper from the in track down to the out bus, right of the switch.
-            xj = msw_f.x1 + 300
-            c.add("metal1", xj - STRAP // 2, y_bus, xj + STRAP // 2, self.ch.track_c("in"))
-            self._via1(xj, y_bus)
-            self.ch.strap("in", xj, self.ch.track_c("in"))
 
         # ---- capacitors: CH right of the out bar in its guard ring, CB at the left ----
         cell_y0 = min(ring2[1], ring1[1])
@@ -275,23 +263,10 @@ class _Floorplan:
             raise LodgeError(f"hold capacitor {ch_w} x {ch_l} um does not reach the vss band: a smaller "
                                  "ch_aspect (a taller capacitor)")
         draw.plate_link(c, bar_x0, y_bus, ch.top, yc)
-        if p["fault_out_beside_in"]:
-            # Planted fault: an out track in the channel beside in, the length of the cell (the old layout).
-            ty = self.ch.track_c("out")
-            c.add("metal3", bar_x0, min(yc, ty) - 300, bar_x0 + 600, max(yc, ty) + 300)
-            c.add("via2", bar_x0 + 300 - VIA2 // 2, ty - VIA2 // 2, bar_x0 + 300 + VIA2 // 2, ty + VIA2 // 2)
-            self.ch.reach("out", bar_x0 + 300)
-            self.ch.reach("out", cb_x1 - draw.MIM_EXT // 2)
         r3 = (ring3_x0, ch.bottom.y0 - RING_GAP - TAP_W, ch.bottom.x1 + RING_GAP + TAP_W,
               ch.bottom.y1 + RING_GAP + TAP_W)
-        if not p["fault_no_guard_ring"]:
-            draw.ring(c, "p", *r3)
-            vx = r3[0] + TAP_W // 2
-            if p["fault_ring_label_tie"]:
-                # Planted fault: the ring's via tie left out, a vss text label left on its metal instead.
-                c.label(GROUND, "metal1", vx, (r3[1] + r3[3]) // 2)
-            else:
-                self._via1(vx, band_vy)
+        draw.ring(c, "p", *r3)
+        self._via1(r3[0] + TAP_W // 2, band_vy)  # the ring's tie to the vss band
         cb = draw.mim(c, cb_w, cb_l, 0, yc, self.ch.track_c("bb"), extension="right")
         if not cb.bottom.y0 + 300 <= self.ch.track_c("bb") <= cb.bottom.y1 - 300:
             raise LodgeError(f"boost capacitor {cb_w} x {cb_l} um does not reach the bb track: a larger cb_aspect")
@@ -302,13 +277,7 @@ class _Floorplan:
         # ---- the gate track (metal 3) on islands, the vss band under it, the shields over it ----
         gx0, gx1 = min(self.gate_taps) - TRACK_PITCH // 2, max(self.gate_taps) + TRACK_PITCH // 2
         gy0, gy1 = self.gate_c - GATE_W // 2, self.gate_c + GATE_W // 2
-        if p["fault_open_gate"]:
-            # Planted open: the gate track cut between the booster and the switch's well.
-            xo = ring2[0]
-            c.add("metal3", gx0, gy0, xo - 300, gy1)
-            c.add("metal3", xo + 300, gy0, gx1, gy1)
-        else:
-            c.add("metal3", gx0, gy0, gx1, gy1)
+        c.add("metal3", gx0, gy0, gx1, gy1)
         hh = ISLAND // 2
         for x in self.gate_taps:
             self._via1(x, self.gate_c)
@@ -331,22 +300,21 @@ class _Floorplan:
             for a2, b2 in draw.subtract_spans((a, b), keep_out):
                 if b2 - a2 >= 200:
                     c.add("metal2", a2, by0, b2, hole_y1)
-        if not p["fault_no_shield"]:
-            # metal-3 plates over the gate-net heads and columns, each down on the band by a via2
-            spans = draw.merged_spans([(a, b) for a, _, b in self.gate_plates], M3_SPACE)
-            for a, b in spans:
-                y0 = min(y for x0, y, x1 in self.gate_plates if x0 >= a and x1 <= b)
-                c.add("metal3", a, y0, b, by0 + 400)  # 0.3 below the gate islands' metal-3 pads
-                xv, yv = (a + b) // 2, by0 + 190  # via2 0.07 inside the plate's top (met3.4: 0.065)
-                c.add("via2", xv - VIA2 // 2, yv - VIA2 // 2, xv + VIA2 // 2, yv + VIA2 // 2)
-            # metal-5 plate over the gate track (nothing on metal 4 between), tied to the band by a via stack
-            draw.via_stack(c, tie_x, self.gate_c, "metal2", "metal5")
-            c.add("metal5", tie_x - 800, self.gate_c - 800, gx1 + SHIELD_MARGIN, self.gate_c + 800)
+        # metal-3 plates over the gate-net heads and columns, each down on the band by a via2
+        spans = draw.merged_spans([(a, b) for a, _, b in self.gate_plates], M3_SPACE)
+        for a, b in spans:
+            y0 = min(y for x0, y, x1 in self.gate_plates if x0 >= a and x1 <= b)
+            c.add("metal3", a, y0, b, by0 + 400)  # 0.3 below the gate islands' metal-3 pads
+            xv, yv = (a + b) // 2, by0 + 190  # via2 0.07 inside the plate's top (met3.4: 0.065)
+            c.add("via2", xv - VIA2 // 2, yv - VIA2 // 2, xv + VIA2 // 2, yv + VIA2 // 2)
+        # metal-5 plate over the gate track (nothing on metal 4 between), tied to the band by a via stack
+        draw.via_stack(c, tie_x, self.gate_c, "metal2", "metal5")
+        c.add("metal5", tie_x - 800, self.gate_c - 800, gx1 + SHIELD_MARGIN, self.gate_c + 800)
 
         # ---- tracks and labels ----
         spans = self.ch.draw()
         for net, (x0, _) in spans.items():
-            if net in PORTS and not (net == "out"):
+            if net in PORTS:
                 c.label(net, "metal2", x0 + TRACK_W // 2, self.ch.track_c(net), port=PORTS.index(net) + 1,
                         half=TRACK_W // 2 - 10)
         for net in ("bb", "x", "n1", "bt", "pb"):

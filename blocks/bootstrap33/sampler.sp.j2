@@ -19,23 +19,19 @@
     MIN is in the isolated well too: its gate rides at Vin + Vgs, and on the grounded substrate its
     gate-to-bulk would reach 2.5 V + 0.88 VDD = 5.7 V at VDD = 3.6 V; on pb it sees Vgs only.
     The n-wells of the three pfets sit on bt, the highest node of the cell in track; at the start of hold bt
-    dips below vdd and MCP's vdd source forward-biases its well (0.56 V worst; spec/unmet.yaml).
-    bulk_tied_to_in = 1 is a planted design error: the well tied statically to in (MBI, MBH absent). -#}
+    dips below vdd and MCP's vdd source forward-biases its well (0.56 V worst; spec/unmet.yaml). -#}
 {%- import 'common/devices.j2' as dev -%}
 
 {#- The switch and its booster for given node names. `sfx` is appended to every instance name and to the
     internal nets (gate, bt, bb, x, n1, pb) so that two copies can sit in one subcircuit (the fully
     differential bottom-plate sampler of lab 8) without copying this text. sz (um): w_switch, l_switch, w_mbi,
-    l_mbi, w_mbh, l_mbh, w_min, w_mbg, w_mcp, w_mtg, w_mxp, w_mxn, w_mpr, w_mof, cb_side; optional
-    bulk_tied_to_in (the planted error). -#}
+    l_mbi, w_mbh, l_mbh, w_min, w_mbg, w_mcp, w_mtg, w_mxp, w_mxn, w_mpr, w_mof, cb_side. -#}
 {%- macro bootstrapped_switch(sfx, vin, vout, clk, clkb, vdd, vss, sz) -%}
 {%- set gate, bt, bb, x, n1 = "gate" ~ sfx, "bt" ~ sfx, "bb" ~ sfx, "x" ~ sfx, "n1" ~ sfx -%}
-{%- set pb = vin if sz.get("bulk_tied_to_in", 0) else "pb" ~ sfx -%}
+{%- set pb = "pb" ~ sfx -%}
 {{ dev.nfet("MSW" ~ sfx, vout, gate, vin, pb, sz.w_switch, sz.l_switch) }}
-{% if not sz.get("bulk_tied_to_in", 0) %}
 {{ dev.nfet("MBI" ~ sfx, pb, gate, vin, pb, sz.w_mbi, sz.l_mbi) }}
 {{ dev.nfet("MBH" ~ sfx, pb, clkb, vss, vss, sz.w_mbh, sz.l_mbh) }}
-{% endif %}
 {{ dev.nfet("MIN" ~ sfx, bb, gate, vin, pb, sz.w_min, 0.5) }}
 {{ dev.nfet("MBG" ~ sfx, bb, clkb, vss, vss, sz.w_mbg, 0.5) }}
 {{ dev.pfet("MCP" ~ sfx, bt, gate, vdd, bt, sz.w_mcp, 0.5) }}
@@ -62,10 +58,9 @@ XDNW{{ sfx }} {{ vss }} {{ vdd }} {{ ps2dn_model }} area={{ geo.dnw_area }} peri
 {%- set PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn" -%}
 {%- set PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn" -%}
 
-{#- The bench's junction lines for the sampler (macro `sampler`): geo as well_junctions; the isolated well
-    is `in` when the bulk is tied to it (the planted error). -#}
+{#- The bench's junction lines for the sampler (macro `sampler`): geo as well_junctions. -#}
 {%- macro sampler_junctions(sz, geo) -%}
-{{ well_junctions("", "vdd", "vss", geo, PW2DN, PS2DN, "in" if sz.get("bulk_tied_to_in", 0) else none) }}
+{{ well_junctions("", "vdd", "vss", geo, PW2DN, PS2DN) }}
 {%- endmacro -%}
 
 {#- sz: lodge.blocks.Block.sizes (block.yaml's fixed sizes, the parameter file, the MIM sides); extra: lines

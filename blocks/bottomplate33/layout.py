@@ -34,6 +34,7 @@ from lodge.layout.geometry import Cell, Rect, um
 
 SUBCKT = "bpsampler"
 PORTS = ("inp", "inm", "outp", "outm", "clk", "clkb", "clke", "clkh", "vcmb", "vcmt", "vdd", "vss")
+DNWELL_NET = "vdd"  # the deep n-well's net (the benches' pw2dn and ps2dn junctions): LVS checks the drawn one
 GROUND = "vss"
 SHARED = ("clk", "clkb", "clke", "clkh", "vcmb", "vcmt", "vdd", "vss")  # nets both sides join at the axis
 FINGER_UM = 4.0  # booster devices: fingers at most this wide
@@ -53,7 +54,6 @@ CHECKS = {
 CB_ASPECT = 0.36  # CB's L/W: 0.5 pF as 26 x 9.3 um, under the booster rows (their width, half a CH's height)
 RING_GAP = 600  # a capacitor's metal-3 plate to its guard ring
 AXIS_GAP = 700  # side p's last ring to the axis
-VIA1_BORDER = (VIA1 - 150) // 2  # Magic's via1 area: the 0.15 um cut and this border on each side
 
 
 @dataclass
@@ -97,7 +97,7 @@ def schematic(p: dict) -> str:
 
 
 def devices(p: dict) -> list:
-    """Side p's transistors as drawn (the schematic's, so sizes cannot drift), the planted wrong width."""
+    """Side p's transistors as drawn (the schematic's, so sizes cannot drift)."""
     devs = [d for d in draw.devices_from_schematic(circuit_text(p), SUBCKT, {}, FINGER_UM) if d.name.endswith("_p")]
     out = []
     for d in devs:
@@ -105,8 +105,6 @@ def devices(p: dict) -> list:
         if base in ISO_ORDER + ("MBP", "MHT"):
             nf = max(1, -(-d.w_um // ROW_FINGER_UM))
             d = draw.Device(d.name, d.kind, d.d, d.g, d.s, d.b, d.w_um, d.l_um, int(nf))
-        if base == "MBP" and p["fault_bottom_w_um"]:  # planted fault: S2 of side p drawn at another width
-            d = draw.Device(d.name, d.kind, d.d, d.g, d.s, d.b, p["fault_bottom_w_um"], d.l_um, d.nf)
         if d.kind == "p" and d.b != "bt_p":
             raise LodgeError(f"{d.name}: well on {d.b}; the layout puts every pfet in the n-well on bt")
         out.append(d)
@@ -261,14 +259,8 @@ class _Side:
                 c.add("metal1", cx - STRAP // 2, y_bus, cx + STRAP // 2, mht.y_bot + 30)
                 self._via1(cx, y_bus)
         bus_x1 = max(cx for cx, net in mht.columns if net == "top_p") + TRACK_PITCH // 2
-        fault_open = p["fault_open_top"]
         bus_x0 = min(top_cols) - TRACK_PITCH // 2
-        if fault_open:  # planted open: the top bus cut between the switch and the capacitors
-            xo = ring3_x0 - 300
-            c.add("metal2", bus_x0, y_bus - 200, xo - 200, y_bus + 200)
-            c.add("metal2", xo + 200, y_bus - 200, bus_x1, y_bus + 200)
-        else:
-            c.add("metal2", bus_x0, y_bus - 200, bus_x1, y_bus + 200)
+        c.add("metal2", bus_x0, y_bus - 200, bus_x1, y_bus + 200)
         # out: MBP's drain columns down to a via stack, metal 4 across to CH's top plate
         out_cols = [cx for cx, net in mbp.columns if net == "outp"]
         y_out = y_bus
@@ -276,11 +268,6 @@ class _Side:
             c.add("metal1", cx - STRAP // 2, y_out, cx + STRAP // 2, mbp.y_bot + 30)
             draw.via_stack(c, cx, y_out, "metal1", "metal4")
         c.add("metal4", ch.top.x0, y_out - 300, max(out_cols) + 300, y_out + 300)
-        if p["fault_short_out"]:  # planted short: a metal-1 jumper from MBP's drain to its vcmb source
-            cs = next(cx for cx, net in mbp.columns if net == "vcmb")
-            c.add("metal1", min(cs, out_cols[0]) - STRAP // 2, mbp.y_bot - 400, max(cs, out_cols[0]) + STRAP // 2,
-                  mbp.y_bot - 170)
-            c.add("metal1", cs - STRAP // 2, mbp.y_bot - 400, cs + STRAP // 2, mbp.y_bot + 30)
         ring3_x1 = x - DEV_GAP + TAP_GAP + TAP_W
         cap_bottom = min(m.bottom.y0 for m in ([ct] if ct else []) + [ch])
         ring3 = (ring3_x0, min(cap_bottom - RING_GAP - TAP_W, y_bus - 1500), ring3_x1, ring_top)
@@ -361,12 +348,4 @@ def build(params: dict) -> Built:
         c.label(_side_m(lab.text), lab.layer, 2 * axis - lab.x, lab.y, port=port, half=lab.half)
     for net, x, y in side.shared_labels:
         c.label(net, "metal2", x, y, port=PORTS.index(net) + 1, half=TRACK_W // 2 - 10)
-    if params["fault_cut_spacing_um"]:
-        # Planted DRC fault: a second via1 beside the vss tie's whose cut is this far from the tie's cut (rule
-        # 0.17 um); both under the same metal pads (the same net: only the cut spacing is wrong). Magic draws a
-        # via1 area as its cut plus VIA1_BORDER on each side, so the areas stand the spacing less two borders apart.
-        x, y = side.vss_tie_x, side.ch.track_c(GROUND)
-        x2 = x + VIA1 + um(params["fault_cut_spacing_um"]) - 2 * VIA1_BORDER
-        c.add("via1", x2 - VIA1 // 2, y - VIA1 // 2, x2 + VIA1 // 2, y + VIA1 // 2)
-        c.add("metal1", x - VIA1_PAD[0] // 2, y - VIA1_PAD[1] // 2, x2 + VIA1_PAD[0] // 2, y + VIA1_PAD[1] // 2)
     return built

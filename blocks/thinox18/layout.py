@@ -44,6 +44,7 @@ from lodge.layout.geometry import GRID_NM, Cell, um
 
 SUBCKT = "sampler"
 PORTS = ("in", "out", "clk", "clkb", "vdd", "vss")  # subcircuit order of the block's `sampler`
+DNWELL_NET = "vdd"  # the deep n-well's net (the benches' pw2dn and ps2dn junctions): LVS checks the drawn one
 GROUND = "vss"
 FINGER_MAX_UM = 2.0  # booster devices cut into fingers at most this wide: a low row
 # Channel tracks, bottom to top ("-k": a free slot). The gate net's tracks lie beside nets that follow the
@@ -60,7 +61,6 @@ STRIP = 1000  # n-well strip between two isolated p-wells (nwell.1: 0.84)
 NWELL_GAP = 1500  # between n-wells on different nets (nwell.2a: 1.27)
 LINK_W = 300  # metal-3 link between the channels
 OUT_EXT = 400  # the switch's out column this much further from its gate (in-to-out coupling, hold feedthrough)
-VIA1_CUT = 150  # the via1 cut inside Magic's via1 area (VIA1 = cut + 2 x 55 border)
 BARE_TOP = 600  # metal 1 over the top of the switch's li-only in column, where its strap leaves
 RING_GAP = 600  # hold capacitor's bottom plate to its guard ring
 CHECKS = {"ground": GROUND, "shield_net": "gate", "guard": [["hold capacitor", "out", "capm"]]}
@@ -93,12 +93,7 @@ def schematic(p: dict) -> str:
 
 
 def devices(p: dict) -> list:
-    devs = draw.devices_from_schematic(circuit_text(p), SUBCKT, {"MSW": 1}, FINGER_MAX_UM)
-    out = []
-    for d in devs:
-        if d.name == "MSW" and p.get("fault_switch_w_um"):  # a planted fault draws another W than the schematic
-            d = draw.Device(d.name, d.kind, d.d, d.g, d.s, d.b, p["fault_switch_w_um"], d.l_um, d.nf, d.thick)
-        out.append(d)
+    out = draw.devices_from_schematic(circuit_text(p), SUBCKT, {"MSW": 1}, FINGER_MAX_UM)
     if any(d.thick for d in out):
         raise LodgeError("the thin-oxide layout draws nfet/pfet_01v8 only")
     msw = next(d for d in out if d.name == "MSW")
@@ -253,20 +248,6 @@ class _Floorplan:
         bus = c.add("metal2", out_x - ISLAND // 2, y_bus - TRACK_W // 2, bar_x0 + 600, y_bus + TRACK_W // 2)
         c.add("metal2", out_x - ISLAND // 2, y_bus - ISLAND // 2, out_x + ISLAND // 2, y_bus + ISLAND // 2)
 
-        # ---- planted faults ----
-        if p.get("fault_short"):
-            # a metal-1 bridge from the in column's metal (at its top) across the gate to the out column's pad
-            yb = msw.y_top - BARE_TOP // 2
-            c.add("metal1", in_x - STRAP // 2, yb - STRAP // 2, out_x + STRAP // 2, yb + STRAP // 2)
-            c.add("metal1", out_x - STRAP // 2, y_bus, out_x + STRAP // 2, yb)
-        if p.get("fault_cut_gap_um"):
-            # a second via1 beside the out column's, its cut this far from the first cut (via.2: 0.17 um). A
-            # Magic via1 area is the 0.15 cut with a 0.055 border: cuts closer than 0.11 would need the areas to
-            # overlap, and Magic would merge them into one contact with its own, legal, cut array.
-            xg = out_x + VIA1_CUT + um(p["fault_cut_gap_um"])
-            c.add("metal1", out_x, y_bus - VIA1_PAD[1] // 2, xg + VIA1_PAD[0] // 2, y_bus + VIA1_PAD[1] // 2)
-            c.add("via1", xg - VIA1 // 2, y_bus - VIA1 // 2, xg + VIA1 // 2, y_bus + VIA1 // 2)
-
         # ---- hold capacitor in its guard ring ----
         ring_x0 = bar_x0 + 600 + M3_SPACE
         plate_x0 = ring_x0 + TAP_W + RING_GAP
@@ -276,10 +257,9 @@ class _Floorplan:
         self.up.reach(GROUND, ch.via_x)
         draw.plate_link(c, bar_x0, y_bus, ch.top, yc)
         r = (ring_x0, ch.bottom.y0 - RING_GAP - TAP_W, ch.bottom.x1 + RING_GAP + TAP_W, ch.bottom.y1 + RING_GAP + TAP_W)
-        if not p.get("fault_no_guard_ring"):  # the planted fault leaves the ring (and its tie) out
-            draw.ring(c, "p", *r, thick=False)
-            self._via1(r[0] + TAP_W // 2, self.up.track_c(GROUND))
-            self.up.reach(GROUND, r[0] + TAP_W // 2)
+        draw.ring(c, "p", *r, thick=False)
+        self._via1(r[0] + TAP_W // 2, self.up.track_c(GROUND))
+        self.up.reach(GROUND, r[0] + TAP_W // 2)
 
         # ---- boost capacitor at the left ----
         # centred on the cell unless that leaves the bb track off its plate
@@ -299,13 +279,7 @@ class _Floorplan:
             self.up.reach(net, lx)
             self._via2(lx, ya)
             self._via2(lx, yb)
-            if net == "gate" and p.get("fault_open_gate"):
-                # planted open: the gate link cut, the switch's gate apart from the booster's gate drive
-                ym = (ya + yb) // 2
-                c.add("metal3", lx - LINK_W // 2, ya, lx + LINK_W // 2, ym - 400)
-                c.add("metal3", lx - LINK_W // 2, ym + 400, lx + LINK_W // 2, yb)
-            else:
-                c.add("metal3", lx - LINK_W // 2, ya, lx + LINK_W // 2, yb)
+            c.add("metal3", lx - LINK_W // 2, ya, lx + LINK_W // 2, yb)
 
         # ---- tracks and labels ----
         spans = {}
@@ -334,7 +308,7 @@ def build(params: dict) -> Built:
 
 
 def well_junctions(params: dict) -> list[dict]:
-    """The junctions of the drawn wells for a lab-9 parameter set (no planted layout fault): what the
+    """The junctions of the drawn wells for a lab-9 parameter set: what the
     benches add to the schematic and to the extraction, so both carry the same ones. A switch with its bulk
     on vss (bulk_mode 1, a planted wrong answer the layout does not draw) has the wells of the same block
     drawn with the switched well, less the switch's own."""

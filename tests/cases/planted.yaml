@@ -23,6 +23,7 @@
 - {lab: lab7, case: wrong_out_beside_in, row: post_hold_feedthrough_mv}
 - {lab: lab7, case: wrong_bulk_tied_to_in, row: post_well_forward_bias_v}
 - {lab: lab7, case: wrong_bulk_tied_to_in, row: post_hold_feedthrough_mv}
+- {lab: lab7, case: wrong_dnwell_on_vss, row: lvs_match}
 - {lab: lab5, case: wrong_small_cap, row: noise_c_equiv_ff}
 - {lab: lab6, case: wrong_tau_unit, row: jitter_snr_error_db}
 - {lab: lab8, case: wrong_late_bottom_plate, row: settling_error_mv}
@@ -36,6 +37,7 @@
 - {lab: lab8, case: wrong_layout_short_out, row: lvs_match}
 - {lab: lab8, case: wrong_layout_cut_spacing, row: drc_magic_errors}
 - {lab: lab8, case: wrong_layout_cut_spacing, row: drc_klayout_errors}
+- {lab: lab8, case: wrong_layout_dnwell_on_vss, row: lvs_match}
 - {lab: lab9, case: wrong_thick_booster, row: gate_stress_vgb_v}
 - {lab: lab9, case: wrong_thick_booster, row: gate_stress_vgd_v}
 - {lab: lab9, case: wrong_small_boost, row: sfdr_db}
@@ -48,3 +50,4 @@
 - {lab: lab9_layout, case: wrong_no_guard_ring, row: guard_ring_count}
 - {lab: lab9_layout, case: wrong_cut_spacing, row: drc_magic_errors}
 - {lab: lab9_layout, case: wrong_cut_spacing, row: drc_klayout_errors}
+- {lab: lab9_layout, case: wrong_dnwell_on_vss, row: lvs_match}

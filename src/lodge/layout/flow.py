@@ -74,7 +74,7 @@ def _post_layout(block, built, circuit, circuit_params, mag, schematic_text, cor
                  wells: dict, simulate: bool = True):
     """LVS, then (only on a pass) extraction and the circuit lab's benches on it. Returns (lvs, results,
     note, secs)."""
-    result = lvs.run_lvs(mag, schematic_text, block.SUBCKT, out_dir / "lvs")
+    result = lvs.run_lvs(mag, schematic_text, block.SUBCKT, out_dir / "lvs", block.DNWELL_NET, block.CHECKS["ground"])
     _log(progress, f"LVS: {result.reason}")
     if not result.passed:
         return result, {}, f"not simulated: LVS failed ({result.reason}), so the extraction is not trusted", {}

@@ -7,7 +7,9 @@ classes (with SPICE input, netgen holds every kit device as an empty placeholder
 properties; an own cell left as a black box would hide its contents). Besides the report, the extracted
 subcircuit's ports must come in the schematic's order: netgen matches top-level pins by name, while every bench
 instantiates the block by position (`X1 in out clk clkb vdd vss sampler`), so a subcircuit line with two ports
-swapped is another block to every circuit that uses it."""
+swapped is another block to every circuit that uses it. And every well must sit on the net it is given (Magic's
+.ext records each node's well areas; netgen sees no device on a deep n-well, so a deep n-well strapped to vss
+would match): the benches' junctions are then the ones drawn."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,7 +47,10 @@ def setup_file() -> Path:
     return kit_file("netgen/sky130A_setup.tcl", "netgen setup file")
 
 
-def run_lvs(mag: Path, schematic_text: str, top: str, work: Path) -> LvsResult:
+def run_lvs(mag: Path, schematic_text: str, top: str, work: Path, dnwell_net: str | None = None,
+            ground: str = "vss") -> LvsResult:
+    """netgen's verdict, the port order, and (dnwell_net given: the net the benches' junctions put the deep
+    n-well on) every well's net as drawn (well_tie_errors)."""
     layout = extract(mag, work)
     sch = work / "schematic.spice"
     sch.write_text(schematic_text)
@@ -56,11 +61,66 @@ def run_lvs(mag: Path, schematic_text: str, top: str, work: Path) -> LvsResult:
                report.name], work, "netgen.log", what="netgen")
     tools.require(report, work / "netgen.log", "netgen")
     result = parse_report(report.read_text(), report)
-    order = port_order_difference(layout.read_text(), schematic_text, top)
-    if order:
-        reasons = ([] if result.passed else [result.reason]) + [order]
+    extra = [port_order_difference(layout.read_text(), schematic_text, top)]
+    if dnwell_net is not None:
+        ext = tools.require(work / f"{mag.stem}.ext", work / "extract_lvs.log", "Magic extraction (LVS)")
+        extra += well_tie_errors(well_nets(ext.read_text(), well_classes()), schematic_text, top, dnwell_net, ground)
+    extra = [e for e in extra if e]
+    if extra:
+        reasons = ([] if result.passed else [result.reason]) + extra
         return LvsResult(passed=False, reason="; ".join(reasons), report=report)
     return result
+
+
+def well_classes() -> dict:
+    """{well kind: index of its resistance class in Magic's .ext node records}, read from the kit's Magic
+    technology (the extract section's first style): pwell (with isosub), dnwell, nwell."""
+    text = kit_file("magic/sky130A.tech", "Magic technology file").read_text()
+    section = text[text.index("\nextract\n"):]
+    classes = re.findall(r"^\s*resist\s+(\S+)/\S+\s+[\d.]+", section.split("\n style ", 2)[1], re.M)
+    found = {}
+    for k, types in enumerate(classes):
+        names = set(types.strip("()").split(","))
+        for kind in ("pwell", "dnwell", "nwell"):
+            if kind in names:
+                found.setdefault(kind, k)
+    if set(found) != {"pwell", "dnwell", "nwell"}:
+        missing = sorted({"pwell", "dnwell", "nwell"} - set(found))
+        raise LodgeError(f"the Magic technology names no resistance class for {missing}")
+    return found
+
+
+def well_nets(ext_text: str, classes: dict) -> dict:
+    """{well kind: nets whose extracted node holds that well's area} from a Magic .ext file (node and substrate
+    records: name, R, C, x, y, type, then an area and a perimeter per resistance class)."""
+    out = {kind: set() for kind in classes}
+    for line in ext_text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("node", "substrate") or len(words) < 7:
+            continue
+        net, areas = words[1].strip('"'), words[7::2]
+        for kind, k in classes.items():
+            if k < len(areas) and float(areas[k]) > 0:
+                out[kind].add(net)
+    return out
+
+
+def well_tie_errors(nets: dict, schematic_text: str, top: str, dnwell_net: str, ground: str) -> list[str]:
+    """Each well joined in metal to the net the schematic gives it: the deep n-well to dnwell_net (the net of
+    the benches' junctions; the schematic has no device on it), an n-well to a pfet's bulk or the deep n-well's
+    net (its ring), a p-well to an nfet's bulk or the ground (the substrate). A well on another net is another
+    circuit than the one simulated: a deep n-well on vss leaves the isolated p-well forward-biased into it."""
+    from ..netlist import is_fet, subckt_devices
+    _, devices = subckt_devices(schematic_text, top)
+    bulks = {kind: {d.pins[3] for d in devices if is_fet(d) and kind in d.model} for kind in ("nfet", "pfet")}
+    allowed = {"dnwell": {dnwell_net}, "nwell": bulks["pfet"] | {dnwell_net}, "pwell": bulks["nfet"] | {ground}}
+    errors = []
+    for kind in ("dnwell", "nwell", "pwell"):
+        wrong = sorted(nets.get(kind, set()) - allowed[kind])
+        if wrong:
+            errors.append(f"{kind} on {', '.join(wrong)} (the schematic and its junctions put it on "
+                          f"{' or '.join(sorted(allowed[kind]))})")
+    return errors
 
 
 def subckt_ports(text: str, top: str) -> list[str] | None:

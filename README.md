@@ -119,7 +119,7 @@ at the end of its summary; `make release TAG=vX.Y` refuses to tag while it holds
 | 4 | `labs/lab4_bootstrap` | the switched-bulk bootstrapped switch (block bootstrap33): SFDR, Ron flatness, settling, pedestal, hold feedthrough, oxide stress at 5.0 V, isolated-well forward bias, pseudo-differential Monte Carlo, 45 PVT points |
 | 5 | `labs/lab5_ktc` | kT/C noise: `.noise` against kT/C, then a seeded transient noise source sized from it (TRRANDOM: `trnoise` cannot be seeded in ngspice 45), variance of held samples |
 | 6 | `labs/lab6_jitter` | SNR with Gaussian clock-edge jitter from Python-generated PWL clocks against -20 log10(2 pi fin tau) |
-| 7 | `labs/lab7_layout` | layout of block bootstrap33: Magic Tcl written by Python, DRC on both decks, LVS with sizes and port order, guard rings and gate shield checked by connectivity, every lab-4 row after R+C extraction |
+| 7 | `labs/lab7_layout` | layout of block bootstrap33: Magic Tcl written by Python, DRC on both decks, LVS with sizes, port order and every well's net, guard rings and gate shield checked by connectivity, every lab-4 row after R+C extraction |
 | 8 | `labs/lab8_bottomplate` | fully differential bottom-plate sampler (block bottomplate33, reusing block 1's switch macro): differential SFDR, pedestal and its Monte Carlo, pedestal CMRR, settling, gain error, feedthrough, kT/C of the pair, oxide stress; `lodge layout lab8` |
 | 9 | `labs/lab9_thinox`, `labs/lab9_layout` | the 1.8 V thin-oxide bootstrapped sampler (block thinox18) on lab 4's benches: the same rows at its own design point and 1.95 V rating; `lodge layout lab9` |
 
@@ -208,6 +208,8 @@ labs/common/           device, clock and accuracy macros shared by every bench
 spec/                  frozen reference specification and its checksum; unmet.yaml (figures not yet met)
 docs/                  hand analysis
 src/lodge/             the grader (package), console command `lodge`
-tests/cases/labN/      reference.yaml and planted wrong answers (wrong_*.yaml); planted.yaml lists the row each must fail
+tests/cases/labN/      reference.yaml and planted wrong answers: parameter files (wrong_*.yaml) and deliberate bugs in the
+                       product's own code (wrong_*.patch, applied by tests/patched.py to a copy, never a switch in the
+                       product); planted.yaml lists the row each must fail
 tests/fixtures/        files taken from elsewhere (none needed so far)
 ```

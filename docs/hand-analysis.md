@@ -243,8 +243,9 @@ tau about 0.5 ns) so that its conduction does not add to that; the pb junction c
 n-well (section 10.4) is what divides the coupled charge. Measured on a run whose benches lacked the well
 junctions (a bug, fixed: lab 4 rendered two conditions without them), pb ran 0.43 V ahead of `out` at ff
 3.3 V 27 C; with the drawn junctions the same point reads 0.229 V. So the junction lines are not a detail: the
-pre- and post-layout benches carry the same drawn areas (10.4), and the planted `bulk_tied_to_in` (well on
-`in` in hold) forward-biases the out diffusion by the input's swing above the held value (row fails).
+pre- and post-layout benches carry the same drawn areas (10.4), and the planted design error of a well tied
+to `in` (a patch the tests apply to a copy of the block's template) forward-biases the out diffusion in hold by
+the input's swing above the held value (row fails).
 
 ### 10.3 The charge the well steals at the start of hold (row pedestal)
 

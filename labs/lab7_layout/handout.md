@@ -21,8 +21,7 @@ A YAML file of numbers (any other key, or a string, is refused with a message na
 | `cb_aspect`, `ch_aspect` | - | 0.25-4 (default 1) | height over width of each capacitor, at the same capacitance |
 
 The first six are lab 4's keys with lab 4's meaning: your lab-4 file is a valid start. Each MIM must come
-out at least 2 um on a side (the kit's minimum). The `fault_*` keys in the schema are the grader's own
-planted faults (its tests use them); leave them out.
+out at least 2 um on a side (the kit's minimum). Any other key is refused.
 
 ## What is checked
 
@@ -52,7 +51,7 @@ Every row and its limit (from the spec):
 |---|---|---|---|---|
 | `drc_magic_errors` | <= 0 errors | zero errors on the kit's full DRC deck | once (no condition) | Error count of Magic's drc(full) style (sky130A.tech) over the whole cell. |
 | `drc_klayout_errors` | <= 0 errors | zero errors on the kit's full DRC deck | once (no condition) | Items reported by KLayout's sky130A_mr.drc with feol, beol and offgrid on. Density and fill are not checked: the sampler is a block, not a finished tile (the brief checks them only on a tile). |
-| `lvs_match` | >= 1 match | matches its schematic in LVS with pins and device sizes | once (no condition) | 1 when netgen (kit setup file) reports "Circuits match uniquely" for the extracted layout against lab 4's sampler subcircuit, with no property error, no failed pin matching and no black box other than the kit's device classes, and the extracted subcircuit's ports in the schematic's order (netgen matches pins by name; the benches instantiate the block by position); else 0. |
+| `lvs_match` | >= 1 match | matches its schematic in LVS with pins and device sizes | once (no condition) | 1 when netgen (kit setup file) reports "Circuits match uniquely" for the extracted layout against lab 4's sampler subcircuit, with no property error, no failed pin matching and no black box other than the kit's device classes, and the extracted subcircuit's ports in the schematic's order (netgen matches pins by name; the benches instantiate the block by position), and every well of the extraction on the net it is given: the deep n-well on the benches' junctions' net (vdd), each n-well on a pfet's bulk, each p-well on an nfet's bulk or vss; else 0. |
 | `area_um2` | <= 2500 um2 | <= 2500 um2 (switch plus capacitors) | once (no condition) | Area of the bounding box of every shape of the sampler cell in the GDS Magic writes (switch, booster, both capacitors, guard ring, shield), measured by KLayout. |
 | `guard_ring_count` | >= 3 rings | rule-based check that the hold capacitor's guard ring is present | once (no condition) | Number of the three guarded targets -- the hold capacitor (MIM top plate on out), the switch (its n diffusion on out) and the n-well on bt -- each held inside the hole of a closed p-tap ring joined in metal to the vss port pin. A ring with a gap has no hole; a ring tied only by a vss text label, or only through the substrate, is not on the vss port's net: neither counts. |
 | `lvs_label_conflicts` | <= 0 labels | — (reason in spec.yaml) | once (no condition) | Number of text labels found on more than one net (each label's position probed for the net under it, KLayout's net tracer on the GDS). |
