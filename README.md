@@ -27,7 +27,10 @@ measured (a tool failure is never a pass, never UNMET and never a caught fault),
 `spec/unmet.yaml` does not list (at any one condition), a listed row that passes, and a planted fault not caught
 by a measured row at every condition. `tests/test_gates.py` grades every row of every lab just past its limit
 (it must fail), at it and as far inside (they must pass), and each condition alone just past (only it fails);
-it also runs the specification's lab-1 edge cases (`../shared/cases/c-lab1-edge`) through `lodge grade`.
+it also runs the specification's lab-1 edge cases (`../shared/cases/c-lab1-edge`) through `lodge grade`. `tests/test_independent.py`
+compares graded figures with benches of its own (its own clock phase, stimulus, probe, read-out instants and
+spectrum, on the same models and netlist): so far the pedestal, Ron variation and SFDR of labs 4 and 9 at tt
+before layout; the other labs' figures and the post-layout ones have no such second bench yet.
 `tests/test_pinned.py` holds every limit, condition set, Monte Carlo seed count, simulator option and
 extraction and DRC setting against values written in the test from the specification: an easing fails it.
 
