@@ -5,7 +5,7 @@ It reads ngspice's own text output (wrdata), not the grader's waveform reader or
 tight enough to catch a factor of 2, the wrong clock edge, a probe of the wrong sense and min for max.
 
 Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt, before layout):
-pedestal, Ron variation, SFDR."""
+pedestal, Ron variation, SFDR; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR."""
 import subprocess
 from pathlib import Path
 
@@ -113,3 +113,84 @@ def test_sfdr_against_its_own_bench(case, tmp_path_factory):
     spectrum[0] = 0.0
     sfdr = 10 * np.log10(spectrum[m] / np.max(np.delete(spectrum, m)))
     assert graded["sfdr_db"] == pytest.approx(sfdr, abs=1.0), (lab_id, sfdr, graded["sfdr_db"])
+
+
+# ---------------------------------------------------------------- lab 2: the transmission gate
+SD_UM = 0.29  # the diffusion beside each gate the labs draw (area and perimeter of source and drain)
+
+
+def _tg(name, d, s, gate_n, gate_p, p) -> str:
+    """The transmission gate as two device lines of the kit's thick-oxide FETs (sizes from the parameter file)."""
+    def fet(kind, dev, g, b, w, l_):
+        return (f"X{dev} {d} {g} {s} {b} sky130_fd_pr__{kind}fet_g5v0d10v5 W={w} L={l_} ad={w * SD_UM:g} "
+                f"as={w * SD_UM:g} pd={2 * (w + SD_UM):g} ps={2 * (w + SD_UM):g}")
+    return "\n".join([fet("n", name + "N", gate_n, "vss", p["wn_um"], p["ln_um"]),
+                      fet("p", name + "P", gate_p, "vdd", p["wp_um"], p["lp_um"])])
+
+
+def _hold_cap(name, top, c_pf) -> str:
+    side = round((c_pf * 1000.0 / 2.0) ** 0.5 - 0.15, 3)  # cap_mim_m3_1: 2 fF/um2 (W + 0.15)(L + 0.15), square
+    return f"X{name} {top} vss sky130_fd_pr__cap_mim_m3_1 W={side} L={side}"
+
+
+def _lab2_deck(body: str, analysis: str, out: str) -> str:
+    return "\n".join(["* independent bench, lab 2", f".lib {library()} tt", ".option temp=27",
+                      ".option reltol=1e-5 method=gear", "Vdd vdd 0 3.3", "Vss vss 0 0", body, ".control",
+                      "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata out.txt {out}", ".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def lab2_case():
+    lab = labs.get("lab2")
+    params = load_params(lab.param_schema(), CASES / "lab2" / "reference.yaml")
+    graded = {r.figure: r.value for r in grade_case("lab2", "reference").rows if r.corner == "tt"}
+    return params, graded
+
+
+@pytest.mark.sim
+def test_lab2_ron_max_against_its_own_bench(lab2_case, tmp_path):
+    """Ron from a 10 uA current pushed into the gate's far side (its only load), the input swept by DC: the
+    drop over the current is Ron, largest over 0.5-2.5 V."""
+    p, graded = lab2_case
+    body = "\n".join(["Vin a 0 DC 0", _tg("M", "b", "a", "vdd", "vss", p), "Iprobe 0 b DC 10u"])
+    data = _run(tmp_path, _lab2_deck(body, "dc Vin 0.5 2.5 0.02", "v(a) v(b)"))
+    ron = (data[:, 2] - data[:, 1]) / 10e-6
+    assert np.all(ron > 0)
+    assert graded["ron_max_ohm"] == pytest.approx(float(ron.max()), rel=0.03), (ron.max(), graded["ron_max_ohm"])
+    assert float(ron.min()) < 0.9 * graded["ron_max_ohm"]  # the largest, not the least
+
+
+@pytest.mark.sim
+def test_lab2_bandwidth_against_its_own_bench(lab2_case, tmp_path):
+    """-3 dB of the gate into the hold capacitor at 0.5, 1.5 and 2.5 V, read off a 100-point-per-decade AC sweep
+    (log interpolation of |H| in dB), the lowest of the three."""
+    p, graded = lab2_case
+    bws = []
+    for k, level in enumerate((0.5, 1.5, 2.5)):
+        body = "\n".join([f"Vin a 0 DC {level} AC 1", _tg("M", "b", "a", "vdd", "vss", p),
+                          _hold_cap("C", "b", p["c_hold_pf"])])
+        data = _run(tmp_path / str(k), _lab2_deck(body, "ac dec 100 1e5 1e11", "vdb(b)"))
+        f, db = data[:, 0], data[:, 1]
+        j = int(np.argmax(db < db[0] - 3.0))
+        bws.append(10 ** np.interp(db[0] - 3.0, [db[j], db[j - 1]], [np.log10(f[j]), np.log10(f[j - 1])]))
+    assert graded["bandwidth_mhz"] == pytest.approx(min(bws) / 1e6, rel=0.02), (bws, graded["bandwidth_mhz"])
+    assert max(bws) / 1e6 > 1.1 * graded["bandwidth_mhz"]  # the lowest of the levels, not the highest
+
+
+@pytest.mark.sim
+def test_lab2_sfdr_against_its_own_bench(lab2_case, tmp_path):
+    p, graded = lab2_case
+    n, m, skip = 64, 31, 2
+    fin = m / n * 1e9 / T_NS
+    rise, fall = p["clk_rise_ns"], p["clk_fall_ns"]
+    high, d0 = TRACK_NS - (rise + fall) / 2, TRACK_FROM_NS - rise / 2
+    body = "\n".join([f"Vclk clk 0 PULSE(0 3.3 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+                      f"Vclkb clkb 0 PULSE(3.3 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+                      f"Vin a 0 SIN(1.5 1.0 {fin})", _tg("M", "b", "a", "clk", "clkb", p),
+                      _hold_cap("C", "b", p["c_hold_pf"])])
+    data = _run(tmp_path, _lab2_deck(body, f"tran 0.1n {(skip + n + 1) * T_NS}n 0 0.2n", "v(a) v(b)"))
+    held = np.array([_at(data, k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) for k in range(skip, skip + n)])
+    spectrum = np.abs(np.fft.rfft(held)) ** 2
+    spectrum[0] = 0.0
+    sfdr = 10 * np.log10(spectrum[m] / np.max(np.delete(spectrum, m)))
+    assert graded["sfdr_db"] == pytest.approx(sfdr, abs=1.0), (sfdr, graded["sfdr_db"])

@@ -30,7 +30,9 @@ by a measured row at every condition. `tests/test_gates.py` grades every row of 
 it also runs the specification's lab-1 edge cases (`../shared/cases/c-lab1-edge`) through `lodge grade`. `tests/test_independent.py`
 compares graded figures with benches of its own (its own clock phase, stimulus, probe, read-out instants and
 spectrum, on the same models and netlist): so far the pedestal, Ron variation and SFDR of labs 4 and 9 at tt
-before layout; the other labs' figures and the post-layout ones have no such second bench yet.
+before layout and lab 2's Ron max, bandwidth and SFDR at tt
+(lab 3, labs 7 and 9 after layout, lab 8, settling, feedthrough, oxide stress and forward bias have no such second
+bench yet).
 `tests/test_pinned.py` holds every limit, condition set, Monte Carlo seed count, simulator option and
 extraction and DRC setting against values written in the test from the specification: an easing fails it.
 
