@@ -4,8 +4,8 @@ and Ron extraction, on the same models and the same netlist (the block's subcirc
 It reads ngspice's own text output (wrdata), not the grader's waveform reader or measurements. Tolerances are
 tight enough to catch a factor of 2, the wrong clock edge, a probe of the wrong sense and min for max.
 
-Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt, before layout):
-pedestal, Ron variation, SFDR; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR."""
+Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt) before layout and
+after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR."""
 import subprocess
 from pathlib import Path
 
@@ -25,19 +25,37 @@ PROBE_FROM_NS, PROBE_TO_NS = 20.0, 45.0  # into the track phase
 # Per lab: supply, five DC levels over the span, the Ron probe its row names, the sine (centre, amplitude).
 BENCH = {"lab4": {"vdd": 3.3, "levels": (0.5, 1.0, 1.5, 2.0, 2.5), "probe_a": 100e-6, "sine": (1.5, 1.0)},
          "lab9": {"vdd": 1.8, "levels": (0.4, 0.65, 0.9, 1.15, 1.4), "probe_a": 50e-6, "sine": (0.9, 0.5)}}
+# After layout: the layout lab, its circuit lab (whose setting above serves), and where its reference run is.
+LAYOUT = {"lab7": "lab4", "lab9_layout": "lab9"}
 
 
-def _sampler(lab, params) -> str:
-    return lab.sampler_text(params).replace(".ends sampler", lab.junction_text(params) + "\n.ends sampler")
+def _reference(lab_id: str):
+    """(circuit lab, its reference parameters, the grader's figures at tt, the sampler text to simulate): for a
+    layout lab, its reference's post_ figures and extracted netlist (the layout tests' own run of it)."""
+    circuit_id = LAYOUT.get(lab_id, lab_id)
+    lab = labs.get(circuit_id)
+    params = load_params(lab.param_schema(), CASES / circuit_id / "reference.yaml")
+    if lab_id == "lab7":
+        import test_layout
+        report, folder = test_layout.layout_case("reference", test_layout.SHORT), test_layout.OUT / "reference"
+    elif lab_id == "lab9_layout":
+        import test_lab9
+        report, folder = test_lab9.laid_out("reference"), test_lab9.OUT / "lab9_layout" / "reference"
+    else:
+        graded = {r.figure: r.value for r in grade_case(lab_id, "reference").rows if r.corner == "tt"}
+        return lab, params, graded, lab.sampler_text(params)
+    graded = {r.figure[len("post_"):]: r.value for r in report.rows if r.corner == "tt" and r.figure.startswith("post_")}
+    return lab, params, graded, (folder / "pex" / "sampler_rc.spice").read_text()
 
 
-def _deck(lab, params, sources: str, stop_ns: float, vdd: float) -> str:
+def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float) -> str:
     rise, fall = params["clk_rise_ns"], params["clk_fall_ns"]
     high = TRACK_NS - (rise + fall) / 2
     d0 = TRACK_FROM_NS - rise / 2
     return "\n".join([
         "* independent bench", f".lib {library()} tt", ".option temp=27",
-        f".option reltol=1e-5 chgtol={lab.chgtol} method=gear", _sampler(lab, params),
+        f".option reltol=1e-5 chgtol={lab.chgtol} method=gear",
+        sampler.replace(".ends sampler", lab.junction_text(params) + "\n.ends sampler"),
         f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
         f"Vclk clk 0 PULSE(0 {vdd} {d0}n {rise}n {fall}n {high}n {T_NS}n)",
         f"Vclkb clkb 0 PULSE({vdd} 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
@@ -57,13 +75,13 @@ def _at(data, t_ns):
     return float(np.interp(t_ns * 1e-9, data[:, 0], data[:, 2]))
 
 
-@pytest.fixture(scope="module", params=sorted(BENCH))
+@pytest.fixture(scope="module", params=sorted(BENCH) + sorted(LAYOUT))
 def case(request, tmp_path_factory):
-    """(lab id, this bench's setting, the grader's tt figures, the static bench's pedestal and Ron per level)."""
+    """(lab id, circuit lab, parameters, sampler text, this bench's setting, the grader's tt figures, the static
+    bench's pedestal and Ron per level)."""
     lab_id = request.param
-    lab, b = labs.get(lab_id), BENCH[request.param]
-    params = load_params(lab.param_schema(), CASES / lab_id / "reference.yaml")
-    graded = {r.figure: r.value for r in grade_case(lab_id, "reference").rows if r.corner == "tt"}
+    lab, params, graded, sampler = _reference(lab_id)
+    b = BENCH[LAYOUT.get(lab_id, lab_id)]
     levels = b["levels"]
     periods = [levels[0]] * 2 + [v for v in levels for _ in range(PERIODS_PER_LEVEL)]
     # each period's level from 0.5 ns after its start (late in this bench's hold) to its end
@@ -75,16 +93,16 @@ def case(request, tmp_path_factory):
         probe += [f"{t0}n 0", f"{t0 + 0.2}n {b['probe_a']}", f"{t1}n {b['probe_a']}", f"{t1 + 0.2}n 0"]
     sources = f"Vin in 0 PWL({vin})\nIprobe out 0 PWL({' '.join(probe)})"
     data = _run(tmp_path_factory.mktemp(f"{lab_id}_static"),
-                _deck(lab, params, sources, len(periods) * T_NS + 10, b["vdd"]))
+                _deck(lab, params, sampler, sources, len(periods) * T_NS + 10, b["vdd"]))
     ped = np.array([_at(data, k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) - v for k, v in zip(last, levels)])
     ron = np.array([(_at(data, k * T_NS + TRACK_FROM_NS + PROBE_FROM_NS - 1.0)
                      - _at(data, k * T_NS + TRACK_FROM_NS + PROBE_TO_NS - 0.5)) / b["probe_a"] for k in last])
-    return lab_id, lab, params, b, graded, ped, ron
+    return lab_id, lab, params, sampler, b, graded, ped, ron
 
 
 @pytest.mark.sim
 def test_pedestal_against_its_own_bench(case):
-    lab_id, _, _, _, graded, ped, _ = case
+    lab_id, _, _, _, _, graded, ped, _ = case
     largest = float(np.max(np.abs(ped))) * 1e3
     assert graded["pedestal_mv"] == pytest.approx(largest, rel=0.05, abs=0.2), (lab_id, ped, graded["pedestal_mv"])
     # the grader's figure is the largest |pedestal| of the levels, not the least: they differ here by far more
@@ -93,7 +111,7 @@ def test_pedestal_against_its_own_bench(case):
 
 @pytest.mark.sim
 def test_ron_variation_against_its_own_bench(case):
-    lab_id, _, _, _, graded, _, ron = case
+    lab_id, _, _, _, _, graded, _, ron = case
     assert np.all(ron > 50) and np.all(ron < 5000), (lab_id, ron)  # a probe of the wrong sense reads negative
     variation = 100.0 * (ron.max() - ron.min()) / ron.min()
     assert graded["ron_variation_pct"] == pytest.approx(variation, abs=0.5), (lab_id, ron, graded["ron_variation_pct"])
@@ -101,13 +119,14 @@ def test_ron_variation_against_its_own_bench(case):
 
 @pytest.mark.sim
 def test_sfdr_against_its_own_bench(case, tmp_path_factory):
-    lab_id, lab, params, b, graded, _, _ = case
+    lab_id, lab, params, sampler, b, graded, _, _ = case
     n, m = 64, 31  # coherent: fin = m/n fs, m odd (the grader's short form, read at its own instants here)
     fin = m / n * 1e9 / T_NS
     skip = 2
     centre, amplitude = b["sine"]
     data = _run(tmp_path_factory.mktemp(f"{lab_id}_fft"),
-                _deck(lab, params, f"Vin in 0 SIN({centre} {amplitude} {fin})", (skip + n + 1) * T_NS, b["vdd"]))
+                _deck(lab, params, sampler, f"Vin in 0 SIN({centre} {amplitude} {fin})", (skip + n + 1) * T_NS,
+                      b["vdd"]))
     held = np.array([_at(data, k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) for k in range(skip, skip + n)])
     spectrum = np.abs(np.fft.rfft(held)) ** 2
     spectrum[0] = 0.0
