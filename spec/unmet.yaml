@@ -104,3 +104,32 @@
     figures: [gate_stress_vgs_v, gate_stress_vgd_v, gate_stress_vgb_v, drain_stress_vds_v, post_gate_stress_vgs_v,
               post_gate_stress_vgd_v, post_gate_stress_vgb_v, post_drain_stress_vds_v]
     vdd: [1.95]
+- figure: post_ron_variation_pct (1.8 V block after layout)
+  block: blocks/thinox18 layout (lab 9_layout)
+  specification: "<= 10 % over the input span"
+  limit: {op: "<=", value: 10, unit: "%"}
+  measured: >-
+    Measured as the row defines it, with a 50 uA probe (it had been graded with lab 4's 100 uA: 9.55 % worst),
+    and with the wells' junctions modelled as for block bootstrap33 (the kit's diodes at the drawn areas added
+    to the extraction). Short form (lodge layout lab9 tests/cases/lab9_layout/reference.yaml --short): 11.05 %
+    at ff 1.62 V 125 C and 10.31 % at fs 1.62 V 125 C; every other short-form condition 2.5 to 6.9 %. Before
+    layout the same row passes (8.42 % worst).
+  issue: "the open issue on thinox18 with margin after layout (the single-ended pedestal is listed there)"
+  graded:
+    labs: [lab9_layout]
+    figures: [post_ron_variation_pct]
+    conditions: [ff_1.62V_125C, fs_1.62V_125C]
+- figure: post_sfdr_db (1.8 V block after layout)
+  block: blocks/thinox18 layout (lab 9_layout)
+  specification: ">= 66 dB, bootstrapped"
+  limit: {op: ">=", value: 66, unit: dB}
+  measured: >-
+    With the wells' junctions modelled as for block bootstrap33 (the kit's diodes at the drawn areas added to
+    the extraction; Magic's well capacitance alone had given 66.43 dB): 65.54 dB at fs 1.62 V 125 C in the
+    short form (lodge layout lab9 tests/cases/lab9_layout/reference.yaml --short), 65.45 dB in the full form;
+    every other short-form condition 66.7 dB or more. Before layout 73.4 dB worst.
+  issue: "the open issue on thinox18 with margin after layout (the single-ended pedestal is listed there)"
+  graded:
+    labs: [lab9_layout]
+    figures: [post_sfdr_db]
+    conditions: [fs_1.62V_125C]

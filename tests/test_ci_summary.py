@@ -159,6 +159,13 @@ def test_a_reference_that_lost_a_row_or_a_condition_fails(world):
     assert verdict()[0]
 
 
+def test_a_reference_graded_once_needs_no_condition():
+    once = [spec.RowSpec("c_min_b8_vfs1", "<=", 1.0, "%", ("-",), "x")]
+    report = {"corners": ["-"], "rows": [row("c_min_b8_vfs1", 0.1, corner="-")]}
+    assert ci_summary.missing_rows(report, ["tt", "ss", "ff"], once) == []
+    assert ci_summary.missing_rows({"corners": ["-"], "rows": []}, ["tt"], once) == ["row c_min_b8_vfs1 at -"]
+
+
 @pytest.mark.parametrize("lab_id", sorted({lab for lab, _ in ci_summary.REFERENCES}))
 def test_the_summary_expects_every_row_of_the_lab_at_its_short_form(lab_id):
     from lodge import labs

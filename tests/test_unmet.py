@@ -41,8 +41,10 @@ def test_the_known_unmet_figures_are_listed():
     row = spec.row_spec(labs.get("lab8"), "pedestal_diff_mv")
     brief = spec.load_reference()["rows"]["pedestal"]["brief_limit"]
     assert (row.op, row.limit, row.unit) == ("<=", brief, "mV")
-    # the switched-bulk reference meets Ron flatness at 10 % at every PVT point before and after layout
-    assert not any(fig.endswith("ron_variation_pct") for _, fig in graded)
+    # the switched-bulk reference meets Ron flatness at 10 % at every PVT point before and after layout; the
+    # 1.8 V block meets it before layout and not after (its 50 uA probe, hot 1.62 V corners), nor SFDR there
+    assert {(lab, fig) for lab, fig in graded if fig.endswith("ron_variation_pct")} == {("lab9_layout", "post_ron_variation_pct")}
+    assert ("lab9_layout", "post_sfdr_db") in graded
     nwell = next(e for e in unmet.load_unmet() if e["figure"].startswith("nwell_forward_bias_v"))
     assert nwell["limit"]["value"] == 0.3 and "0.561" in nwell["measured"]
     # what is not built yet: the gate shield check of the layouts of labs 8 and 9

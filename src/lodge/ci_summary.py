@@ -43,7 +43,8 @@ def missing_rows(report: dict, conditions: list[str], specs: list) -> list[str]:
     """What a reference report lacks: conditions of the run it should cover, and (figure, condition) rows of
     the lab's spec at the conditions it names (a row graded once, NO_CORNER, once). Empty when complete."""
     run = list(report.get("corners") or [])
-    lost = [f"condition {c}" for c in conditions if c not in run]
+    per_condition = any(NO_CORNER not in spec.corners for spec in specs)  # lab 1's rows are graded once
+    lost = [f"condition {c}" for c in conditions if per_condition and c not in run]
     have = {(r["figure"], r["corner"]) for r in report.get("rows", [])}
     for spec in specs:
         for c in ([NO_CORNER] if NO_CORNER in spec.corners else run):
