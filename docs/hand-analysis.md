@@ -789,6 +789,16 @@ the extraction adds 5-10 fF of such capacitance (the layout runs the gate tracks
 follow Vin, to keep it down). Limit: the brief's 10 %. With the bulk on 0 V Vth rises 0.11 V over the span:
 0.11/0.9 = 12 % and more (the planted bulk-grounded case).
 
+*Measured* with the row's own probe, 50 uA drawn from the hold node late in track (lab 4's 100 uA, scaled
+with the span; the 1.8 V row had been graded with 100 uA by mistake): before layout 8.42 % worst (ff 1.62 V
+125 C, short form), after layout 11.05 % at ff 1.62 V 125 C and 10.31 % at fs 1.62 V 125 C (short form;
+11.06 % full form at ff), where the same extraction read with 100 uA gave 9.55 %: the figure depends on the
+probe, so the probe is the row's. After layout the wells' junctions are modelled as for block bootstrap33: the kit's
+diodes at the drawn areas added to the extraction, beside Magic's well capacitance (that capacitance counted
+twice, the pessimistic side); with Magic's capacitance alone the row read 10.05 % at ff. The row is not met after layout
+at the hot 1.62 V corners (spec/unmet.yaml), and neither is SFDR at fs 1.62 V 125 C (65.5 dB): the extra
+capacitance on the gate and well nodes divides the boost, and at 1.62 V there is the least boost to divide.
+
 ### 13.6 SFDR, pedestal, feedthrough
 
 SFDR: the charge the pb well pushes through the out-pb junction into C_H at the start of hold (non-linear in
