@@ -88,8 +88,9 @@
   limit: {op: "<=", value: 1.95, unit: V}
   measured: >-
     Reference, full form, 45 conditions (lodge datasheet --block thinox18, blocks/thinox18/datasheet.md): every
-    point at VDD = 1.95 V fails, before layout 1.989-2.027 V, after R+C extraction 2.014-2.052 V (worst sf 1.95 V
-    -40 C both); every point at 1.62 and 1.80 V passes (worst 1.923 V before, 1.921 V after layout). The worst
+    point at VDD = 1.95 V fails, before layout 1.989-2.027 V, after R+C extraction 2.004-2.035 V (worst sf 1.95 V
+    -40 C both; after layout the wells' junctions are the kit's diodes, as before layout); every point at 1.62
+    and 1.80 V passes (worst 1.923 V before, 1.893 V after layout). The worst
     devices at 1.95 V (lodge grade lab9 tests/cases/lab9/reference.yaml --short --corners sf_1.95V_-40C
     --feedback instructor): MBI's gate-to-drain and MSW's gate-to-bulk, 2.027 V (the gate boosted by Vcb, about
     VDD, over pb, which follows a little behind at the start of track), and the rail-clocked MHN and MOF, 2.003 V
@@ -111,9 +112,10 @@
   measured: >-
     Measured as the row defines it, with a 50 uA probe (it had been graded with lab 4's 100 uA: 9.55 % worst),
     and with the wells' junctions modelled as for block bootstrap33 (the kit's diodes at the drawn areas added
-    to the extraction). Short form (lodge layout lab9 tests/cases/lab9_layout/reference.yaml --short): 11.05 %
-    at ff 1.62 V 125 C and 10.31 % at fs 1.62 V 125 C; every other short-form condition 2.5 to 6.9 %. Before
-    layout the same row passes (8.42 % worst).
+    to the extraction). Full form, 45 conditions (lodge datasheet --block thinox18, blocks/thinox18/datasheet.md):
+    11.06 % at ff 1.62 V 125 C and 10.32 % at fs 1.62 V 125 C, every other condition passes; short form (lodge
+    layout lab9 tests/cases/lab9_layout/reference.yaml --short) 11.05 % and 10.31 % there, 2.5 to 6.9 % at its
+    other conditions. Before layout the row passes at every condition (8.44 % worst, ff 1.62 V 125 C).
   issue: "the open issue on thinox18 with margin after layout (the single-ended pedestal is listed there)"
   graded:
     labs: [lab9_layout]
@@ -125,9 +127,10 @@
   limit: {op: ">=", value: 66, unit: dB}
   measured: >-
     With the wells' junctions modelled as for block bootstrap33 (the kit's diodes at the drawn areas added to
-    the extraction; Magic's well capacitance alone had given 66.43 dB): 65.54 dB at fs 1.62 V 125 C in the
-    short form (lodge layout lab9 tests/cases/lab9_layout/reference.yaml --short), 65.45 dB in the full form;
-    every other short-form condition 66.7 dB or more. Before layout 73.4 dB worst.
+    the extraction; Magic's well capacitance alone had given 66.43 dB): 65.45 dB at fs 1.62 V 125 C in the full
+    form (lodge datasheet --block thinox18), every other of the 45 conditions 66.6 dB or more (ff 1.62 V 125 C
+    66.61 dB); 65.54 dB in the short form (lodge layout lab9 tests/cases/lab9_layout/reference.yaml --short).
+    Before layout 73.35 dB worst.
   issue: "the open issue on thinox18 with margin after layout (the single-ended pedestal is listed there)"
   graded:
     labs: [lab9_layout]
