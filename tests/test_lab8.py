@@ -61,7 +61,9 @@ def laid_out(name, corners=None):
     key = ("layout", name, corners)
     if key not in _cache:
         if patched.patch_path("lab8", name).exists():
-            _cache[key] = patched.run("lab8", name, "layout", list(corners or LAB.conditions.names(True)))
+            # every layout fault is caught by DRC or LVS: a checks-only run (no bench)
+            _cache[key] = patched.run("lab8", name, "layout", list(corners or LAB.conditions.names(True)),
+                                      simulate=False)
         else:  # the CI summary reads the layout reference under layout_<name>
             _cache[key] = flow.layout("lab8", CASES / "lab8" / f"{name}.yaml", list(corners) if corners else None,
                                       True, OUT / f"layout_{name}")

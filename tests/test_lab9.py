@@ -50,8 +50,9 @@ def laid_out(case: str, corners=None):
     """The layout flow on a parameter file, or on a patched copy for a planted layout fault (<case>.patch)."""
     key = ("lab9_layout", case, tuple(corners or ()))
     if key not in _cache:
-        if patched.patch_path("lab9_layout", case).exists():
-            _cache[key] = patched.run("lab9_layout", case, "layout", list(corners or LAYOUT.conditions.names(True)))
+        if patched.patch_path("lab9_layout", case).exists():  # every layout fault is caught by a check: no bench
+            _cache[key] = patched.run("lab9_layout", case, "layout", list(corners or LAYOUT.conditions.names(True)),
+                                      simulate=False)
         else:
             _cache[key] = flow.layout("lab9_layout", CASES / "lab9_layout" / f"{case}.yaml", corners, True,
                                       OUT / "lab9_layout" / case)
@@ -252,7 +253,8 @@ def test_planted_layout_fault_is_caught(name):
     failed = {r.figure for r in rep.rows if not r.passed}
     ref_failed = {r.figure for r in ref.rows if not r.passed}
     assert FAULTS[name] <= failed
-    assert failed - ref_failed <= FAULTS[name]
+    assert failed - ref_failed - POST_ROWS <= FAULTS[name]  # a checks-only run: the benches' rows are unmeasured
+    assert all(r.value is None for r in rep.rows if r.figure in POST_ROWS)
     for p in PLANTED:  # what the CI summary calls caught: measured and failing
         if p["lab"] == "lab9_layout" and p["case"] == name:
             assert_caught(rep, p["row"])

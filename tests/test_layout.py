@@ -23,9 +23,11 @@ LAB7 = lab7.LAB
 BLOCK = blocks.layout_module(LAB7.block_name)
 POST_ROWS = {r["figure"] for r in LAB7.row_data() if r["figure"].startswith(flow.POST)}
 _cache = {}
-# Planted faults whose rows are the checks (DRC, rule checks) run checks-only: layout, DRC, LVS, checks, no
-# bench (CI budget); the others at tt, where their post-layout row already fails (or LVS fails first).
-CHECKS_ONLY = {"wrong_poly_spacing", "wrong_no_guard_ring", "wrong_no_shield", "wrong_ring_label_tie"}
+# Planted faults whose rows are the checks (DRC, LVS, rule checks) run checks-only: layout, DRC, LVS, checks, no
+# bench (CI budget: each runs in a patched copy of its own, whose benches no other run has simulated); the others
+# at tt, where their post-layout row fails.
+CHECKS_ONLY = {"wrong_poly_spacing", "wrong_no_guard_ring", "wrong_no_shield", "wrong_ring_label_tie",
+               "wrong_open_gate", "wrong_switch_width", "wrong_short", "wrong_dnwell_on_vss"}
 
 
 def params(name: str = "reference", **over) -> dict:
