@@ -196,7 +196,9 @@ block's larger booster). CI (`taskset -c 0,1 bash
 .ci/run` on a fresh clone, every lab and all three blocks' layouts, short form): **3157 s (52.6 min) on two
 cores**, 450 tests (1592 s on 8 cores, another 45-point sign-off running beside it). Lab 9's kT/C noise deck (a
 second stage at each of its 12 conditions, before and after layout) is most of the growth: lab9_layout's short
-form took 929 s of the two-core run, lab 9's 284 s (1751 s and 376 tests before it).
+form took 929 s of the two-core run, lab 9's 284 s (1751 s and 376 tests before it). Those times are from before the
+suite gained its gate-edge, LVS-damage, independent-bench and patched-copy tests (about 690 tests now); they
+have not been measured again since.
 
 Regrade after a limit change (`lodge.regrade`, the last table of `make bench`): 30 lab-2 students at tt, ss,
 ff (short form) graded once in 159 s (90 ngspice runs), then regraded with a limit moved and no ngspice run
