@@ -4,6 +4,7 @@ test bug. The copy (the folders the grader reads: src, blocks, labs, spec) lies 
 patch by `git apply`, and is run in a Python process of its own (its src first on the path), so that the product
 that every other test grades stays untouched. Its report is written where the CI summary reads planted faults
 (build/test/<lab>/<case>), and read back here as a report (figure, condition, value, pass, note)."""
+import dataclasses
 import importlib.util
 import json
 import os
@@ -77,9 +78,9 @@ def run(lab: str, case: str, kind: str, corners, simulate: bool = True):
 def load_report(folder: Path):
     """report.json as the tests read a Report: rows (lodge.spec.Row), error, status, passed."""
     data = json.loads((folder / "report.json").read_text())
-    base = {"figure", "corner", "value", "limit", "op", "unit", "brief", "pass", "note"}
-    rows = [Row(r["figure"], r["corner"], r["value"], r["limit"], r["op"], r["unit"], r["brief"], r["pass"],
-                r.get("note"), {k: v for k, v in r.items() if k not in base}) for r in data["rows"]]
+    names = [f.name for f in dataclasses.fields(Row) if f.name != "extra"]  # report.json writes `passed` as "pass"
+    keys = ["pass" if n == "passed" else n for n in names]
+    rows = [Row(*[r.get(k) for k in keys], {k: v for k, v in r.items() if k not in keys}) for r in data["rows"]]
     return SimpleNamespace(rows=rows, error=data.get("error"), status=data["status"], passed=data["pass"],
                            corners=data.get("corners"))
 
