@@ -14,7 +14,10 @@ def read(path: Path) -> dict[str, np.ndarray]:
     path = Path(path)
     if not path.is_file():
         raise LodgeError(f"{path}: simulator wrote no result file")
-    raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    # Every trace in one pass over the file: read one by one, spicelib reads the whole data section again for
+    # each trace and each trace keeps that copy alive, so memory grows as traces x file size (an extracted
+    # block's bench that writes every device terminal, 220 traces of a 100 MB file, took 24 GB).
+    raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
     waves = {}
     for name in raw.get_trace_names():
         wave = np.asarray(raw.get_wave(name))

@@ -11,10 +11,12 @@ from pathlib import Path
 
 import yaml
 
+from .. import netlist
 from ..conditions import ConditionSet
 from ..errors import LodgeError
 from ..paths import LABS
 
+BENCH_DECK = "bench.sp"  # the first stage's deck of a lab that does not split it (Lab.decks)
 LAB_IDS = ("lab1", "lab2", "lab3", "lab4", "lab5", "lab6", "lab7", "lab8", "lab9", "lab9_layout")
 
 
@@ -82,7 +84,7 @@ class Lab:
         """The ngspice decks of one stage of a corner, run in parallel. Default: one deck with every bench
         (one model load per corner). A lab overrides this to split a long transient into processes that run
         side by side, or to size a second stage from the first one's results in run_dir."""
-        return [Deck("bench.sp", tuple(self.benches))]
+        return [Deck(BENCH_DECK, tuple(self.benches))]
 
     def param_schema(self) -> dict:
         return self.spec["params"]
@@ -103,6 +105,44 @@ class Lab:
 
     def notes_md(self, params: dict, results: dict) -> str:
         return ""
+
+
+class SamplerLab(Lab):
+    """A lab whose first-stage deck (BENCH_DECK) simulates one block subcircuit as X1, the schematic's or, after
+    layout, the extraction's (labs 4, 8, 9: lodge.layout.flow puts extraction_context in its template). Its
+    oxide-stress and junction rows read every FET of the subcircuit as that deck simulated it, at the FET's own
+    terminal nodes: after layout those are the extracted terminals (net.tN), not the nets' label points, so a
+    junction whose two sides are one net in the schematic (a well tied to a diffusion in it) but part of a
+    resistive well apart in the layout is read across that resistance."""
+    sampler_subckt: str = ""
+    probe_skip: tuple = ()  # ports the bench does not write (lab 8: vss is its ground node)
+
+    def sampler_text(self, params: dict) -> str:
+        raise NotImplementedError
+
+    def saved_nodes(self, params: dict, extracted: str | None = None) -> list[str]:
+        """The bench's ports and every node a device of the schematic touches (x1.*), then, after layout, every
+        device terminal of the extracted subcircuit: each figure reads the terminals of the devices simulated,
+        and the plots and the well junctions read the label points, which the extraction keeps."""
+        nodes = netlist.probe_nodes(self.sampler_text(params), self.sampler_subckt, skip=self.probe_skip)
+        if extracted:
+            nodes += [n for n in netlist.probe_nodes(extracted, self.sampler_subckt, skip=self.probe_skip)
+                      if n not in nodes]
+        return nodes
+
+    def saved_text(self, params: dict, extracted: str | None = None) -> str:
+        return " ".join(f"v({n})" for n in self.saved_nodes(params, extracted))
+
+    def extraction_context(self, params: dict, extracted: str) -> dict:
+        """Template values that put the extracted subcircuit in the place of the schematic, and write its nodes."""
+        return {f"{self.sampler_subckt}_netlist": extracted, "saved": self.saved_text(params, extracted)}
+
+    def simulated_devices(self, run_dir: Path, params: dict) -> tuple[list, list, dict]:
+        """(ports, devices, {FET name: schematic FET name}) of the subcircuit as run_dir's first deck simulated
+        it (the junction lines the bench adds included)."""
+        ports, devices = netlist.subckt_devices((run_dir / BENCH_DECK).read_text(), self.sampler_subckt)
+        _, schematic = netlist.subckt_devices(self.sampler_text(params), self.sampler_subckt)
+        return ports, devices, netlist.schematic_names(devices, schematic)
 
 
 def get(lab_id: str) -> Lab:

@@ -13,7 +13,7 @@ from .. import blocks, measure, netlist, plots, waves
 from ..errors import LodgeError
 from ..render import render_string
 from ..spec import row_spec
-from . import CornerResult, Lab
+from . import CornerResult, SamplerLab
 from .timing import (PERIOD_NS, clock_context, fft_plan, held_level_values, sampling_instant_ns,
                      staircase_pwl)
 
@@ -59,7 +59,7 @@ def _probe_pwl(plan, probe_a: float):
 _WRITER_LOCK = threading.Lock()
 
 
-class Lab4(Lab):
+class Lab4(SamplerLab):
     id, folder, title = "lab4", "lab4_bootstrap", "Bootstrapped sampling switch"
     block_name = "bootstrap33"
     benches = ("static", "fft", "feedthrough", "montecarlo")
@@ -87,12 +87,9 @@ class Lab4(Lab):
             fn = getattr(writer, "well_geometry", None)
             return fn(params) if fn else None
 
-    def saved_nodes(self, params: dict) -> list[str]:
-        """The bench's nodes and every inner node of the sampler (x1.*): the stress and forward-bias figures
-        read each device terminal, whichever nodes the schematic has (pb exists only with a switched bulk)."""
-        ports, devices = netlist.subckt_devices(self.sampler_text(params), self.block.subckt)
-        inner = sorted({n for dev in devices for n in dev.pins if n not in ports})
-        return list(ports) + [f"x1.{n}" for n in inner]
+    @property
+    def sampler_subckt(self) -> str:
+        return self.block.subckt
 
     def context(self, params, corner, short):
         plan = fft_plan(short)
@@ -107,7 +104,7 @@ class Lab4(Lab):
                 "mc_pwl": staircase_pwl(mplan["periods"]), "mc_stop_ns": len(mplan["periods"]) * PERIOD_NS + 10.0,
                 "seeds": MC_SEEDS_SHORT if short else MC_SEEDS_FULL, "well_geo": self.well_geometry(params),
                 "chgtol": self.chgtol, "tran_step_ns": 1, "max_step_ns": MAX_STEP_NS,
-                "saved": " ".join(f"v({n})" for n in self.saved_nodes(params)),
+                "saved": self.saved_text(params),
                 "t": clock_context(params["clk_rise_ns"], params["clk_fall_ns"])}
 
     def measure(self, run_dir, params, corner, short):
@@ -155,7 +152,7 @@ class Lab4(Lab):
         res.extras["hold_feedthrough_mv"] = {"raw_pp_mv": round(1e3 * raw_pp, 6),
                                              "droop_mv_per_us": round(1e-3 * droop, 6)}
 
-        self._stress_and_bias(res, params, {"static": st, "fft": fft, "feedthrough": ft})
+        self._stress_and_bias(res, run_dir, params, {"static": st, "fft": fft, "feedthrough": ft})
         self._monte_carlo(res, run_dir, short)
         # Gate against input over one track phase of the FFT record, for the plot.
         k0 = plan.skip
@@ -164,11 +161,12 @@ class Lab4(Lab):
         res.data["gate_wave"]["time"] = fft["time"][win]
         return res
 
-    def _stress_and_bias(self, res: CornerResult, params: dict, records: dict):
+    def _stress_and_bias(self, res: CornerResult, run_dir: Path, params: dict, records: dict):
         """Oxide stress of every device over every bench (all of each record), and the forward bias of every
         junction of the isolated p-well (each n diffusion in it; the well over the deep n-well on vdd) and of
-        every n-well (each p diffusion in it) after the first period."""
-        ports, devices = netlist.subckt_devices(self.sampler_text(params), self.block.subckt)
+        every n-well (each p diffusion in it) after the first period: each FET as the deck simulated it, read
+        at its own terminals (after layout the extracted ones: SamplerLab)."""
+        ports, devices, names = self.simulated_devices(run_dir, params)
         port_map = {p: p for p in ports}
         node = lambda w, n: w[f"v({netlist.instance_node(n, ports, 'x1', port_map)})"]  # noqa: E731
         worst = {"vgs": (0.0, ""), "vgd": (0.0, ""), "vgb": (0.0, "")}
@@ -177,24 +175,26 @@ class Lab4(Lab):
         iso_wells = set()
         for dev in filter(netlist.is_fet, devices):
             d, g, s, b = dev.pins
-            if "nfet" in dev.model and b != "vss":
-                junctions += [("pwell", f"{dev.name} bulk {b} -> drain {d}", b, d),
-                              ("pwell", f"{dev.name} bulk {b} -> source {s}", b, s)]
-                iso_wells.add(b)
+            label = netlist.device_label(dev.name, names[dev.name])
+            if "nfet" in dev.model and netlist.net_of(b) != "vss":
+                junctions += [("pwell", f"{label} bulk {b} -> drain {d}", b, d),
+                              ("pwell", f"{label} bulk {b} -> source {s}", b, s)]
+                iso_wells.add(netlist.net_of(b))
             elif "pfet" in dev.model:
-                junctions += [("nwell", f"{dev.name} drain {d} -> well {b}", d, b),
-                              ("nwell", f"{dev.name} source {s} -> well {b}", s, b)]
-        if "XDPW" in self.junction_text(params):  # the deep n-well on vdd holds the isolated wells
+                junctions += [("nwell", f"{label} drain {d} -> well {b}", d, b),
+                              ("nwell", f"{label} source {s} -> well {b}", s, b)]
+        if "XDPW" in self.junction_text(params):  # the deep n-well on vdd holds the isolated wells; its diode
+            # sits on each well's label point (the bench's line), so it is read there
             junctions += [("pwell", f"well {w} -> deep n-well (vdd)", w, "vdd") for w in sorted(iso_wells)]
         bias = {}
         for bench, w in records.items():
             for dev in filter(netlist.is_fet, devices):
                 d, g, s, b = (node(w, n) for n in dev.pins)
                 for key, value in measure.oxide_stress(g, d, s, b).items():
-                    per_device.setdefault(dev.name, {}).setdefault(key, 0.0)
-                    per_device[dev.name][key] = max(per_device[dev.name][key], value)
+                    per_device.setdefault(names[dev.name], {}).setdefault(key, 0.0)
+                    per_device[names[dev.name]][key] = max(per_device[names[dev.name]][key], value)
                     if value > worst[key][0]:
-                        worst[key] = (value, dev.name)
+                        worst[key] = (value, netlist.device_label(dev.name, names[dev.name]))
             for group, label, anode, cathode in junctions:
                 v, at = measure.junction_forward_bias(node(w, anode), node(w, cathode), w["time"], STARTUP_NS * 1e-9)
                 if group not in bias or v > bias[group][0]:

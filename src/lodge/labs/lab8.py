@@ -21,7 +21,7 @@ from ..models import library
 from ..paths import BLOCKS
 from ..render import render_string
 from ..spec import row_spec
-from . import BenchError, CornerResult, Lab
+from . import BenchError, CornerResult, SamplerLab
 from .timing import (PERIOD_NS, RISE_AT_NS, TRACK_NS, fft_plan, held_level_values,
                      mim_side_um, staircase_pwl)
 
@@ -171,7 +171,7 @@ def gain_error_pct(v_diff_in, v_diff_out) -> float:
     return abs(100.0 * (1.0 - abs(slope)))
 
 
-class Lab8(Lab):
+class Lab8(SamplerLab):
     id, folder, title = "lab8", "lab8_bottomplate", "Fully differential bottom-plate sampler"
     benches = ("static", "fft", "feedthrough", "noise", "mc")
     timeout_s = 2400.0
@@ -192,13 +192,11 @@ class Lab8(Lab):
         """The circuit part of a layout file: the same keys (and so the same kept measurements) as a grade."""
         return {k: params[k] for k in self.param_schema()}
 
+    sampler_subckt = BLOCK_SUBCKT
+    probe_skip = ("vss",)  # the bench's ground node 0
+
     def sampler_text(self, params: dict) -> str:
         return schematic_text(params)
-
-    def saved_nodes(self, params: dict) -> list[str]:
-        ports, devices = netlist.subckt_devices(schematic_text(params), BLOCK_SUBCKT)
-        inner = sorted({n for dev in devices for n in dev.pins if n not in ports})
-        return [p for p in ports if p != "vss"] + [f"x1.{n}" for n in inner]
 
     def context(self, params, corner, short):
         plan = fft_plan(short)
@@ -218,7 +216,7 @@ class Lab8(Lab):
                 "feedthrough_stop_ns": ft_stop, "mc_stop_ns": len(mc["periods"]) * PERIOD_NS + 10.0,
                 "seeds": SEEDS_SHORT if short else SEEDS_FULL, "tran_step_ns": 1, "max_step_ns": MAX_STEP_NS,
                 "noise_ppd": NOISE_PPD, "noise_fstart": NOISE_FSTART, "noise_fstop": NOISE_FSTOP,
-                "saved": " ".join(f"v({n})" for n in self.saved_nodes(params))}
+                "saved": self.saved_text(params)}
 
     def measure(self, run_dir, params, corner, short):
         res = CornerResult()
@@ -266,14 +264,15 @@ class Lab8(Lab):
         res.figures["hold_feedthrough_mv"] = 1e3 * measure.hold_feedthrough_pp(
             ft["time"], ft["v(outp)"] - ft["v(outm)"], plan.fin_hz, FEEDTHROUGH_READ)
 
-        self._stress(res, params, (st, fft, ft))
+        self._stress(res, run_dir, params, (st, fft, ft))
         self._noise(res, run_dir)
         self._monte_carlo(res, run_dir, short, vcmb, vcmt, cmrr)
         return res
 
-    def _stress(self, res, params, records):
-        """Oxide stress of every FET over the three transients; forward bias of every isolated p-well."""
-        ports, devices = netlist.subckt_devices(schematic_text(params), BLOCK_SUBCKT)
+    def _stress(self, res, run_dir, params, records):
+        """Oxide stress of every FET over the three transients; forward bias of every isolated p-well: each FET
+        as the deck simulated it, read at its own terminals (after layout the extracted ones: SamplerLab)."""
+        ports, devices, names = self.simulated_devices(run_dir, params)
         port_map = {p: p for p in ports}
         worst, forward, per_device = (0.0, ""), (float("-inf"), ""), {}
         for w in records:
@@ -288,15 +287,16 @@ class Lab8(Lab):
                 return volts[name]
             for dev in filter(netlist.is_fet, devices):
                 d, g, s, b = (v(n) for n in dev.pins)
-                if "nfet" in dev.model and dev.pins[3] != "vss":
+                label = netlist.device_label(dev.name, names[dev.name])
+                if "nfet" in dev.model and netlist.net_of(dev.pins[3]) != "vss":
                     fb = measure.forward_bias_v(b, [d, s])
                     if fb > forward[0]:
-                        forward = (fb, dev.name)
+                        forward = (fb, label)
                 for key, value in measure.oxide_stress(g, d, s, b).items():
-                    entry = per_device.setdefault(dev.name, {"vgs": 0.0, "vgd": 0.0, "vgb": 0.0})
+                    entry = per_device.setdefault(names[dev.name], {"vgs": 0.0, "vgd": 0.0, "vgb": 0.0})
                     entry[key] = max(entry[key], value)
                     if value > worst[0]:
-                        worst = (value, f"{dev.name} {key}")
+                        worst = (value, f"{label} {key}")
         res.figures["gate_stress_v"] = worst[0]
         res.extras["gate_stress_v"] = {"device": worst[1]}
         res.data["stress"] = per_device

@@ -78,10 +78,14 @@ def ktc_bound_ff(bits: int, span_v: float, temp_k: float = 300.0) -> float:
     return 12 * K_BOLTZMANN * temp_k / delta ** 2 * 1e15
 
 
-def drain_stress_and_pfet_forward(records: list, devices: list, ports: list, stressed: int) -> dict:
+def drain_stress_and_pfet_forward(records: list, devices: list, ports: list, stressed: int,
+                                  names: dict | None = None) -> dict:
     """Largest |Vds| of any FET over the first `stressed` records, and the largest forward bias of a pfet's
-    source or drain junction to its well over every record, each with the device that set it."""
+    source or drain junction to its well over every record, each with the device that set it (named as
+    `names` gives: netlist.schematic_names), each read at the device's own terminal nodes."""
     port_map = {p: p for p in ports}
+    names = names or {}
+    label = lambda dev: netlist.device_label(dev.name, names.get(dev.name, dev.name))  # noqa: E731
     vds, fwd = (0.0, ""), (float("-inf"), "")
     for k, w in enumerate(records):
         for dev in filter(netlist.is_fet, devices):
@@ -89,11 +93,11 @@ def drain_stress_and_pfet_forward(records: list, devices: list, ports: list, str
             if k < stressed:
                 v = measure.peak_abs(d - s)
                 if v > vds[0]:
-                    vds = (v, dev.name)
+                    vds = (v, label(dev))
             if "pfet" in dev.model:
                 f = max(measure.forward_bias_v(d, [b]), measure.forward_bias_v(s, [b]))
                 if f > fwd[0]:
-                    fwd = (f, dev.name)
+                    fwd = (f, label(dev))
     return {"drain_stress_vds_v": vds, "pfet_forward_bias_v": fwd}
 
 
@@ -353,9 +357,9 @@ class Lab9(Lab4):
         res = super().measure(run_dir, params, corner, short)
         # the three benches of one sampler (the Monte Carlo pair writes its own files, mc_k.raw)
         records = [waves.read(run_dir / f"{b}.raw") for b in ("static", "fft", "feedthrough")]
-        ports, devices = netlist.subckt_devices(self.sampler_text(params), self.block.subckt)
+        ports, devices, names = self.simulated_devices(run_dir, params)
         # stressed=2: the static and FFT transients, the clocked ones (lab 4's gate-stress rows read the same)
-        for fig, (value, dev) in drain_stress_and_pfet_forward(records, devices, ports, stressed=2).items():
+        for fig, (value, dev) in drain_stress_and_pfet_forward(records, devices, ports, stressed=2, names=names).items():
             if dev:
                 res.figures[fig] = value
                 res.extras[fig] = {"device": dev}

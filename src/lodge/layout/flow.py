@@ -91,7 +91,7 @@ def _post_layout(block, built, circuit, circuit_params, mag, schematic_text, cor
     results, secs = {}, {}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
         futs = {c: pool.submit(_simulate, circuit, circuit_params, c, short, out_dir / "post",
-                               circuit.timeout_s, progress, extra_context={f"{block.SUBCKT}_netlist": netlist, **wells})
+                               circuit.timeout_s, progress, extra_context={**circuit.extraction_context(circuit_params, netlist), **wells})
                 for c in corners}
         for c, f in futs.items():
             results[c], secs[c] = f.result()
