@@ -5,7 +5,11 @@ It reads ngspice's own text output (wrdata), not the grader's waveform reader or
 tight enough to catch a factor of 2, the wrong clock edge, a probe of the wrong sense and min for max.
 
 Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt) before layout and
-after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR."""
+after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR, oxide stress
+and junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its own terminal
+nodes); lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on the
+planted narrow switch; lab 3's pedestal (its reference and its planted gate without dummies) at tt."""
+import re
 import subprocess
 from pathlib import Path
 
@@ -48,7 +52,26 @@ def _reference(lab_id: str):
     return lab, params, graded, (folder / "pex" / "sampler_rc.spice").read_text()
 
 
-def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float) -> str:
+def _fets(sampler: str) -> list[tuple]:
+    """(model, drain, gate, source, bulk) of every FET line of the subcircuit text, as written (extracted terminals
+    such as pb.t4 included)."""
+    out = []
+    for line in sampler.splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if words and words[0][0] in "Xx" and "fet" in words[-1]:
+            out.append((words[-1], *words[1:5]))
+    return out
+
+
+PORTS = ("in", "out", "clk", "clkb", "vdd", "vss")
+
+
+def _top(node: str) -> str:
+    return node if node in PORTS else f"x1.{node}"
+
+
+def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float, clocked: bool = True) -> str:
+    """clocked False: the switch held in hold from t = 0 (clk at 0 V, clkb at the supply, DC sources)."""
     rise, fall = params["clk_rise_ns"], params["clk_fall_ns"]
     high = TRACK_NS - (rise + fall) / 2
     d0 = TRACK_FROM_NS - rise / 2
@@ -57,18 +80,26 @@ def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float) -
         f".option reltol=1e-5 chgtol={lab.chgtol} method=gear",
         sampler.replace(".ends sampler", lab.junction_text(params) + "\n.ends sampler"),
         f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
-        f"Vclk clk 0 PULSE(0 {vdd} {d0}n {rise}n {fall}n {high}n {T_NS}n)",
-        f"Vclkb clkb 0 PULSE({vdd} 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+        f"Vclk clk 0 PULSE(0 {vdd} {d0}n {rise}n {fall}n {high}n {T_NS}n)" if clocked else "Vclk clk 0 0",
+        f"Vclkb clkb 0 PULSE({vdd} 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)" if clocked else f"Vclkb clkb 0 {vdd}",
         sources, "X1 in out clk clkb vdd vss sampler",
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {stop_ns}n 0 0.2n",
-        "wrdata out.txt v(in) v(out)", ".endc", ".end", ""])
+        "wrdata out.txt " + " ".join(f"v({n})" for n in ["in", "out"] + sorted(
+            {_top(n) for fet in _fets(sampler) for n in fet[1:]} - {"in", "out"})), ".endc", ".end", ""])
 
 
 def _run(tmp: Path, deck: str) -> np.ndarray:
+    """The columns of wrdata's table: time, then the vectors in the order written (v(in), v(out) first)."""
     tmp.mkdir(parents=True, exist_ok=True)
     (tmp / "deck.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True, timeout=3600, check=True)
-    return np.loadtxt(tmp / "out.txt", skiprows=1)  # time, v(in), v(out)
+    return np.loadtxt(tmp / "out.txt", skiprows=1)
+
+
+def _named(tmp: Path, data: np.ndarray) -> dict:
+    """{vector name: column} from wrdata's header line."""
+    names = (tmp / "out.txt").read_text().splitlines()[0].split()
+    return {n.lower(): data[:, k] for k, n in enumerate(names)}
 
 
 def _at(data, t_ns):
@@ -83,26 +114,44 @@ def case(request, tmp_path_factory):
     lab, params, graded, sampler = _reference(lab_id)
     b = BENCH[LAYOUT.get(lab_id, lab_id)]
     levels = b["levels"]
-    periods = [levels[0]] * 2 + [v for v in levels for _ in range(PERIODS_PER_LEVEL)]
+    # two priming periods, a full-scale step up and back (each arriving in hold: the junctions' worst event, a
+    # well that runs ahead of the held value at the start of track), then the levels
+    periods = [levels[0]] * 2 + [levels[-1], levels[0]] + [v for v in levels for _ in range(PERIODS_PER_LEVEL)]
     # each period's level from 0.5 ns after its start (late in this bench's hold) to its end
     vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
-    last = [2 + j * PERIODS_PER_LEVEL + PERIODS_PER_LEVEL - 1 for j in range(len(levels))]
+    last = [4 + j * PERIODS_PER_LEVEL + PERIODS_PER_LEVEL - 1 for j in range(len(levels))]
     probe = ["0n 0"]
     for k in last:  # the probe current drawn from the hold node late in track
         t0, t1 = k * T_NS + TRACK_FROM_NS + PROBE_FROM_NS, k * T_NS + TRACK_FROM_NS + PROBE_TO_NS
         probe += [f"{t0}n 0", f"{t0 + 0.2}n {b['probe_a']}", f"{t1}n {b['probe_a']}", f"{t1 + 0.2}n 0"]
     sources = f"Vin in 0 PWL({vin})\nIprobe out 0 PWL({' '.join(probe)})"
-    data = _run(tmp_path_factory.mktemp(f"{lab_id}_static"),
-                _deck(lab, params, sampler, sources, len(periods) * T_NS + 10, b["vdd"]))
+    tmp = tmp_path_factory.mktemp(f"{lab_id}_static")
+    data = _run(tmp, _deck(lab, params, sampler, sources, len(periods) * T_NS + 10, b["vdd"]))
     ped = np.array([_at(data, k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) - v for k, v in zip(last, levels)])
     ron = np.array([(_at(data, k * T_NS + TRACK_FROM_NS + PROBE_FROM_NS - 1.0)
                      - _at(data, k * T_NS + TRACK_FROM_NS + PROBE_TO_NS - 0.5)) / b["probe_a"] for k in last])
-    return lab_id, lab, params, sampler, b, graded, ped, ron
+    return lab_id, lab, params, sampler, b, graded, ped, ron, _named(tmp, data)
+
+
+SFDR_N, SFDR_M, SFDR_SKIP = 64, 31, 2  # coherent: fin = m/n fs, m odd (the grader's short form, read here at
+# its own instants)
+
+
+@pytest.fixture(scope="module")
+def sine(case, tmp_path_factory):
+    """The full-span sine bench of the case: every vector this bench writes, by name."""
+    lab_id, lab, params, sampler, b, *_ = case
+    fin = SFDR_M / SFDR_N * 1e9 / T_NS
+    centre, amplitude = b["sine"]
+    tmp = tmp_path_factory.mktemp(f"{lab_id}_fft")
+    data = _run(tmp, _deck(lab, params, sampler, f"Vin in 0 SIN({centre} {amplitude} {fin})",
+                           (SFDR_SKIP + SFDR_N + 1) * T_NS, b["vdd"]))
+    return _named(tmp, data)
 
 
 @pytest.mark.sim
 def test_pedestal_against_its_own_bench(case):
-    lab_id, _, _, _, _, graded, ped, _ = case
+    lab_id, _, _, _, _, graded, ped, *_ = case
     largest = float(np.max(np.abs(ped))) * 1e3
     assert graded["pedestal_mv"] == pytest.approx(largest, rel=0.05, abs=0.2), (lab_id, ped, graded["pedestal_mv"])
     # the grader's figure is the largest |pedestal| of the levels, not the least: they differ here by far more
@@ -111,27 +160,83 @@ def test_pedestal_against_its_own_bench(case):
 
 @pytest.mark.sim
 def test_ron_variation_against_its_own_bench(case):
-    lab_id, _, _, _, _, graded, _, ron = case
+    lab_id, _, _, _, _, graded, _, ron, _ = case
     assert np.all(ron > 50) and np.all(ron < 5000), (lab_id, ron)  # a probe of the wrong sense reads negative
     variation = 100.0 * (ron.max() - ron.min()) / ron.min()
     assert graded["ron_variation_pct"] == pytest.approx(variation, abs=0.5), (lab_id, ron, graded["ron_variation_pct"])
 
 
 @pytest.mark.sim
-def test_sfdr_against_its_own_bench(case, tmp_path_factory):
-    lab_id, lab, params, sampler, b, graded, _, _ = case
-    n, m = 64, 31  # coherent: fin = m/n fs, m odd (the grader's short form, read at its own instants here)
-    fin = m / n * 1e9 / T_NS
-    skip = 2
-    centre, amplitude = b["sine"]
-    data = _run(tmp_path_factory.mktemp(f"{lab_id}_fft"),
-                _deck(lab, params, sampler, f"Vin in 0 SIN({centre} {amplitude} {fin})", (skip + n + 1) * T_NS,
-                      b["vdd"]))
-    held = np.array([_at(data, k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) for k in range(skip, skip + n)])
+def test_sfdr_against_its_own_bench(case, sine):
+    lab_id, *_, graded = case[:6]
+    t, out = sine["time"], sine["v(out)"]
+    held = np.interp([(k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) * 1e-9 for k in range(SFDR_SKIP, SFDR_SKIP + SFDR_N)],
+                     t, out)
     spectrum = np.abs(np.fft.rfft(held)) ** 2
     spectrum[0] = 0.0
-    sfdr = 10 * np.log10(spectrum[m] / np.max(np.delete(spectrum, m)))
+    sfdr = 10 * np.log10(spectrum[SFDR_M] / np.max(np.delete(spectrum, SFDR_M)))
     assert graded["sfdr_db"] == pytest.approx(sfdr, abs=1.0), (lab_id, sfdr, graded["sfdr_db"])
+
+
+@pytest.mark.sim
+def test_hold_feedthrough_against_its_own_bench(case, tmp_path_factory):
+    """The switch held in hold from t = 0, the full-span sine on in for five of its periods: peak-to-peak of the
+    hold node over the last three once its straight-line drift is taken out (fitted together with the tone, so
+    that the tone does not tilt the line; the tone itself stays), against the grader's (10 %, and 2 uV where the
+    figure is itself a few uV)."""
+    lab_id, lab, params, sampler, b, graded, *_ = case
+    fin = SFDR_M / SFDR_N * 1e9 / T_NS
+    stop_ns = 5e9 / fin
+    tmp = tmp_path_factory.mktemp(f"{lab_id}_hold")
+    w = _named(tmp, _run(tmp, _deck(lab, params, sampler, f"Vin in 0 SIN({b['sine'][0]} {b['sine'][1]} {fin})",
+                                    stop_ns, b["vdd"], clocked=False)))
+    t, out = w["time"], w["v(out)"]
+    last = t >= (stop_ns - 3e9 / fin) * 1e-9
+    t, out = t[last], out[last]
+    basis = np.column_stack([np.ones_like(t), t - t[0], np.sin(2 * np.pi * fin * t), np.cos(2 * np.pi * fin * t)])
+    coef = np.linalg.lstsq(basis, out, rcond=None)[0]
+    rest = out - basis[:, :2] @ coef[:2]
+    pp_mv = 1e3 * float(rest.max() - rest.min())
+    assert graded["hold_feedthrough_mv"] == pytest.approx(pp_mv, rel=0.1, abs=0.002), (lab_id, pp_mv, graded["hold_feedthrough_mv"])
+
+
+def _net(node: str) -> str:
+    return re.sub(r"\.[tn][0-9]+$", "", node)
+
+
+def _stress_and_junctions(sampler: str, records: list, from_s: float) -> dict:
+    """This file's own reading of the oxide and junction rows: for every FET line of the subcircuit, at its own
+    terminal nodes, over every record: largest |Vgs|, |Vgd|, |Vgb|, |Vds|; the largest forward bias of an nfet
+    in an isolated well (bulk not on vss) from its bulk to its drain or source, and of a pfet's drain or source
+    to its n-well, each after from_s (the grader: after its first period)."""
+    got = {"vgs": 0.0, "vgd": 0.0, "vgb": 0.0, "vds": 0.0, "well": -9.0, "pfet": -9.0}
+    for w in records:
+        late = w["time"] > from_s
+        for model, *pins in _fets(sampler):
+            d, g, s, b = (w[f"v({_top(n)})"] if _top(n) != "vss" else 0 * w["time"] for n in pins)
+            for key, v in (("vgs", g - s), ("vgd", g - d), ("vgb", g - b), ("vds", d - s)):
+                got[key] = max(got[key], float(np.max(np.abs(v))))
+            if "nfet" in model and _net(pins[3]) != "vss":
+                got["well"] = max(got["well"], float(np.max((b - d)[late])), float(np.max((b - s)[late])))
+            if "pfet" in model:
+                got["pfet"] = max(got["pfet"], float(np.max((d - b)[late])), float(np.max((s - b)[late])))
+    return got
+
+
+@pytest.mark.sim
+def test_oxide_stress_and_junctions_against_its_own_bench(case, sine):
+    """Every FET of the simulated subcircuit read at its own terminals (after layout the extracted ones: lab 7's
+    MBI has its body pb.t4 1.5 kohm of well away from its source pb.t5, so its junction is read apart, where the
+    schematic's pb, pb would read 0 V). The worst case of this bench's static and sine records, after two
+    periods, against the grader's (its own records and phase): 3 % for the oxide, 0.03 V for the junctions."""
+    lab_id, lab, _, sampler, _, graded, _, _, static = case
+    got = _stress_and_junctions(sampler, [static, sine], 2 * T_NS * 1e-9)
+    for key in ("vgs", "vgd", "vgb"):
+        assert graded[f"gate_stress_{key}_v"] == pytest.approx(got[key], rel=0.03), (lab_id, key, got)
+    assert graded["well_forward_bias_v"] == pytest.approx(got["well"], abs=0.03), (lab_id, got)
+    if "drain_stress_vds_v" in graded:  # the thin-oxide block's rows
+        assert graded["drain_stress_vds_v"] == pytest.approx(got["vds"], rel=0.03), (lab_id, got)
+        assert graded["pfet_forward_bias_v"] == pytest.approx(got["pfet"], abs=0.03), (lab_id, got)
 
 
 # ---------------------------------------------------------------- lab 2: the transmission gate
@@ -213,3 +318,166 @@ def test_lab2_sfdr_against_its_own_bench(lab2_case, tmp_path):
     spectrum[0] = 0.0
     sfdr = 10 * np.log10(spectrum[m] / np.max(np.delete(spectrum, m)))
     assert graded["sfdr_db"] == pytest.approx(sfdr, abs=1.0), (sfdr, graded["sfdr_db"])
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("name", ["reference", "wrong_narrow_switch"])
+def test_lab2_settling_against_its_own_bench(name, tmp_path):
+    """Full-scale steps (0.5 -> 2.5 V 15 ns into this bench's hold of period 0, back 15 ns into that of period 1);
+    what is left of each when the gate starts to fall in the next track phase, the larger of the two, against
+    the grader's at tt. The planted narrow switch leaves millivolts (5 %); the reference, nothing the limit
+    could see (both under 1 % of it)."""
+    p = load_params(labs.get("lab2").param_schema(), CASES / "lab2" / f"{name}.yaml")
+    graded = {r.figure: r for r in grade_case("lab2", name).rows if r.corner == "tt"}["settling_error_mv"]
+    rise, fall = p["clk_rise_ns"], p["clk_fall_ns"]
+    high, d0 = TRACK_NS - (rise + fall) / 2, TRACK_FROM_NS - rise / 2
+    up, down = TRACK_FROM_NS + TRACK_NS + 15.0, T_NS + TRACK_FROM_NS + TRACK_NS + 15.0
+    body = "\n".join([f"Vclk clk 0 PULSE(0 3.3 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+                      f"Vclkb clkb 0 PULSE(3.3 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+                      f"Vin a 0 PWL(0n 0.5 {up}n 0.5 {up + 0.2}n 2.5 {down}n 2.5 {down + 0.2}n 0.5)",
+                      _tg("M", "b", "a", "clk", "clkb", p), _hold_cap("C", "b", p["c_hold_pf"])])
+    data = _run(tmp_path, _lab2_deck(body, f"tran 0.1n {3 * T_NS}n 0 0.1n", "v(a) v(b)"))
+    edge = TRACK_FROM_NS + TRACK_NS - fall / 2  # this bench's sampling edge starts to fall
+    err_mv = 1e3 * max(abs(_at(data, T_NS + edge) - 2.5), abs(_at(data, 2 * T_NS + edge) - 0.5))
+    if name == "reference":
+        assert graded.value < 0.01 * graded.limit and err_mv < 0.01 * graded.limit, (err_mv, graded.value)
+    else:
+        assert err_mv > graded.limit  # the case this bench reproduces fails its row by far
+        assert graded.value == pytest.approx(err_mv, rel=0.05), (err_mv, graded.value)
+
+
+# ---------------------------------------------------------------- lab 3: the gate with its dummies
+def _fet_line(kind, name, d, g, s, b, w, l_):
+    return (f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind}fet_g5v0d10v5 W={w} L={l_} ad={w * SD_UM:g} "
+            f"as={w * SD_UM:g} pd={2 * (w + SD_UM):g} ps={2 * (w + SD_UM):g}")
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("name", ["reference", "wrong_no_dummy"])
+def test_lab3_pedestal_against_its_own_bench(name, tmp_path):
+    """The transmission gate with a dummy of the student's size beside each device on the hold node (source and
+    drain on it, driven by the complementary clock, delayed by the student's skew), onto the hold capacitor;
+    DC levels 0.5 to 2.5 V, two periods each; the held value 40 ns into the second period's hold minus the
+    level, the largest |.|, against the grader's at tt (5 %). The planted case without dummies fails its row."""
+    p = load_params(labs.get("lab3").param_schema(), CASES / "lab3" / f"{name}.yaml")
+    graded = {r.figure: r for r in grade_case("lab3", name).rows if r.corner == "tt"}["pedestal_mv"]
+    rise, fall = p["clk_rise_ns"], p["clk_fall_ns"]
+    high, d0 = TRACK_NS - (rise + fall) / 2, TRACK_FROM_NS - rise / 2
+    levels = (0.5, 1.0, 1.5, 2.0, 2.5)
+    periods = [v for v in levels for _ in range(2)]
+    vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+    lines = [f"Vclk clk 0 PULSE(0 3.3 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+             f"Vclkb clkb 0 PULSE(3.3 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+             f"Vdclk dclk 0 PULSE(0 3.3 {d0 + p['dummy_skew_ns']}n {rise}n {fall}n {high}n {T_NS}n)",
+             f"Vdclkb dclkb 0 PULSE(3.3 0 {d0 + p['dummy_skew_ns']}n {rise}n {fall}n {high}n {T_NS}n)",
+             f"Vin a 0 PWL({vin})", _tg("M", "b", "a", "clk", "clkb", p), _hold_cap("C", "b", p["c_hold_pf"])]
+    if p["dummy_wn_um"] > 0:
+        lines.append(_fet_line("n", "DN", "b", "dclkb", "b", "vss", p["dummy_wn_um"], p["dummy_ln_um"]))
+    if p["dummy_wp_um"] > 0:
+        lines.append(_fet_line("p", "DP", "b", "dclk", "b", "vdd", p["dummy_wp_um"], p["dummy_lp_um"]))
+    data = _run(tmp_path, _lab2_deck("\n".join(lines), f"tran 0.1n {len(periods) * T_NS + 10}n 0 0.2n", "v(a) v(b)"))
+    ped = np.array([_at(data, (2 * j + 1) * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) - v for j, v in enumerate(levels)])
+    largest = 1e3 * float(np.max(np.abs(ped)))
+    assert graded.value == pytest.approx(largest, rel=0.05, abs=0.02), (name, ped, graded.value)
+    assert (largest > graded.limit) is (name != "reference")
+
+
+# ---------------------------------------------------------------- lab 8: the bottom-plate pair
+L8_RISE_NS = 15.0  # this bench's clk rises at 15 ns of each period (the grader's at 10)
+
+
+@pytest.fixture(scope="module")
+def lab8_case():
+    lab = labs.get("lab8")
+    params = load_params(lab.param_schema(), CASES / "lab8" / "reference.yaml")
+    graded = {r.figure: r.value for r in grade_case("lab8", "reference").rows if r.corner == "tt"}
+    return lab, params, graded
+
+
+def _lab8_deck(lab, p, inputs: str, stop_ns: float) -> str:
+    """The block's subcircuit with its bench-only lines (junctions, plate estimate: lab 8's schematic text
+    with them), the specification's four phases at this bench's own phase: clk high L8_RISE_NS to +50 ns,
+    clke falling advance_ns earlier, clkh high in between, nonoverlap_ns clear of clk (50 % points)."""
+    from lodge.labs import lab8
+    tr, tf, adv, no = p["clk_rise_ns"], p["clk_fall_ns"], p["advance_ns"], p["nonoverlap_ns"]
+    t0 = L8_RISE_NS
+    return "\n".join([
+        "* independent bench, lab 8", f".lib {library(tnoimod0=True)} tt", ".option temp=27",
+        ".option reltol=1e-5 method=gear", lab8.schematic_text(p, lab8.pre_layout_extra(p)),
+        "Vdd vdd 0 3.3", "Vss vss 0 0", "Vcmb vcmb 0 1.5", "Vcmt vcmt 0 1.5",
+        f"Vclk clk 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {T_NS}n)",
+        f"Vclkb clkb 0 PULSE(3.3 0 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {T_NS}n)",
+        f"Vclke clke 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - adv - (tr + tf) / 2}n {T_NS}n)",
+        f"Vclkh clkh 0 PULSE(3.3 0 {t0 - no - tf / 2}n {tf}n {tr}n {TRACK_NS + 2 * no - (tr + tf) / 2}n {T_NS}n)",
+        inputs, "X1 inp inm outp outm clk clkb clke clkh vcmb vcmt vdd vss bpsampler",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {stop_ns}n 0 0.2n",
+        "wrdata out.txt v(outp) v(outm) v(inp) v(inm) v(x1.top_p) v(x1.top_m)", ".endc", ".end", ""])
+
+
+def _held_diff(data, k: int) -> float:
+    """outp - outm 40 ns into this bench's hold of period k (columns: time, outp, outm, ...)."""
+    t = (k * T_NS + L8_RISE_NS + TRACK_NS + 40.0) * 1e-9
+    return float(np.interp(t, data[:, 0], data[:, 1]) - np.interp(t, data[:, 0], data[:, 2]))
+
+
+def _lab8_static_inputs(periods: list) -> str:
+    """PWL sources of both sides, (in_p, in_m) per period, each period's level from 0.5 ns after its start."""
+    def pwl(side):
+        return " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v[side]} {(k + 1) * T_NS}n {v[side]}"
+                        for k, v in enumerate(periods))
+    return f"Vinp inp 0 PWL({pwl(0)})\nVinm inm 0 PWL({pwl(1)})"
+
+
+@pytest.mark.sim
+def test_lab8_gain_error_against_its_own_bench(lab8_case, tmp_path):
+    """Differential DC inputs -1, -0.5, 0, 0.5, 1 V about 1.5 V, two periods each: the slope of the held
+    differential output (second period) against the input, 100 (1 - |slope|), against the grader's (10 %)."""
+    lab, p, graded = lab8_case
+    diffs = (-1.0, -0.5, 0.0, 0.5, 1.0)
+    periods = [(1.5, 1.5)] * 2 + [(1.5 + d / 2, 1.5 - d / 2) for d in diffs for _ in range(2)]
+    data = _run(tmp_path, _lab8_deck(lab, p, _lab8_static_inputs(periods), len(periods) * T_NS + 10))
+    held = [_held_diff(data, 3 + 2 * j) for j in range(len(diffs))]
+    slope = np.polyfit(diffs, held, 1)[0]
+    gain_error = 100.0 * abs(1.0 - abs(slope))
+    assert graded["gain_error_pct"] == pytest.approx(gain_error, rel=0.1), (held, gain_error, graded["gain_error_pct"])
+
+
+@pytest.mark.sim
+def test_lab8_differential_sfdr_against_its_own_bench(lab8_case, tmp_path):
+    """The sides in antiphase, 1 V peak each about 1.5 V, coherent (N 64, M 31), the held differential read 40 ns
+    into this bench's hold, its own spectrum: SFDR against the grader's (1 dB)."""
+    lab, p, graded = lab8_case
+    fin = SFDR_M / SFDR_N * 1e9 / T_NS
+    data = _run(tmp_path, _lab8_deck(lab, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
+                                     (SFDR_SKIP + SFDR_N + 1) * T_NS))
+    held = np.array([_held_diff(data, k) for k in range(SFDR_SKIP, SFDR_SKIP + SFDR_N)])
+    spectrum = np.abs(np.fft.rfft(held)) ** 2
+    spectrum[0] = 0.0
+    sfdr = 10 * np.log10(spectrum[SFDR_M] / np.max(np.delete(spectrum, SFDR_M)))
+    assert graded["sfdr_diff_db"] == pytest.approx(sfdr, abs=1.0), (sfdr, graded["sfdr_diff_db"])
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("name", ["reference", "wrong_late_bottom_plate"])
+def test_lab8_settling_against_its_own_bench(name, tmp_path):
+    """Per side, what the hold capacitor holds against the input when clke starts to fall,
+    |(top - out) - (in - vcmb)|, worst of both sides over full-scale steps per side (1.0 <-> 2.0 V) and a
+    differential step, against the grader's at tt: the planted late bottom-plate switch (S1's charge lands
+    while out is still tied) within 10 % and past the limit; the reference, both under 5 % of the limit."""
+    lab = labs.get("lab8")
+    p = load_params(lab.param_schema(), CASES / "lab8" / f"{name}.yaml")
+    graded = {r.figure: r for r in grade_case("lab8", name).rows if r.corner == "tt"}["settling_error_mv"]
+    periods = [(1.5, 1.5)] * 2 + [(2.0, 2.0), (1.0, 1.0), (2.0, 1.0), (1.0, 2.0), (1.5, 1.5)]
+    tmp = tmp_path / "bench"
+    w = _named(tmp, _run(tmp, _lab8_deck(lab, p, _lab8_static_inputs(periods), len(periods) * T_NS + 10)))
+    err = 0.0
+    for k in range(2, len(periods)):
+        t = (k * T_NS + L8_RISE_NS + TRACK_NS - p["advance_ns"] - p["clk_fall_ns"] / 2) * 1e-9
+        for side in ("p", "m"):
+            held = np.interp(t, w["time"], w[f"v(x1.top_{side})"] - w[f"v(out{side})"])
+            err = max(err, abs(float(held) - (float(np.interp(t, w["time"], w[f"v(in{side})"])) - 1.5)))
+    if name == "reference":
+        assert 1e3 * err < 0.05 * graded.limit and graded.value < 0.05 * graded.limit, (1e3 * err, graded.value)
+    else:
+        assert 1e3 * err > graded.limit
+        assert graded.value == pytest.approx(1e3 * err, rel=0.1), (1e3 * err, graded.value)

@@ -29,9 +29,14 @@ by a measured row at every condition. `tests/test_gates.py` grades every row of 
 (it must fail), at it and as far inside (they must pass), and each condition alone just past (only it fails);
 it also runs the specification's lab-1 edge cases (`../shared/cases/c-lab1-edge`) through `lodge grade`. `tests/test_independent.py`
 compares graded figures with benches of its own (its own clock phase, stimulus, probe, read-out instants and
-spectrum, on the same models and netlist): so far the pedestal, Ron variation and SFDR of labs 4 and 9 at tt,
-before layout and on the extracted netlists of labs 7 and 9_layout, and lab 2's Ron max, bandwidth and SFDR at tt
-(labs 3 and 8, settling, feedthrough, oxide stress and forward bias have no such second bench yet).
+spectrum, on the same models and netlist): so far the pedestal, Ron variation, SFDR, hold feedthrough, oxide
+stress (and the 1.8 V block's drain stress) and junction forward bias of labs 4 and 9 at tt, before layout and on
+the extracted netlists of labs 7 and 9_layout (every FET line of the simulated netlist read at its own terminal
+nodes), and lab 2's Ron max, bandwidth, SFDR and settling (its reference and its planted narrow switch) at tt
+(labs 3 and 8, lab 4's settling and the Monte Carlo pedestal have no such second bench yet). The oxide-stress
+and junction rows read each device at its own terminals: after layout the extracted devices' (net.tN), so a
+junction the schematic draws on one net (MBI's well and its source) is read across the well's extracted
+resistance.
 `tests/test_pinned.py` holds every limit, condition set, Monte Carlo seed count, simulator option and
 extraction and DRC setting against values written in the test from the specification: an easing fails it.
 

@@ -25,11 +25,11 @@ every process corner, supply (3.0 / 3.3 / 3.6 V) and temperature (-40 / 27 / 125
 | `pedestal_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Largest \|held value - input\| over the DC inputs 0.5 to 2.5 V (held value 40 ns into hold), levels every 0.25 V (short form every 0.5 V); the signed pedestal at each level is reported beside it. |
 | `pedestal_nonlinearity_mv` | <= 1.953 mV | — (reason in spec.yaml) | every condition of the run | Largest deviation of the pedestal (held value 40 ns into hold minus the DC input) from the straight line through its values at 0.5 V and 2.5 V; levels every 0.25 V (short form every 0.5 V). |
 | `pedestal_mc_mean_3sigma_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Pseudo-differential pair of two samplers (the block twice, on one input and one clock), mismatch on (the kit's MC_MM_SWITCH), fixed seeds 1-30 (short form 1-8): the difference of the two held values 40 ns into hold at 0.5, 1.5 and 2.5 V; \|mean\| + 3 sigma over the seeds at the level where it is largest. Both halves sample the same level, so the nominal difference is zero and the figure is what mismatch adds; the pedestal's common part (offset, gain, curvature) is the row above. |
-| `gate_stress_vgs_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\| of any transistor of the sampler over every bench (static, FFT, feedthrough). |
+| `gate_stress_vgs_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\| of any transistor of the sampler over every bench (static, FFT, feedthrough), read at the device's own terminals (after layout the extracted ones). |
 | `gate_stress_vgd_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgd\| of any transistor of the sampler over every bench. |
 | `gate_stress_vgb_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgb\| of any transistor of the sampler over every bench (kept even with an inverted channel, where the oxide sees about Vgs: a simple, conservative check). |
 | `hold_feedthrough_mv` | <= 0.977 mV | — (reason in spec.yaml) | every condition of the run | Clock held in hold (clk low, clkb high from t = 0; the operating point in hold has the boost capacitor charged), a 2 V peak-to-peak sine at the FFT's input frequency on in: peak-to-peak of the hold node about its least-squares straight line over the last three input periods. The line's slope (leakage droop) is reported beside it, and so is the raw peak-to-peak. |
-| `well_forward_bias_v` | <= 0.3 V | <= 0.3 V in hold (issue 9) | every condition of the run | Largest forward bias of any junction of the isolated p-well after the first period, in every phase (track, hold and both edges) of every bench: V(well) - V(n diffusion) for each nfet whose bulk is not the substrate (vss), and V(well) - V(deep n-well, vdd). The junction, bench, instant and phase of the worst are reported. |
+| `well_forward_bias_v` | <= 0.3 V | <= 0.3 V in hold | every condition of the run | Largest forward bias of any junction of the isolated p-well after the first period, in every phase (track, hold and both edges) of every bench: V(well) - V(n diffusion) for each nfet whose bulk is not the substrate (vss), read at the device's own bulk and diffusion terminals (after layout the extracted ones, so a device whose diffusion is tied to its well in the schematic is read across the well's resistance), and V(well) - V(deep n-well, vdd) where the bench's diode joins them. The junction, bench, instant and phase of the worst are reported. |
 
 Conditions: full form 45 conditions, tt, ss, ff, sf, fs x 3 V, 3.3 V, 3.6 V x -40 C, 27 C, 125 C; short form (`--short`) tt, fs_3.0V_125C, fs_3.0V_-40C, fs_3.6V_125C, ff_3.6V_125C, sf_3.6V_125C. A row is graded at every condition the run simulates.
 <!-- lodge:limits end -->

@@ -63,11 +63,11 @@ Every row and its limit (from the spec):
 | `post_pedestal_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Lab 4's pedestal on the extracted netlist: largest \|held value - input\| over the DC inputs 0.5 to 2.5 V, the signed values beside it. |
 | `post_pedestal_nonlinearity_mv` | <= 1.953 mV | — (reason in spec.yaml) | every condition of the run | Lab 4's figure on the extracted netlist: largest deviation of the pedestal from the straight line through its values at 0.5 V and 2.5 V. |
 | `post_pedestal_mc_mean_3sigma_mv` | <= 1.953 mV | <= 1 LSB | every condition of the run | Lab 4's pseudo-differential Monte Carlo on the extracted netlist: two extracted samplers on one input, mismatch on, fixed seeds 1-30 (short form 1-8), \|mean\| + 3 sigma of the difference of the held values at the level where it is largest. |
-| `post_gate_stress_vgs_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\| of any transistor over every bench of lab 4, extracted netlist. |
+| `post_gate_stress_vgs_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\| of any transistor over every bench of lab 4, extracted netlist, at each extracted device's own terminals. |
 | `post_gate_stress_vgd_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgd\| of any transistor over every bench, extracted netlist. |
 | `post_gate_stress_vgb_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgb\| of any transistor over every bench, extracted netlist. |
 | `post_hold_feedthrough_mv` | <= 0.977 mV | — (reason in spec.yaml) | every condition of the run | Lab 4's hold-mode feedthrough on the extracted netlist (clock held in hold, 2 Vpp at fin on in; peak-to-peak of the hold node about its drift line over the last three input periods). |
-| `post_well_forward_bias_v` | <= 0.3 V | <= 0.3 V in hold (issue 9) | every condition of the run | Lab 4's isolated-well forward bias on the extracted netlist (every junction of the isolated p-well, every phase, after the first period; the isolation's junctions modelled as in lab 4, with the drawn areas). |
+| `post_well_forward_bias_v` | <= 0.3 V | <= 0.3 V in hold | every condition of the run | Lab 4's isolated-well forward bias on the extracted netlist (every junction of the isolated p-well, every phase, after the first period; the isolation's junctions modelled as in lab 4, with the drawn areas), each read at the extracted device's own terminals: the body under a device and its diffusion apart by the well's extracted resistance, even where the schematic ties them to one net. |
 <!-- lodge:limits end -->
 
 The class ranking by area comes later; your report states your area.

@@ -60,8 +60,8 @@ none.
 | `gain_error_pct` | <= 1 % | — (reason in spec.yaml) | every condition of the run | 100 (1 - \|slope\|) of the line fitted to the differential held output against the differential DC input (-1, 0, +1 V; full form also +-0.5 V), nominal deck; a gain above 1 counts as its magnitude. |
 | `hold_feedthrough_mv` | <= 0.977 mV | — (reason in spec.yaml) | every condition of the run | Peak-to-peak of v(outp) - v(outm) over the last three input periods of a run whose clock phases stay in hold after the first track phase, with the FFT's 2 Vpp differential sine on the inputs. |
 | `noise_c_equiv_ff` | >= 26.06 fF | >= 13 fF (kT/C bound), per sampled node | every condition of the run | 2 kT / v_n^2 at 300 K, v_n^2 the differential output noise: the charge noise the sampling edge freezes (.noise of out - top of each side with both plates tied, S2 and S3 on, summed over the sides) plus the hold-phase noise (.noise of v(outp) - v(outm) with S3 on in hold); each spectrum from 1 kHz to 10 GHz, or to 20 times its own half-power frequency where that is higher (the integral carried past the network's pole: equipartition gives kT/C whatever R); FET models with tnoimod = 0. |
-| `gate_stress_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any transistor of the block (both sides: input switch, well switches, booster, S2, S3) over the static, FFT and feedthrough transients. |
-| `well_forward_bias_v` | <= 0.3 V | — (reason in spec.yaml) | every condition of the run | Largest forward bias of an isolated p-well (each side's pb) against the n-diffusions in it: max over every bench and every nfet whose bulk is not vss of V(bulk) - V(drain) and V(bulk) - V(source). |
+| `gate_stress_v` | <= 5 V | — (reason in spec.yaml) | every condition of the run | Largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any transistor of the block (both sides: input switch, well switches, booster, S2, S3) over the static, FFT and feedthrough transients, at each device's own terminals (after layout the extracted ones). |
+| `well_forward_bias_v` | <= 0.3 V | — (reason in spec.yaml) | every condition of the run | Largest forward bias of an isolated p-well (each side's pb) against the n-diffusions in it: max over every bench and every nfet whose bulk is not vss of V(bulk) - V(drain) and V(bulk) - V(source), read at the device's own terminals (after layout the extracted ones, so a diffusion tied to its well in the schematic is read across the well's extracted resistance). |
 
 Conditions: full form 45 conditions, tt, ss, ff, sf, fs x 3 V, 3.3 V, 3.6 V x -40 C, 27 C, 125 C; short form (`--short`) tt, fs_3.0V_-40C, ff_3.6V_-40C. A row is graded at every condition the run simulates.
 <!-- lodge:limits end -->

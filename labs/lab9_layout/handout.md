@@ -43,13 +43,13 @@ capacitors square. The layout has no key of its own.
 | `post_pedestal_mv` | <= 0.977 mV | <= 1 LSB | every condition of the run | Lab 9's pedestal_mv on the extracted R+C netlist. Largest \|held value - input\| over the DC inputs 0.4 to 1.4 V (held value 40 ns into hold), levels every 0.125 V (short form every 0.25 V); the signed pedestal at each level is in the report's notes. |
 | `post_pedestal_nonlinearity_mv` | <= 0.977 mV | — (reason in spec.yaml) | every condition of the run | Lab 9's pedestal_nonlinearity_mv on the extracted R+C netlist. Largest deviation of the pedestal (held value 40 ns into hold minus the DC input) from the straight line through its values at 0.4 V and 1.4 V; levels every 0.125 V (short form every 0.25 V). |
 | `post_hold_feedthrough_mv` | <= 0.488 mV | — (reason in spec.yaml) | every condition of the run | Lab 9's hold_feedthrough_mv on the extracted R+C netlist. Peak-to-peak of the hold node over the last three input periods of a run with the clock held in hold and a 1 Vpp sine at the FFT's input frequency on in. |
-| `post_gate_stress_vgs_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Lab 9's gate_stress_vgs_v on the extracted R+C netlist. Largest \|Vgs\| of any transistor of the sampler over both clocked transients. |
+| `post_gate_stress_vgs_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Lab 9's gate_stress_vgs_v on the extracted R+C netlist. Largest \|Vgs\| of any transistor of the sampler over both clocked transients, at the device's own terminals (in lab 9_layout the extracted ones). |
 | `post_gate_stress_vgd_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Lab 9's gate_stress_vgd_v on the extracted R+C netlist. Largest \|Vgd\| of any transistor of the sampler over both clocked transients. |
 | `post_gate_stress_vgb_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Lab 9's gate_stress_vgb_v on the extracted R+C netlist. Largest \|Vgb\| of any transistor of the sampler over both clocked transients. |
 | `post_drain_stress_vds_v` | <= 1.95 V | — (reason in spec.yaml) | every condition of the run | Lab 9's drain_stress_vds_v on the extracted R+C netlist. Largest \|Vds\| of any transistor of the sampler over both clocked transients. |
 | `post_hold_cap_ktc_ff` | >= 52.1 fF | — (reason in spec.yaml) | every condition of the run | Lab 9's hold_cap_ktc_ff on the extracted R+C netlist. The hold node's capacitance from the sampler's own sampled noise (after layout, the extracted netlist's): a seeded white Gaussian source (numpy default_rng, fixed seed) of density 4 k T Ron in series with the input at 0.9 V, Ron the static bench's at 0.9 V, non-zero only in a window of up to 41 tau before each sampling edge (steps of tau/8, tau = Ron max(C_H drawn, 52.1 fF)); the hold node is read at the start of each sampling edge and every 3 tau before it, 1008 reads (full form 4032). C = k T g^2 / var (g the gain from input to the value read, +-10 mV), referred from the source's Ron to the switch's small-signal Ron (+-10 uA, the same deck) and corrected for the source's step; graded at 300 K (k 300 K / v^2, v sampled at the condition's temperature). Relative standard error of the figure sqrt(2/(N-1)): 4.5 % (full form 2.2 %). |
-| `post_well_forward_bias_v` | <= 0.3 V | — (reason in spec.yaml) | every condition of the run | Lab 9's well_forward_bias_v on the extracted R+C netlist. Largest forward bias of the junction between an isolated p-well and the n-diffusions in it: over every bench and every nfet whose bulk is not the substrate (vss), max of V(bulk) - V(drain) and V(bulk) - V(source). |
-| `post_pfet_forward_bias_v` | <= 0.1 V | — (reason in spec.yaml) | every condition of the run | Lab 9's pfet_forward_bias_v on the extracted R+C netlist. Largest forward bias of a pfet's source or drain junction to its n-well over every bench: max of V(drain) - V(well) and V(source) - V(well). |
+| `post_well_forward_bias_v` | <= 0.3 V | — (reason in spec.yaml) | every condition of the run | Lab 9's well_forward_bias_v on the extracted R+C netlist. Largest forward bias of the junction between an isolated p-well and the n-diffusions in it: over every bench and every nfet whose bulk is not the substrate (vss), max of V(bulk) - V(drain) and V(bulk) - V(source), read at the device's own terminals (in lab 9_layout the extracted ones: a diffusion tied to its well in the schematic is read across the well's extracted resistance). |
+| `post_pfet_forward_bias_v` | <= 0.1 V | — (reason in spec.yaml) | every condition of the run | Lab 9's pfet_forward_bias_v on the extracted R+C netlist. Largest forward bias of a pfet's source or drain junction to its n-well over every bench: max of V(drain) - V(well) and V(source) - V(well), at the device's own terminals (in lab 9_layout the extracted ones). |
 <!-- lodge:limits end -->
 
 Conditions: lab 9's (full form 45 conditions; `--short`, the short form). DRC, LVS and area are graded once.
