@@ -7,8 +7,9 @@ tight enough to catch a factor of 2, the wrong clock edge, a probe of the wrong 
 Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt) before layout and
 after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR, oxide stress
 and junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its own terminal
-nodes); lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on the
-planted narrow switch; lab 3's pedestal (its reference and its planted gate without dummies) at tt."""
+nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on the
+planted narrow switch; lab 3's pedestal (its reference and its planted gate without dummies) at tt; lab 8's gain
+error, differential SFDR and settling (its reference and its planted late bottom-plate switch) at tt."""
 import re
 import subprocess
 from pathlib import Path
@@ -35,21 +36,25 @@ LAYOUT = {"lab7": "lab4", "lab9_layout": "lab9"}
 
 def _reference(lab_id: str):
     """(circuit lab, its reference parameters, the grader's figures at tt, the sampler text to simulate): for a
-    layout lab, its reference's post_ figures and extracted netlist (the layout tests' own run of it)."""
+    layout lab, its reference's post_ figures and extracted netlist (the layout tests' own run of it). The
+    figures are by name, each row's detail under (name, "extra")."""
     circuit_id = LAYOUT.get(lab_id, lab_id)
     lab = labs.get(circuit_id)
     params = load_params(lab.param_schema(), CASES / circuit_id / "reference.yaml")
-    if lab_id == "lab7":
-        import test_layout
-        report, folder = test_layout.layout_case("reference", test_layout.SHORT), test_layout.OUT / "reference"
-    elif lab_id == "lab9_layout":
-        import test_lab9
-        report, folder = test_lab9.laid_out("reference"), test_lab9.OUT / "lab9_layout" / "reference"
+    if lab_id in LAYOUT:
+        if lab_id == "lab7":
+            import test_layout
+            report, folder = test_layout.layout_case("reference", test_layout.SHORT), test_layout.OUT / "reference"
+        else:
+            import test_lab9
+            report, folder = test_lab9.laid_out("reference"), test_lab9.OUT / "lab9_layout" / "reference"
+        rows = {r.figure[len("post_"):]: r for r in report.rows if r.corner == "tt" and r.figure.startswith("post_")}
+        sampler = (folder / "pex" / "sampler_rc.spice").read_text()
     else:
-        graded = {r.figure: r.value for r in grade_case(lab_id, "reference").rows if r.corner == "tt"}
-        return lab, params, graded, lab.sampler_text(params)
-    graded = {r.figure[len("post_"):]: r.value for r in report.rows if r.corner == "tt" and r.figure.startswith("post_")}
-    return lab, params, graded, (folder / "pex" / "sampler_rc.spice").read_text()
+        rows = {r.figure: r for r in grade_case(lab_id, "reference").rows if r.corner == "tt"}
+        sampler = lab.sampler_text(params)
+    graded = {f: r.value for f, r in rows.items()} | {(f, "extra"): r.extra or {} for f, r in rows.items()}
+    return lab, params, graded, sampler
 
 
 def _fets(sampler: str) -> list[tuple]:
@@ -70,8 +75,10 @@ def _top(node: str) -> str:
     return node if node in PORTS else f"x1.{node}"
 
 
-def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float, clocked: bool = True) -> str:
-    """clocked False: the switch held in hold from t = 0 (clk at 0 V, clkb at the supply, DC sources)."""
+def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float, clocked: bool = True,
+          control: list | None = None) -> str:
+    """clocked False: the switch held in hold from t = 0 (clk at 0 V, clkb at the supply, DC sources). control:
+    the analyses and writes, in place of one transient that writes every FET terminal to out.txt."""
     rise, fall = params["clk_rise_ns"], params["clk_fall_ns"]
     high = TRACK_NS - (rise + fall) / 2
     d0 = TRACK_FROM_NS - rise / 2
@@ -83,17 +90,18 @@ def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float, c
         f"Vclk clk 0 PULSE(0 {vdd} {d0}n {rise}n {fall}n {high}n {T_NS}n)" if clocked else "Vclk clk 0 0",
         f"Vclkb clkb 0 PULSE({vdd} 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)" if clocked else f"Vclkb clkb 0 {vdd}",
         sources, "X1 in out clk clkb vdd vss sampler",
-        ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {stop_ns}n 0 0.2n",
-        "wrdata out.txt " + " ".join(f"v({n})" for n in ["in", "out"] + sorted(
-            {_top(n) for fet in _fets(sampler) for n in fet[1:]} - {"in", "out"})), ".endc", ".end", ""])
+        ".control", "set wr_singlescale", "set wr_vecnames"] + (control or [
+        f"tran 0.1n {stop_ns}n 0 0.2n", "wrdata out.txt " + " ".join(f"v({n})" for n in ["in", "out"] + sorted(
+            {_top(n) for fet in _fets(sampler) for n in fet[1:]} - {"in", "out"}))]) + [".endc", ".end", ""])
 
 
-def _run(tmp: Path, deck: str) -> np.ndarray:
-    """The columns of wrdata's table: time, then the vectors in the order written (v(in), v(out) first)."""
+def _run(tmp: Path, deck: str, table: str | None = "out.txt") -> np.ndarray | None:
+    """The columns of the wrdata table `table`: time, then the vectors in the order written (v(in), v(out)
+    first); None for a deck that writes its own tables."""
     tmp.mkdir(parents=True, exist_ok=True)
     (tmp / "deck.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True, timeout=3600, check=True)
-    return np.loadtxt(tmp / "out.txt", skiprows=1)
+    return np.loadtxt(tmp / table, skiprows=1) if table else None
 
 
 def _named(tmp: Path, data: np.ndarray) -> dict:
@@ -160,7 +168,7 @@ def test_pedestal_against_its_own_bench(case):
 
 @pytest.mark.sim
 def test_ron_variation_against_its_own_bench(case):
-    lab_id, _, _, _, _, graded, _, ron, _ = case
+    lab_id, _, _, _, _, graded, _, ron, *_ = case
     assert np.all(ron > 50) and np.all(ron < 5000), (lab_id, ron)  # a probe of the wrong sense reads negative
     variation = 100.0 * (ron.max() - ron.min()) / ron.min()
     assert graded["ron_variation_pct"] == pytest.approx(variation, abs=0.5), (lab_id, ron, graded["ron_variation_pct"])
@@ -237,6 +245,40 @@ def test_oxide_stress_and_junctions_against_its_own_bench(case, sine):
     if "drain_stress_vds_v" in graded:  # the thin-oxide block's rows
         assert graded["drain_stress_vds_v"] == pytest.approx(got["vds"], rel=0.03), (lab_id, got)
         assert graded["pfet_forward_bias_v"] == pytest.approx(got["pfet"], abs=0.03), (lab_id, got)
+
+
+MC_SEEDS = tuple(range(1, 9))  # this bench's own deck draws its own mismatch from them (not the grader's draws)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("case", ["lab4", "lab7"], indirect=True)  # the labs that grade the pair (lab 9 does not)
+def test_pedestal_monte_carlo_against_its_own_bench(case, tmp_path_factory):
+    """Two copies of the sampler on one input, both clocked, mismatch on (the kit's mc_mm_switch), eight seeds of
+    this deck (its draws are not the grader's: another deck, another order): |mean| + 3 sigma of the held
+    difference at the bottom, centre and top of the span. The grader's figure, from its own eight seeds, within
+    the spread two such estimates have (0.65 to 1.5 times this one, so a factor of 2 fails), its sigma likewise,
+    and its level the one where this bench's figure is largest (a least-for-largest pick reads another)."""
+    lab_id, lab, params, sampler, b, graded, *_ = case
+    levels = (b["levels"][0], b["levels"][2], b["levels"][-1])
+    periods = [levels[0]] * 2 + list(levels)
+    vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+    tmp = tmp_path_factory.mktemp(f"{lab_id}_mc")
+    stop_ns = len(periods) * T_NS + 10
+    runs = [line for seed in MC_SEEDS for line in (f"setseed {seed}", "mc_source", f"tran 0.1n {stop_ns}n 0 0.2n",
+                                                    f"wrdata mc_{seed}.txt v(out) v(outm)")]
+    _run(tmp, _deck(lab, params, sampler, f"Vin in 0 PWL({vin})\nX2 in outm clk clkb vdd vss sampler\n"
+                    ".param mc_mm_switch=1", stop_ns, b["vdd"], control=runs), table=None)
+    diff = []
+    for seed in MC_SEEDS:
+        d = np.loadtxt(tmp / f"mc_{seed}.txt", skiprows=1)
+        diff.append([np.interp((k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) * 1e-9, d[:, 0], d[:, 1] - d[:, 2])
+                     for k in (2, 3, 4)])
+    diff = 1e3 * np.array(diff)
+    figure = np.abs(diff.mean(axis=0)) + 3 * diff.std(axis=0, ddof=1)
+    extra = graded[("pedestal_mc_mean_3sigma_mv", "extra")]
+    assert 0.65 < graded["pedestal_mc_mean_3sigma_mv"] / figure.max() < 1.5, (lab_id, figure, graded)
+    assert 0.65 < extra["sigma_mv"] / diff.std(axis=0, ddof=1)[figure.argmax()] < 1.5, (lab_id, diff, extra)
+    assert extra["level_v"] == pytest.approx(levels[int(figure.argmax())]), (lab_id, figure, extra)
 
 
 # ---------------------------------------------------------------- lab 2: the transmission gate

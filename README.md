@@ -32,8 +32,12 @@ compares graded figures with benches of its own (its own clock phase, stimulus, 
 spectrum, on the same models and netlist): so far the pedestal, Ron variation, SFDR, hold feedthrough, oxide
 stress (and the 1.8 V block's drain stress) and junction forward bias of labs 4 and 9 at tt, before layout and on
 the extracted netlists of labs 7 and 9_layout (every FET line of the simulated netlist read at its own terminal
-nodes), and lab 2's Ron max, bandwidth, SFDR and settling (its reference and its planted narrow switch) at tt
-(labs 3 and 8, lab 4's settling and the Monte Carlo pedestal have no such second bench yet). The oxide-stress
+nodes) and the pair's Monte Carlo pedestal of labs 4 and 7 (this bench's own seeds and draws: within the spread
+of two eight-seed estimates, and at the same level); lab 2's Ron max, bandwidth, SFDR and settling (its
+reference and its planted narrow switch); lab 3's pedestal (its reference and its gate without dummies); lab 8's
+gain error, differential SFDR and settling (its reference and its late bottom-plate switch), all at tt. Not yet:
+lab 4's settling (a few nV on the reference, nothing a second bench can compare), lab 3's and lab 8's Monte
+Carlo and lab 8's pedestal CMRR, feedthrough, oxide stress and noise. The oxide-stress
 and junction rows read each device at its own terminals: after layout the extracted devices' (net.tN), so a
 junction the schematic draws on one net (MBI's well and its source) is read across the well's extracted
 resistance.
