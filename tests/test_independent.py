@@ -5,11 +5,12 @@ It reads ngspice's own text output (wrdata), not the grader's waveform reader or
 tight enough to catch a factor of 2, the wrong clock edge, a probe of the wrong sense and min for max.
 
 Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt) before layout and
-after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR, oxide stress
-and junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its own terminal
-nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on the
-planted narrow switch; lab 3's pedestal (its reference and its planted gate without dummies) at tt; lab 8's gain
-error, differential SFDR and settling (its reference and its planted late bottom-plate switch) at tt."""
+after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR, hold feedthrough,
+oxide stress and junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its
+own terminal nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 2's
+transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on the planted narrow switch;
+lab 3's pedestal (its reference and its planted gate without dummies) at tt; lab 8's gain error, differential SFDR
+and settling (its reference and its planted late bottom-plate switch) at tt."""
 import re
 import subprocess
 from pathlib import Path
