@@ -9,8 +9,9 @@ after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron
 oxide stress and junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its
 own terminal nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 2's
 transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on the planted narrow switch;
-lab 3's pedestal (its reference and its planted gate without dummies) at tt; lab 8's gain error, differential SFDR
-and settling (its reference and its planted late bottom-plate switch) at tt."""
+lab 3's pedestal (its reference and its planted gate without dummies) at tt; lab 8's gain error, differential SFDR,
+hold feedthrough, oxide stress, well forward bias and settling (its reference and its planted late bottom-plate
+switch) at tt."""
 import re
 import subprocess
 from pathlib import Path
@@ -72,8 +73,8 @@ def _fets(sampler: str) -> list[tuple]:
 PORTS = ("in", "out", "clk", "clkb", "vdd", "vss")
 
 
-def _top(node: str) -> str:
-    return node if node in PORTS else f"x1.{node}"
+def _top(node: str, ports: tuple = PORTS) -> str:
+    return node if node in ports else f"x1.{node}"
 
 
 def _deck(lab, params, sampler: str, sources: str, stop_ns: float, vdd: float, clocked: bool = True,
@@ -213,7 +214,7 @@ def _net(node: str) -> str:
     return re.sub(r"\.[tn][0-9]+$", "", node)
 
 
-def _stress_and_junctions(sampler: str, records: list, from_s: float) -> dict:
+def _stress_and_junctions(sampler: str, records: list, from_s: float, ports: tuple = PORTS) -> dict:
     """This file's own reading of the oxide and junction rows: for every FET line of the subcircuit, at its own
     terminal nodes, over every record: largest |Vgs|, |Vgd|, |Vgb|, |Vds|; the largest forward bias of an nfet
     in an isolated well (bulk not on vss) from its bulk to its drain or source, and of a pfet's drain or source
@@ -222,7 +223,7 @@ def _stress_and_junctions(sampler: str, records: list, from_s: float) -> dict:
     for w in records:
         late = w["time"] > from_s
         for model, *pins in _fets(sampler):
-            d, g, s, b = (w[f"v({_top(n)})"] if _top(n) != "vss" else 0 * w["time"] for n in pins)
+            d, g, s, b = (w[f"v({_top(n, ports)})"] if _top(n, ports) != "vss" else 0 * w["time"] for n in pins)
             for key, v in (("vgs", g - s), ("vgd", g - d), ("vgb", g - b), ("vds", d - s)):
                 got[key] = max(got[key], float(np.max(np.abs(v))))
             if "nfet" in model and _net(pins[3]) != "vss":
@@ -429,6 +430,9 @@ def test_lab3_pedestal_against_its_own_bench(name, tmp_path):
 L8_RISE_NS = 15.0  # this bench's clk rises at 15 ns of each period (the grader's at 10)
 
 
+L8_PORTS = ("inp", "inm", "outp", "outm", "clk", "clkb", "clke", "clkh", "vcmb", "vcmt", "vdd", "vss")
+
+
 @pytest.fixture(scope="module")
 def lab8_case():
     lab = labs.get("lab8")
@@ -437,30 +441,36 @@ def lab8_case():
     return lab, params, graded
 
 
-def _lab8_deck(lab, p, inputs: str, stop_ns: float) -> str:
-    """The block's subcircuit with its bench-only lines (junctions, plate estimate: lab 8's schematic text
-    with them), the specification's four phases at this bench's own phase: clk high L8_RISE_NS to +50 ns,
-    clke falling advance_ns earlier, clkh high in between, nonoverlap_ns clear of clk (50 % points)."""
+def _lab8_text(p) -> str:
+    """The block's subcircuit with its bench-only lines (junctions, plate estimate): lab 8's schematic text."""
     from lodge.labs import lab8
+    return lab8.schematic_text(p, lab8.pre_layout_extra(p))
+
+
+def _lab8_deck(lab, p, inputs: str, stop_ns: float, period_ns: float = T_NS) -> str:
+    """The block with the specification's four phases at this bench's own phase: clk high L8_RISE_NS to +50 ns,
+    clke falling advance_ns earlier, clkh high in between, nonoverlap_ns clear of clk (50 % points), every
+    period_ns (a long one: one track phase, then hold). Writes outp, outm, inp, inm, then every FET terminal."""
     tr, tf, adv, no = p["clk_rise_ns"], p["clk_fall_ns"], p["advance_ns"], p["nonoverlap_ns"]
-    t0 = L8_RISE_NS
+    t0, text = L8_RISE_NS, _lab8_text(p)
+    nodes = sorted({_top(n, L8_PORTS) for fet in _fets(text) for n in fet[1:]} - {"outp", "outm", "inp", "inm", "vss"})
     return "\n".join([
         "* independent bench, lab 8", f".lib {library(tnoimod0=True)} tt", ".option temp=27",
-        ".option reltol=1e-5 method=gear", lab8.schematic_text(p, lab8.pre_layout_extra(p)),
+        ".option reltol=1e-5 method=gear", text,
         "Vdd vdd 0 3.3", "Vss vss 0 0", "Vcmb vcmb 0 1.5", "Vcmt vcmt 0 1.5",
-        f"Vclk clk 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {T_NS}n)",
-        f"Vclkb clkb 0 PULSE(3.3 0 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {T_NS}n)",
-        f"Vclke clke 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - adv - (tr + tf) / 2}n {T_NS}n)",
-        f"Vclkh clkh 0 PULSE(3.3 0 {t0 - no - tf / 2}n {tf}n {tr}n {TRACK_NS + 2 * no - (tr + tf) / 2}n {T_NS}n)",
-        inputs, "X1 inp inm outp outm clk clkb clke clkh vcmb vcmt vdd vss bpsampler",
+        f"Vclk clk 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {period_ns}n)",
+        f"Vclkb clkb 0 PULSE(3.3 0 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {period_ns}n)",
+        f"Vclke clke 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - adv - (tr + tf) / 2}n {period_ns}n)",
+        f"Vclkh clkh 0 PULSE(3.3 0 {t0 - no - tf / 2}n {tf}n {tr}n {TRACK_NS + 2 * no - (tr + tf) / 2}n {period_ns}n)",
+        inputs, "X1 " + " ".join(L8_PORTS) + " bpsampler",
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {stop_ns}n 0 0.2n",
-        "wrdata out.txt v(outp) v(outm) v(inp) v(inm) v(x1.top_p) v(x1.top_m)", ".endc", ".end", ""])
+        "wrdata out.txt v(outp) v(outm) v(inp) v(inm) " + " ".join(f"v({n})" for n in nodes), ".endc", ".end", ""])
 
 
-def _held_diff(data, k: int) -> float:
-    """outp - outm 40 ns into this bench's hold of period k (columns: time, outp, outm, ...)."""
+def _held_diff(w: dict, k: int) -> float:
+    """outp - outm 40 ns into this bench's hold of period k."""
     t = (k * T_NS + L8_RISE_NS + TRACK_NS + 40.0) * 1e-9
-    return float(np.interp(t, data[:, 0], data[:, 1]) - np.interp(t, data[:, 0], data[:, 2]))
+    return float(np.interp(t, w["time"], w["v(outp)"] - w["v(outm)"]))
 
 
 def _lab8_static_inputs(periods: list) -> str:
@@ -471,33 +481,77 @@ def _lab8_static_inputs(periods: list) -> str:
     return f"Vinp inp 0 PWL({pwl(0)})\nVinm inm 0 PWL({pwl(1)})"
 
 
+L8_DIFFS = (-1.0, -0.5, 0.0, 0.5, 1.0)  # differential DC inputs, two periods each, after two priming periods
+# then full-scale steps per side, both ways and in both modes: the junctions' and the oxide's worst events
+L8_STATIC = ([(1.5, 1.5)] * 2 + [(1.5 + d / 2, 1.5 - d / 2) for d in L8_DIFFS for _ in range(2)]
+             + [(2.0, 1.0), (1.0, 2.0), (1.0, 1.0), (2.0, 2.0), (1.0, 1.0)])
+
+
+@pytest.fixture(scope="module")
+def lab8_static(lab8_case, tmp_path_factory):
+    lab, p, _ = lab8_case
+    tmp = tmp_path_factory.mktemp("lab8_static")
+    return _named(tmp, _run(tmp, _lab8_deck(lab, p, _lab8_static_inputs(L8_STATIC), len(L8_STATIC) * T_NS + 10)))
+
+
+@pytest.fixture(scope="module")
+def lab8_sine(lab8_case, tmp_path_factory):
+    """The sides in antiphase, 1 V peak to peak each about 1.5 V, coherent (N 64, M 31)."""
+    lab, p, _ = lab8_case
+    fin = SFDR_M / SFDR_N * 1e9 / T_NS
+    tmp = tmp_path_factory.mktemp("lab8_sine")
+    return _named(tmp, _run(tmp, _lab8_deck(lab, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
+                                            (SFDR_SKIP + SFDR_N + 1) * T_NS)))
+
+
 @pytest.mark.sim
-def test_lab8_gain_error_against_its_own_bench(lab8_case, tmp_path):
+def test_lab8_gain_error_against_its_own_bench(lab8_case, lab8_static):
     """Differential DC inputs -1, -0.5, 0, 0.5, 1 V about 1.5 V, two periods each: the slope of the held
     differential output (second period) against the input, 100 (1 - |slope|), against the grader's (10 %)."""
-    lab, p, graded = lab8_case
-    diffs = (-1.0, -0.5, 0.0, 0.5, 1.0)
-    periods = [(1.5, 1.5)] * 2 + [(1.5 + d / 2, 1.5 - d / 2) for d in diffs for _ in range(2)]
-    data = _run(tmp_path, _lab8_deck(lab, p, _lab8_static_inputs(periods), len(periods) * T_NS + 10))
-    held = [_held_diff(data, 3 + 2 * j) for j in range(len(diffs))]
-    slope = np.polyfit(diffs, held, 1)[0]
+    _, _, graded = lab8_case
+    held = [_held_diff(lab8_static, 3 + 2 * j) for j in range(len(L8_DIFFS))]
+    slope = np.polyfit(L8_DIFFS, held, 1)[0]
     gain_error = 100.0 * abs(1.0 - abs(slope))
     assert graded["gain_error_pct"] == pytest.approx(gain_error, rel=0.1), (held, gain_error, graded["gain_error_pct"])
 
 
 @pytest.mark.sim
-def test_lab8_differential_sfdr_against_its_own_bench(lab8_case, tmp_path):
-    """The sides in antiphase, 1 V peak each about 1.5 V, coherent (N 64, M 31), the held differential read 40 ns
-    into this bench's hold, its own spectrum: SFDR against the grader's (1 dB)."""
-    lab, p, graded = lab8_case
-    fin = SFDR_M / SFDR_N * 1e9 / T_NS
-    data = _run(tmp_path, _lab8_deck(lab, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
-                                     (SFDR_SKIP + SFDR_N + 1) * T_NS))
-    held = np.array([_held_diff(data, k) for k in range(SFDR_SKIP, SFDR_SKIP + SFDR_N)])
+def test_lab8_differential_sfdr_against_its_own_bench(lab8_case, lab8_sine):
+    """The held differential read 40 ns into this bench's hold, its own spectrum: SFDR against the grader's
+    (1 dB)."""
+    _, _, graded = lab8_case
+    held = np.array([_held_diff(lab8_sine, k) for k in range(SFDR_SKIP, SFDR_SKIP + SFDR_N)])
     spectrum = np.abs(np.fft.rfft(held)) ** 2
     spectrum[0] = 0.0
     sfdr = 10 * np.log10(spectrum[SFDR_M] / np.max(np.delete(spectrum, SFDR_M)))
     assert graded["sfdr_diff_db"] == pytest.approx(sfdr, abs=1.0), (sfdr, graded["sfdr_diff_db"])
+
+
+@pytest.mark.sim
+def test_lab8_oxide_stress_and_well_against_its_own_bench(lab8_case, lab8_static, lab8_sine):
+    """Every FET of the block at its own terminals over this file's static and sine benches: the largest |Vgs|,
+    |Vgd| or |Vgb| (3 %) and the isolated wells' forward bias after two periods (0.03 V), against the grader's."""
+    _, p, graded = lab8_case
+    got = _stress_and_junctions(_lab8_text(p), [lab8_static, lab8_sine], 2 * T_NS * 1e-9, L8_PORTS)
+    assert graded["gate_stress_v"] == pytest.approx(max(got["vgs"], got["vgd"], got["vgb"]), rel=0.03), got
+    assert graded["well_forward_bias_v"] == pytest.approx(got["well"], abs=0.03), got
+
+
+@pytest.mark.sim
+def test_lab8_hold_feedthrough_against_its_own_bench(lab8_case, tmp_path):
+    """One track phase, then hold (the clocks' period 1 ms), the differential sine: peak-to-peak of the
+    differential output over the last three of five input periods after the track phase, against the grader's
+    (10 %, and 2 uV)."""
+    lab, p, graded = lab8_case
+    fin = SFDR_M / SFDR_N * 1e9 / T_NS
+    stop_ns = T_NS + 5e9 / fin
+    tmp = tmp_path / "bench"
+    w = _named(tmp, _run(tmp, _lab8_deck(lab, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
+                                         stop_ns, period_ns=1e6)))
+    last = w["time"] >= (stop_ns - 3e9 / fin) * 1e-9
+    diff = (w["v(outp)"] - w["v(outm)"])[last]
+    pp_mv = 1e3 * float(diff.max() - diff.min())
+    assert graded["hold_feedthrough_mv"] == pytest.approx(pp_mv, rel=0.1, abs=0.002), (pp_mv, graded)
 
 
 @pytest.mark.sim
