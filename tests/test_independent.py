@@ -249,6 +249,31 @@ def test_oxide_stress_and_junctions_against_its_own_bench(case, sine):
         assert graded["pfet_forward_bias_v"] == pytest.approx(got["pfet"], abs=0.03), (lab_id, got)
 
 
+@pytest.mark.sim
+def test_lab4_settling_against_its_own_bench(tmp_path):
+    """The reference's settling is a few nV, nothing a second bench can compare; a narrow, long switch (0.9 / 1.0
+    um) onto the largest hold capacitor (2 pF) leaves millivolts: the grader's figure for that file at tt against
+    this bench's, full-scale steps 0.5 -> 2.5 -> 0.5 V arriving in hold, |out - in| when the sampling edge starts to
+    fall, the larger of the two (5 %)."""
+    import yaml
+    from lodge.grade import grade
+    lab = labs.get("lab4")
+    slow = {"w_switch_um": 0.9, "l_switch_um": 1.0, "c_hold_pf": 2.0}
+    values = yaml.safe_load((CASES / "lab4" / "reference.yaml").read_text()) | slow
+    path = tmp_path / "slow.yaml"
+    path.write_text(yaml.safe_dump(values))
+    graded = {r.figure: r for r in grade("lab4", path, ["tt"], True, tmp_path / "grade").rows}["settling_error_mv"]
+    params = load_params(lab.param_schema(), path)
+    periods = [0.5, 0.5, 2.5, 0.5, 0.5]
+    vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+    data = _run(tmp_path / "bench", _deck(lab, params, lab.sampler_text(params), f"Vin in 0 PWL({vin})",
+                                          len(periods) * T_NS, 3.3))
+    edge = TRACK_FROM_NS + TRACK_NS - params["clk_fall_ns"] / 2
+    err_mv = 1e3 * max(abs(_at(data, k * T_NS + edge) - periods[k]) for k in (2, 3))
+    assert err_mv > 0.1 * graded.limit, err_mv  # the case is one this bench can read
+    assert graded.value == pytest.approx(err_mv, rel=0.05), (err_mv, graded.value)
+
+
 MC_SEEDS = tuple(range(1, 9))  # this bench's own deck draws its own mismatch from them (not the grader's draws)
 
 
