@@ -7,11 +7,11 @@ tight enough to catch a factor of 2, the wrong clock edge, a probe of the wrong 
 Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt) before layout and
 after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR, hold feedthrough,
 oxide stress and junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its
-own terminal nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 2's
-transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on the planted narrow switch;
-lab 3's pedestal (its reference and its planted gate without dummies) at tt; lab 8's gain error, differential SFDR,
-hold feedthrough, oxide stress, well forward bias and settling (its reference and its planted late bottom-plate
-switch) at tt."""
+own terminal nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 4's settling
+on a slow switch; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on
+the planted narrow switch; lab 3's pedestal and Monte Carlo (its reference and planted gates) at tt; lab 8's gain
+error, differential SFDR, hold feedthrough, oxide stress, well forward bias, common-mode pedestal and settling (its
+reference and its planted late bottom-plate switch) at tt."""
 import re
 import subprocess
 from pathlib import Path
@@ -326,10 +326,13 @@ def _hold_cap(name, top, c_pf) -> str:
     return f"X{name} {top} vss sky130_fd_pr__cap_mim_m3_1 W={side} L={side}"
 
 
-def _lab2_deck(body: str, analysis: str, out: str) -> str:
+def _lab2_deck(body: str, analysis: str, out: str | None) -> str:
+    """A deck of the thick-oxide devices at 3.3 V: the analysis, then `out` written to out.txt (None: the
+    analysis writes its own tables)."""
     return "\n".join(["* independent bench, lab 2", f".lib {library()} tt", ".option temp=27",
                       ".option reltol=1e-5 method=gear", "Vdd vdd 0 3.3", "Vss vss 0 0", body, ".control",
-                      "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata out.txt {out}", ".endc", ".end", ""])
+                      "set wr_singlescale", "set wr_vecnames", analysis] + ([f"wrdata out.txt {out}"] if out else [])
+                     + [".endc", ".end", ""])
 
 
 @pytest.fixture(scope="module")
@@ -421,6 +424,26 @@ def _fet_line(kind, name, d, g, s, b, w, l_):
             f"as={w * SD_UM:g} pd={2 * (w + SD_UM):g} ps={2 * (w + SD_UM):g}")
 
 
+def _lab3_clocks(p) -> list[str]:
+    """This bench's clocks, and the dummies' (the same edges, later by the student's skew)."""
+    rise, fall = p["clk_rise_ns"], p["clk_fall_ns"]
+    high, d0, skew = TRACK_NS - (rise + fall) / 2, TRACK_FROM_NS - rise / 2, p["dummy_skew_ns"]
+    return [f"Vclk clk 0 PULSE(0 3.3 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+            f"Vclkb clkb 0 PULSE(3.3 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
+            f"Vdclk dclk 0 PULSE(0 3.3 {d0 + skew}n {rise}n {fall}n {high}n {T_NS}n)",
+            f"Vdclkb dclkb 0 PULSE(3.3 0 {d0 + skew}n {rise}n {fall}n {high}n {T_NS}n)"]
+
+
+def _lab3_half(tag: str, vin: str, out: str, p) -> list[str]:
+    """The gate from vin onto its hold capacitor at out, each device's dummy (of the student's size) on out."""
+    lines = [_tg("M" + tag, out, vin, "clk", "clkb", p), _hold_cap("C" + tag, out, p["c_hold_pf"])]
+    if p["dummy_wn_um"] > 0:
+        lines.append(_fet_line("n", "DN" + tag, out, "dclkb", out, "vss", p["dummy_wn_um"], p["dummy_ln_um"]))
+    if p["dummy_wp_um"] > 0:
+        lines.append(_fet_line("p", "DP" + tag, out, "dclk", out, "vdd", p["dummy_wp_um"], p["dummy_lp_um"]))
+    return lines
+
+
 @pytest.mark.sim
 @pytest.mark.parametrize("name", ["reference", "wrong_no_dummy"])
 def test_lab3_pedestal_against_its_own_bench(name, tmp_path):
@@ -430,20 +453,10 @@ def test_lab3_pedestal_against_its_own_bench(name, tmp_path):
     level, the largest |.|, against the grader's at tt (5 %). The planted case without dummies fails its row."""
     p = load_params(labs.get("lab3").param_schema(), CASES / "lab3" / f"{name}.yaml")
     graded = {r.figure: r for r in grade_case("lab3", name).rows if r.corner == "tt"}["pedestal_mv"]
-    rise, fall = p["clk_rise_ns"], p["clk_fall_ns"]
-    high, d0 = TRACK_NS - (rise + fall) / 2, TRACK_FROM_NS - rise / 2
     levels = (0.5, 1.0, 1.5, 2.0, 2.5)
     periods = [v for v in levels for _ in range(2)]
     vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
-    lines = [f"Vclk clk 0 PULSE(0 3.3 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
-             f"Vclkb clkb 0 PULSE(3.3 0 {d0}n {rise}n {fall}n {high}n {T_NS}n)",
-             f"Vdclk dclk 0 PULSE(0 3.3 {d0 + p['dummy_skew_ns']}n {rise}n {fall}n {high}n {T_NS}n)",
-             f"Vdclkb dclkb 0 PULSE(3.3 0 {d0 + p['dummy_skew_ns']}n {rise}n {fall}n {high}n {T_NS}n)",
-             f"Vin a 0 PWL({vin})", _tg("M", "b", "a", "clk", "clkb", p), _hold_cap("C", "b", p["c_hold_pf"])]
-    if p["dummy_wn_um"] > 0:
-        lines.append(_fet_line("n", "DN", "b", "dclkb", "b", "vss", p["dummy_wn_um"], p["dummy_ln_um"]))
-    if p["dummy_wp_um"] > 0:
-        lines.append(_fet_line("p", "DP", "b", "dclk", "b", "vdd", p["dummy_wp_um"], p["dummy_lp_um"]))
+    lines = _lab3_clocks(p) + [f"Vin a 0 PWL({vin})"] + _lab3_half("", "a", "b", p)
     data = _run(tmp_path, _lab2_deck("\n".join(lines), f"tran 0.1n {len(periods) * T_NS + 10}n 0 0.2n", "v(a) v(b)"))
     ped = np.array([_at(data, (2 * j + 1) * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) - v for j, v in enumerate(levels)])
     largest = 1e3 * float(np.max(np.abs(ped)))
@@ -462,7 +475,8 @@ L8_PORTS = ("inp", "inm", "outp", "outm", "clk", "clkb", "clke", "clkh", "vcmb",
 def lab8_case():
     lab = labs.get("lab8")
     params = load_params(lab.param_schema(), CASES / "lab8" / "reference.yaml")
-    graded = {r.figure: r.value for r in grade_case("lab8", "reference").rows if r.corner == "tt"}
+    rows = {r.figure: r for r in grade_case("lab8", "reference").rows if r.corner == "tt"}
+    graded = {f: r.value for f, r in rows.items()} | {(f, "extra"): r.extra or {} for f, r in rows.items()}
     return lab, params, graded
 
 
@@ -509,7 +523,7 @@ def _lab8_static_inputs(periods: list) -> str:
 L8_DIFFS = (-1.0, -0.5, 0.0, 0.5, 1.0)  # differential DC inputs, two periods each, after two priming periods
 # then full-scale steps per side, both ways and in both modes: the junctions' and the oxide's worst events
 L8_STATIC = ([(1.5, 1.5)] * 2 + [(1.5 + d / 2, 1.5 - d / 2) for d in L8_DIFFS for _ in range(2)]
-             + [(2.0, 1.0), (1.0, 2.0), (1.0, 1.0), (2.0, 2.0), (1.0, 1.0)])
+             + [(2.0, 1.0), (1.0, 2.0), (1.0, 1.0), (2.0, 2.0), (1.0, 1.0), (1.5, 1.5)])
 
 
 @pytest.fixture(scope="module")
@@ -563,6 +577,20 @@ def test_lab8_oxide_stress_and_well_against_its_own_bench(lab8_case, lab8_static
 
 
 @pytest.mark.sim
+def test_lab8_common_mode_pedestal_against_its_own_bench(lab8_case, lab8_static):
+    """The pedestal CMRR's numerator: both inputs at 1.5 V, the common mode of the held outputs against what
+    bottom-plate sampling holds, (outp + outm) / 2 - (vcmt + vcmb - 1.5 V), against the mean the grader's Monte
+    Carlo reports for it (mismatch moves the common mode little): 5 %, and its sign."""
+    _, _, graded = lab8_case
+    k = len(L8_STATIC) - 1
+    t = (k * T_NS + L8_RISE_NS + TRACK_NS + 40.0) * 1e-9
+    cm_mv = 1e3 * (float(np.interp(t, lab8_static["time"], (lab8_static["v(outp)"] + lab8_static["v(outm)"]) / 2))
+                   - (1.5 + 1.5 - 1.5))
+    reported = graded[("pedestal_cmrr_db", "extra")]["ped_cm_mv"]
+    assert reported == pytest.approx(cm_mv, rel=0.05, abs=0.05), (cm_mv, reported)
+
+
+@pytest.mark.sim
 def test_lab8_hold_feedthrough_against_its_own_bench(lab8_case, tmp_path):
     """One track phase, then hold (the clocks' period 1 ms), the differential sine: peak-to-peak of the
     differential output over the last three of five input periods after the track phase, against the grader's
@@ -603,3 +631,37 @@ def test_lab8_settling_against_its_own_bench(name, tmp_path):
     else:
         assert 1e3 * err > graded.limit
         assert graded.value == pytest.approx(1e3 * err, rel=0.1), (1e3 * err, graded.value)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("name", ["reference", "wrong_dummy_early"])
+def test_lab3_monte_carlo_against_its_own_bench(name, tmp_path):
+    """The pair in antiphase about 1.5 V (P at 0.5, 1.5, 2.5 V, M at 2.5, 1.5, 0.5 V), mismatch on, this deck's
+    own eight seeds: |mean| + 3 sigma of the differential pedestal per level, the largest, against the grader's
+    (0.65 to 1.5 times, the spread of two eight-seed estimates, and at the same level). The planted early dummy
+    fails its row here too."""
+    p = load_params(labs.get("lab3").param_schema(), CASES / "lab3" / f"{name}.yaml")
+    row = {r.figure: r for r in grade_case("lab3", name).rows if r.corner == "tt"}["pedestal_mc_mean_3sigma_mv"]
+    levels = (0.5, 1.5, 2.5)
+    periods = [levels[0]] + list(levels)
+
+    def pwl(vs):
+        return " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(vs))
+    stop_ns = len(periods) * T_NS + 10
+    body = "\n".join(_lab3_clocks(p) + [f"Vp ap 0 PWL({pwl(periods)})", f"Vm am 0 PWL({pwl([3.0 - v for v in periods])})",
+                                        ".param mc_mm_switch=1"] + _lab3_half("P", "ap", "bp", p)
+                     + _lab3_half("Q", "am", "bm", p))
+    runs = [line for seed in MC_SEEDS for line in (f"setseed {seed}", "mc_source", f"tran 0.1n {stop_ns}n 0 0.2n",
+                                                    f"wrdata mc_{seed}.txt v(bp) v(bm)")]
+    _run(tmp_path, _lab2_deck(body, "\n".join(runs), None), table=None)
+    diff = []
+    for seed in MC_SEEDS:
+        d = np.loadtxt(tmp_path / f"mc_{seed}.txt", skiprows=1)
+        held = [np.interp((k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) * 1e-9, d[:, 0], d[:, 1] - d[:, 2])
+                for k in (1, 2, 3)]
+        diff.append([h - (v - (3.0 - v)) for h, v in zip(held, levels)])
+    diff = 1e3 * np.array(diff)
+    figure = np.abs(diff.mean(axis=0)) + 3 * diff.std(axis=0, ddof=1)
+    assert 0.65 < row.value / figure.max() < 1.5, (name, figure, row.value)
+    assert row.extra["level_v"] == pytest.approx(levels[int(figure.argmax())]), (name, figure, row.extra)
+    assert bool(figure.max() > row.limit) is (name != "reference"), (name, figure, row.limit)

@@ -34,11 +34,11 @@ stress (and the 1.8 V block's drain stress) and junction forward bias of labs 4 
 the extracted netlists of labs 7 and 9_layout (every FET line of the simulated netlist read at its own terminal
 nodes) and the pair's Monte Carlo pedestal of labs 4 and 7 (this bench's own seeds and draws: within the spread
 of two eight-seed estimates, and at the same level); lab 2's Ron max, bandwidth, SFDR and settling (its
-reference and its planted narrow switch); lab 3's pedestal (its reference and its gate without dummies); lab 8's
-gain error, differential SFDR, hold feedthrough, oxide stress, well forward bias and settling (its reference and
-its late bottom-plate switch), and lab 4's settling on a slow switch (a narrow, long switch onto 2 pF: the reference's is a few nV, nothing a
-second bench can compare), all at tt. Not yet: lab 3's and lab 8's Monte Carlo, lab 8's pedestal CMRR and noise,
-and lab 8 after layout. The oxide-stress
+reference and its planted narrow switch); lab 3's pedestal and Monte Carlo (its reference, its gate without dummies, its early dummy);
+lab 8's gain error, differential SFDR, hold feedthrough, oxide stress, well forward bias, the common-mode pedestal
+of its CMRR, and settling (its reference and its late bottom-plate switch); and lab 4's settling on a slow switch
+(a narrow, long switch onto 2 pF: the reference's is a few nV, nothing a second bench can compare); all at tt.
+Not yet: lab 8's Monte Carlo (so the CMRR's denominator) and noise, and lab 8 after layout. The oxide-stress
 and junction rows read each device at its own terminals: after layout the extracted devices' (net.tN), so a
 junction the schematic draws on one net (MBI's well and its source) is read across the well's extracted
 resistance.
