@@ -10,8 +10,8 @@ oxide stress and junction forward bias (every FET line of the simulated subcircu
 own terminal nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 4's settling
 on a slow switch; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on
 the planted narrow switch; lab 3's pedestal and Monte Carlo (its reference and planted gates) at tt; lab 8's gain
-error, differential SFDR, hold feedthrough, oxide stress, well forward bias, common-mode pedestal and settling (its
-reference and its planted late bottom-plate switch) at tt."""
+error, differential SFDR, hold feedthrough, oxide stress, well forward bias, common-mode pedestal, Monte Carlo and
+settling (its reference and its planted late bottom-plate switch) at tt."""
 import re
 import subprocess
 from pathlib import Path
@@ -486,10 +486,11 @@ def _lab8_text(p) -> str:
     return lab8.schematic_text(p, lab8.pre_layout_extra(p))
 
 
-def _lab8_deck(lab, p, inputs: str, stop_ns: float, period_ns: float = T_NS) -> str:
+def _lab8_deck(lab, p, inputs: str, stop_ns: float, period_ns: float = T_NS, control: list | None = None) -> str:
     """The block with the specification's four phases at this bench's own phase: clk high L8_RISE_NS to +50 ns,
     clke falling advance_ns earlier, clkh high in between, nonoverlap_ns clear of clk (50 % points), every
-    period_ns (a long one: one track phase, then hold). Writes outp, outm, inp, inm, then every FET terminal."""
+    period_ns (a long one: one track phase, then hold). Writes outp, outm, inp, inm, then every FET terminal
+    (control: the analyses and writes in place of that)."""
     tr, tf, adv, no = p["clk_rise_ns"], p["clk_fall_ns"], p["advance_ns"], p["nonoverlap_ns"]
     t0, text = L8_RISE_NS, _lab8_text(p)
     nodes = sorted({_top(n, L8_PORTS) for fet in _fets(text) for n in fet[1:]} - {"outp", "outm", "inp", "inm", "vss"})
@@ -502,8 +503,9 @@ def _lab8_deck(lab, p, inputs: str, stop_ns: float, period_ns: float = T_NS) -> 
         f"Vclke clke 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - adv - (tr + tf) / 2}n {period_ns}n)",
         f"Vclkh clkh 0 PULSE(3.3 0 {t0 - no - tf / 2}n {tf}n {tr}n {TRACK_NS + 2 * no - (tr + tf) / 2}n {period_ns}n)",
         inputs, "X1 " + " ".join(L8_PORTS) + " bpsampler",
-        ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {stop_ns}n 0 0.2n",
-        "wrdata out.txt v(outp) v(outm) v(inp) v(inm) " + " ".join(f"v({n})" for n in nodes), ".endc", ".end", ""])
+        ".control", "set wr_singlescale", "set wr_vecnames"] + (control or [
+            f"tran 0.1n {stop_ns}n 0 0.2n", "wrdata out.txt v(outp) v(outm) v(inp) v(inm) "
+            + " ".join(f"v({n})" for n in nodes)]) + [".endc", ".end", ""])
 
 
 def _held_diff(w: dict, k: int) -> float:
@@ -588,6 +590,33 @@ def test_lab8_common_mode_pedestal_against_its_own_bench(lab8_case, lab8_static)
                    - (1.5 + 1.5 - 1.5))
     reported = graded[("pedestal_cmrr_db", "extra")]["ped_cm_mv"]
     assert reported == pytest.approx(cm_mv, rel=0.05, abs=0.05), (cm_mv, reported)
+
+
+@pytest.mark.sim
+def test_lab8_monte_carlo_against_its_own_bench(lab8_case, tmp_path):
+    """Both inputs at 1.0, 1.5 and 2.0 V, mismatch on, this deck's own eight seeds: |mean| + 3 sigma of the
+    held differential output, the largest of the levels, against the grader's (its first six seeds): 0.6 to
+    1.6 times (the spread of a six- and an eight-seed estimate), and its sigma likewise; with the common-mode
+    pedestal of the test above, both parts of the pedestal CMRR."""
+    lab, p, graded = lab8_case
+    levels = (1.0, 1.5, 2.0)
+    periods = [(1.5, 1.5)] * 2 + [(v, v) for v in levels]
+    stop_ns = len(periods) * T_NS + 10
+    runs = [line for seed in MC_SEEDS for line in (f"setseed {seed}", "mc_source", f"tran 0.1n {stop_ns}n 0 0.2n",
+                                                    f"wrdata mc_{seed}.txt v(outp) v(outm)")]
+    _run(tmp_path, _lab8_deck(lab, p, _lab8_static_inputs(periods) + "\n.param mc_mm_switch=1", stop_ns,
+                              control=runs), table=None)
+    diff = []
+    for seed in MC_SEEDS:
+        d = np.loadtxt(tmp_path / f"mc_{seed}.txt", skiprows=1)
+        w = {"time": d[:, 0], "v(outp)": d[:, 1], "v(outm)": d[:, 2]}
+        diff.append([_held_diff(w, k) for k in (2, 3, 4)])
+    diff = 1e3 * np.array(diff)
+    sigma = diff.std(axis=0, ddof=1)
+    figure = np.abs(diff.mean(axis=0)) + 3 * sigma
+    extra = graded[("pedestal_mc_mean_3sigma_mv", "extra")]
+    assert 0.6 < graded["pedestal_mc_mean_3sigma_mv"] / figure.max() < 1.6, (figure, graded)
+    assert 0.6 < extra["sigma_mv"] / sigma[int(figure.argmax())] < 1.6, (diff, extra)
 
 
 @pytest.mark.sim

@@ -38,7 +38,9 @@ reference and its planted narrow switch); lab 3's pedestal and Monte Carlo (its 
 lab 8's gain error, differential SFDR, hold feedthrough, oxide stress, well forward bias, the common-mode pedestal
 of its CMRR, and settling (its reference and its late bottom-plate switch); and lab 4's settling on a slow switch
 (a narrow, long switch onto 2 pF: the reference's is a few nV, nothing a second bench can compare); all at tt.
-Not yet: lab 8's Monte Carlo (so the CMRR's denominator) and noise, and lab 8 after layout. The oxide-stress
+Lab 8's Monte Carlo too (the CMRR's denominator; its own seeds, within the spread of a six- and an eight-seed
+estimate). Not yet: lab 8's noise and its differential pedestal at zero input (microvolts on the nominal deck),
+and lab 8 after layout. The oxide-stress
 and junction rows read each device at its own terminals: after layout the extracted devices' (net.tN), so a
 junction the schematic draws on one net (MBI's well and its source) is read across the well's extracted
 resistance.

@@ -228,10 +228,21 @@ the operating point.
 | MCP source p+ (vdd) -> bt n-well | bt = Vin + k VDD > vdd | **bt falls to k VDD + bb undershoot** | MCP recharges bt | |
 
 *Pre*, worst of 45 points: **0.239 V** (ff 3.6 V 125 C, pb -> bb at the sampling edge), 0.061 V under the
-0.3 V limit. *Post*: **0.267 V** (ff 3.6 V -40 C), 0.033 V of margin: at the sampling edge clkb rises and
-kicks pb up through MBH's gate-drain overlap (16 um wide) before MBH pulls it down; the thinnest margin of
-the sign-off. The row is graded in every phase, not only in hold (the issue's figure): the
-edges are where the junctions come closest to conducting. Why 0.3 V: below it a silicon junction conducts
+0.3 V limit. The row is graded in every phase, not only in hold: the edges are where the junctions come
+closest to conducting.
+
+*Post*, read where the junctions are: **not met, POST_B33_RANGE** (spec/unmet.yaml). Each junction is read at
+the extracted device's own terminals (net.tN), not at the nets' label points. MBI ties the well to `in`: its
+n+ source is on the well's metal (the schematic's pb) and its body is the p-well under its gate, which reaches
+the well's taps through the well itself, 1.47 kohm in the extraction (`R pb.n3 pb.t4`). In the schematic both
+ends are pb, so this junction reads 0 V by construction; after layout, at the start of hold MBH pulls the
+well's metal, and MBI's source with it, to 0 V at once, while the body under MBI, at Vin in track, follows
+through 1.47 kohm: **0.441 V** at tt (lab 7's short form; 0.244 V where the grader read the label points, the
+previous figure, 0.267 V worst of 45). A second bench of its own (tests/test_independent.py: its own clock
+phase and stimulus, every FET line of the extraction read at its terminals) gives 0.4408 V against the grader's
+0.4408 V. What would meet it: a p+ tap butted to MBI's source (the body then reaches the metal through tens of
+ohms, not a kilohm), or MBI's source off the well's metal (a diffusion of its own, joined to the well's tap
+by metal); both change the layout writer and leave the schematic as it is. Not attempted yet. Why 0.3 V: below it a silicon junction conducts
 less than e^(0.3/0.026) = 1e5 times its saturation current (pA here); at 0.5-0.6 V it is 1e3-1e4 times more
 and the well becomes the base of a parasitic bipolar (well, deep n-well, substrate) that injects and takes
 charge from the hold node.
