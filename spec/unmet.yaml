@@ -12,19 +12,21 @@
 # built says `built: false` instead.
 - figure: nwell_forward_bias_v (booster n-well, bt)
   block: blocks/bootstrap33 (labs 4 and 7)
-  specification: "<= 0.3 V junction forward bias of every isolated well (issue 9)"
+  specification: "<= 0.3 V junction forward bias of every isolated well"
   limit: {op: "<=", value: 0.3, unit: V}
   measured: >-
     0.433 to 0.561 V pre-layout at every one of the 45 PVT points (worst ff 3.6 V 125 C; lodge grade lab4
     tests/cases/lab4/reference.yaml, full form): MCP's p+ source at vdd in the n-well that is bt, at every
-    start of hold (bt falls to k VDD + bb's undershoot before MCP recharges it); 0.519 to 0.675 V after R+C
+    start of hold (bt falls to k VDD + bb's undershoot before MCP recharges it); 0.516 to 0.657 V after R+C
     extraction (worst ff 3.6 V 125 C; lodge datasheet, blocks/bootstrap33/datasheet.md). Shown in lab 4's notes
     and the datasheet, not a graded row (no student parameter reaches it).
-    An nfet charger with a capacitively kicked gate (tried for issue 9) brought it to 0.21-0.23 V but put
+    An nfet charger with a capacitively kicked gate (tried earlier) brought it to 0.21-0.23 V but put
     5.42 V across the charger's oxide, forward-biased its own precharge well by 1.07 V and the isolated
     p-well by 0.54 V (docs/hand-analysis.md section 10.6): not adopted.
-  issue: issue-9 follow-up (a charger in a switched isolated well, or a non-overlapping booster clock)
-  note: The isolated p-well's own row (well_forward_bias_v) is graded and met (0.239 V pre, 0.267 V post, worst of 45).
+  issue: the open work on the booster's n-well (a charger in a switched isolated well, or a non-overlapping booster clock)
+  note: >-
+    The isolated p-well's own row (well_forward_bias_v) is graded: met before layout (0.239 V worst of 45), not
+    after it (0.394-0.481 V read at MBI's extracted terminals; the entry post_well_forward_bias_v below).
   built: false  # measured and shown in lab 4's notes and the datasheet; no graded row yet
 - figure: pedestal_mv (single-ended)
   block: blocks/bootstrap33 top-plate switch (labs 4 and 7)

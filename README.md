@@ -147,14 +147,16 @@ measurement cache does not already hold):
 
 | block | area (um2) | SFDR (dB, >= 66) | Ron variation (%) | hold feedthrough (mV pk-pk) | worst oxide stress (V) / rating |
 |---|---|---|---|---|---|
-| bootstrap33, 3.3 V thick oxide, switched bulk (labs 4, 7) | 1318 | 69.95 (fs 3.0 V 125 C) | 4.82 (limit 10: met) | 0.056 | 4.23 / 5.0 |
+| bootstrap33, 3.3 V thick oxide, switched bulk (labs 4, 7) | 1318 | 69.95 (fs 3.0 V 125 C) | 4.82 (limit 10: met) | 0.056 | 4.21 / 5.0 |
 | bottomplate33, 3.3 V fully differential bottom-plate (lab 8) | 4313 (limit 2500: unmet) | 68.35 differential (fs 3.0 V -40 C) | — (input switch as block 1) | 0.136 | 4.06 / 5.0 |
 | thinox18, 1.8 V thin oxide (labs 9, 9_layout) | 1546 | 65.45 (fs 1.62 V 125 C: unmet) | 11.06 (ff 1.62 V 125 C; limit 10, 50 uA probe: unmet) | 0.282 | 1.893 at <= 1.80 V; 2.035 at 1.95 V (unmet) / 1.95 |
 
 Figures a block does not meet are in `spec/unmet.yaml` with their measured values (the top-plate switches'
 single-ended pedestal of both blocks, met only differentially by the bottom-plate block; the bottom-plate block's
-area against 2500 um2 for the whole block; the 3.3 V booster's n-well forward bias; the 1.8 V block at its 1.95 V
-supply, and its Ron variation and SFDR after layout at the hot 1.62 V corners), and so is what is not built yet (the gate-shield check of the layouts of labs 8 and 9). A listed figure that fails in a reference's report is printed as UNMET by CI; any
+area against 2500 um2 for the whole block; the 3.3 V booster's n-well forward bias; the isolated p-well's forward
+bias of both 3.3 V blocks after layout, read at the extracted devices' own terminals (MBI's body a kilohm of well
+from its source on the well's metal); the 1.8 V block at its 1.95 V supply, and its Ron variation and SFDR after
+layout at the hot 1.62 V corners), and so is what is not built yet (the gate-shield check of the layouts of labs 8 and 9). A listed figure that fails in a reference's report is printed as UNMET by CI; any
 other failing row fails the build.
 
 The frozen reference specification (brief's table, frozen limits, reasons) is `spec/reference.yaml`,

@@ -231,7 +231,7 @@ the operating point.
 0.3 V limit. The row is graded in every phase, not only in hold: the edges are where the junctions come
 closest to conducting.
 
-*Post*, read where the junctions are: **not met, POST_B33_RANGE** (spec/unmet.yaml). Each junction is read at
+*Post*, read where the junctions are: **not met: 0.394 to 0.481 V at all 45 points, worst sf 3.6 V -40 C** (datasheet; spec/unmet.yaml). Each junction is read at
 the extracted device's own terminals (net.tN), not at the nets' label points. MBI ties the well to `in`: its
 n+ source is on the well's metal (the schematic's pb) and its body is the p-well under its gate, which reaches
 the well's taps through the well itself, 1.47 kohm in the extraction (`R pb.n3 pb.t4`). In the schematic both
@@ -313,7 +313,7 @@ MCP's source is a p+ diffusion at vdd inside the n-well that is bt. In track bt 
 hold MBG pulls bb from Vin to 0 (about -0.15 V of undershoot), so bt falls to k VDD - 0.15 V while MCP (gate =
 the falling switch gate) only begins to recharge it: the p+ at vdd is forward-biased by (1 - k) VDD plus the
 undershoot = 0.087 x 3.6 + 0.15 = 0.46 V. *Pre* **0.433 to 0.561 V** at every point (ff 3.6 V 125 C worst),
-*post* **0.519 to 0.675 V** (the layout's capacitance on bt lowers k).
+*post* **0.516 to 0.657 V** (read at MCP's extracted terminals; the layout's capacitance on bt lowers k).
 Shown beside the well row in lab 4's notes and in the datasheet against the same 0.3 V, not graded as a row
 (no parameter a student sets can change it), and listed in spec/unmet.yaml with the measured value.
 
@@ -363,7 +363,8 @@ booster) is worst for SFDR, Ron, pedestal and oxide; the hot corners for leakage
 
 Lab 7's short form is chosen the same way from the *post* worsts (the datasheet): **tt, fs 3.0 V 125 C**
 (SFDR 69.95 dB, Ron 4.82 %, settling, feedthrough), **fs 3.0 V -40 C** (pedestal 0.357 mV), **ff 3.6 V
-125 C** (pair 0.127 mV), **sf 3.6 V -40 C** (oxide 4.23 V), **ff 3.6 V -40 C** (well 0.267 V).
+125 C** (pair 0.127 mV), **sf 3.6 V -40 C** (oxide 4.21 V, and the well's forward bias read at MBI's terminals,
+0.481 V), **ff 3.6 V -40 C** (the well's worst, 0.267 V, when it was read at the nets' label points).
 
 ### 10.9 Sizes, and the simulator's charge tolerance
 
@@ -591,7 +592,9 @@ over, not a lifetime rating; the gate is stressed every period and the PVT set a
 supply): block 1's reasoning (issue 9). *measured* 3.66 V at tt, 4.01 V at worst (MXN's Vgs, fs 3.6 V
 125 C): 0.99 V of margin. The isolated p-well's forward bias (pb against the n-diffusions in it, MIN's drain
 bb at the sampling edge) is block 1's row, graded here the same way (<= 0.3 V): *measured* 0.198 V at tt,
-0.233 V at worst (ff 3.6 V 125 C).
+0.233 V at worst (ff 3.6 V 125 C) before layout. After layout, read at the extracted devices' own terminals,
+each side's MBI shows block 1's junction (section 10.2: its body a kilohm of well from its source on the well's
+metal): **0.407 V at tt, BP33_POST_RANGE** (not met; spec/unmet.yaml), where the label points read 0.248 V.
 
 ### 12.9 chgtol
 
