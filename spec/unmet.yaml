@@ -143,14 +143,17 @@
   specification: "<= 0.3 V junction forward bias of every isolated well"
   limit: {op: "<=", value: 0.3, unit: V}
   measured: >-
-    Read at the extracted devices' own terminals (every FET of the extraction), MBI's n+ source on the well's
-    metal and its body 1.47 kohm of well away (R pb.n3 pb.t4 in lab 7's extraction): at the start of hold MBH
-    pulls the well's metal, and MBI's source with it, to 0 V at once, and the well under MBI follows through
-    that resistance. Short form, tt: lab 7 0.4408 V (`lodge layout lab7 tests/cases/lab7/reference.yaml --short
-    --corners tt`), lab 8 0.4073 V, side p's MBI (`lodge layout lab8 tests/cases/lab8/reference.yaml --short
-    --corners tt`). Read at the nets' label points the same runs gave 0.2444 V and 0.2475 V. Before layout the
-    row passes (the schematic's MBI has its source and body on one node).
-  issue: "the open issue on the isolated well's forward bias after layout (a well tap beside MBI's source, or MBI's source off the well's metal; no attempt yet)"
+    Read at the extracted devices' own terminals (every FET of the extraction): MBI's n+ source is on the well's
+    metal and its body 1.47 kohm of well away (R pb.n3 pb.t4 in lab 7's extraction); at the start of hold MBH
+    pulls the well's metal, and MBI's source with it, to 0 V at once, and the well under MBI follows through that
+    resistance. Full form, 45 conditions (lodge datasheet --block bootstrap33 / bottomplate33, the blocks'
+    datasheets): bootstrap33 0.394 to 0.481 V, bottomplate33 0.372 to 0.444 V (each side's MBI), every
+    condition failing, worst sf 3.6 V -40 C for both. Short form at tt: lab 7 0.4408 V (`lodge layout lab7
+    tests/cases/lab7/reference.yaml --short --corners tt`), lab 8 0.4073 V (`lodge layout lab8
+    tests/cases/lab8/reference.yaml --short --corners tt`); read at the nets' label points the same runs gave
+    0.2444 V and 0.2475 V (the earlier figures, 0.267 V and 0.233 V worst of 45). Before layout the row passes
+    (0.239 V and 0.233 V worst): the schematic's MBI has its source and body on one node.
+  issue: "the open issue on the isolated well's forward bias after layout (a p+ tap butted to MBI's source, or MBI's source off the well's metal; no attempt yet)"
   graded:
     labs: [lab7, lab8]
     figures: [post_well_forward_bias_v]

@@ -148,7 +148,7 @@ measurement cache does not already hold):
 | block | area (um2) | SFDR (dB, >= 66) | Ron variation (%) | hold feedthrough (mV pk-pk) | worst oxide stress (V) / rating |
 |---|---|---|---|---|---|
 | bootstrap33, 3.3 V thick oxide, switched bulk (labs 4, 7) | 1318 | 69.95 (fs 3.0 V 125 C) | 4.82 (limit 10: met) | 0.056 | 4.21 / 5.0 |
-| bottomplate33, 3.3 V fully differential bottom-plate (lab 8) | 4313 (limit 2500: unmet) | 68.35 differential (fs 3.0 V -40 C) | — (input switch as block 1) | 0.136 | 4.06 / 5.0 |
+| bottomplate33, 3.3 V fully differential bottom-plate (lab 8) | 4313 (limit 2500: unmet) | 68.35 differential (fs 3.0 V -40 C) | — (input switch as block 1) | 0.136 | 4.05 / 5.0 |
 | thinox18, 1.8 V thin oxide (labs 9, 9_layout) | 1546 | 65.45 (fs 1.62 V 125 C: unmet) | 11.06 (ff 1.62 V 125 C; limit 10, 50 uA probe: unmet) | 0.282 | 1.893 at <= 1.80 V; 2.035 at 1.95 V (unmet) / 1.95 |
 
 Figures a block does not meet are in `spec/unmet.yaml` with their measured values (the top-plate switches'

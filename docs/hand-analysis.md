@@ -594,7 +594,7 @@ supply): block 1's reasoning (issue 9). *measured* 3.66 V at tt, 4.01 V at worst
 bb at the sampling edge) is block 1's row, graded here the same way (<= 0.3 V): *measured* 0.198 V at tt,
 0.233 V at worst (ff 3.6 V 125 C) before layout. After layout, read at the extracted devices' own terminals,
 each side's MBI shows block 1's junction (section 10.2: its body a kilohm of well from its source on the well's
-metal): **0.407 V at tt, BP33_POST_RANGE** (not met; spec/unmet.yaml), where the label points read 0.248 V.
+metal): **0.407 V at tt, 0.372 to 0.444 V at all 45 points, worst sf 3.6 V -40 C** (not met; spec/unmet.yaml), where the label points read 0.248 V.
 
 ### 12.9 chgtol
 
