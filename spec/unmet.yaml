@@ -92,7 +92,7 @@
     Reference, full form, 45 conditions (lodge datasheet --block thinox18, blocks/thinox18/datasheet.md): every
     point at VDD = 1.95 V fails, before layout 1.989-2.027 V, after R+C extraction 2.004-2.035 V (worst sf 1.95 V
     -40 C both; after layout the wells' junctions are the kit's diodes, as before layout); every point at 1.62
-    and 1.80 V passes (worst 1.923 V before, 1.893 V after layout). The worst
+    and 1.80 V passes (worst 1.923 V before, 1.891 V after layout, read at the extracted devices' terminals). The worst
     devices at 1.95 V (lodge grade lab9 tests/cases/lab9/reference.yaml --short --corners sf_1.95V_-40C
     --feedback instructor): MBI's gate-to-drain and MSW's gate-to-bulk, 2.027 V (the gate boosted by Vcb, about
     VDD, over pb, which follows a little behind at the start of track), and the rail-clocked MHN and MOF, 2.003 V

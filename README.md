@@ -149,7 +149,7 @@ measurement cache does not already hold):
 |---|---|---|---|---|---|
 | bootstrap33, 3.3 V thick oxide, switched bulk (labs 4, 7) | 1318 | 69.95 (fs 3.0 V 125 C) | 4.82 (limit 10: met) | 0.056 | 4.21 / 5.0 |
 | bottomplate33, 3.3 V fully differential bottom-plate (lab 8) | 4313 (limit 2500: unmet) | 68.35 differential (fs 3.0 V -40 C) | — (input switch as block 1) | 0.136 | 4.05 / 5.0 |
-| thinox18, 1.8 V thin oxide (labs 9, 9_layout) | 1546 | 65.45 (fs 1.62 V 125 C: unmet) | 11.06 (ff 1.62 V 125 C; limit 10, 50 uA probe: unmet) | 0.282 | 1.893 at <= 1.80 V; 2.035 at 1.95 V (unmet) / 1.95 |
+| thinox18, 1.8 V thin oxide (labs 9, 9_layout) | 1546 | 65.45 (fs 1.62 V 125 C: unmet) | 11.06 (ff 1.62 V 125 C; limit 10, 50 uA probe: unmet) | 0.282 | 1.891 at <= 1.80 V; 2.035 at 1.95 V (unmet) / 1.95 |
 
 Figures a block does not meet are in `spec/unmet.yaml` with their measured values (the top-plate switches'
 single-ended pedestal of both blocks, met only differentially by the bottom-plate block; the bottom-plate block's
@@ -211,8 +211,10 @@ block's larger booster). CI (`taskset -c 0,1 bash
 cores**, 450 tests (1592 s on 8 cores, another 45-point sign-off running beside it). Lab 9's kT/C noise deck (a
 second stage at each of its 12 conditions, before and after layout) is most of the growth: lab9_layout's short
 form took 929 s of the two-core run, lab 9's 284 s (1751 s and 376 tests before it). Those times are from before the
-suite gained its gate-edge, LVS-damage, independent-bench and patched-copy tests (about 690 tests now); they
-have not been measured again since.
+suite gained its gate-edge, LVS-damage, independent-bench and patched-copy tests. Since then, one clean-clone run
+(727 tests, every device terminal written after layout): **3161 s on 8 cores**, with a 45-point sign-off of block
+thinox18 running beside it on the same cores (lab9_layout's short form 922 s of it); the two-core time has not
+been measured again and may be past the specification's 60 minutes.
 
 Regrade after a limit change (`lodge.regrade`, the last table of `make bench`): 30 lab-2 students at tt, ss,
 ff (short form) graded once in 159 s (90 ngspice runs), then regraded with a limit moved and no ngspice run

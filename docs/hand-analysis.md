@@ -837,13 +837,17 @@ and MPR 10 um).
 * Oxide rows at VDD = 1.95 V (13.1): 1.989-2.027 V before layout, 2.014-2.052 V after (datasheet). The worst
   devices are MBI and MSW (the gate, boosted by Vcb of about VDD, over pb, which follows a little behind at the
   start of track: 2.027 V, sf 1.95 V -40 C) and the rail-clocked MHN and MOF (n1 53 mV above VDD after a clock
-  edge: 2.003 V). Every point at 1.62 and 1.80 V passes (1.923 V worst before layout, 1.921 V after). Before
+  edge: 2.003 V). Every point at 1.62 and 1.80 V passes (1.923 V worst before layout, 1.891 V after, read at the
+  extracted devices' terminals). Before
   the edge order of 13.4 these rows read 1.999-2.022 / 2.009-2.024 V, with MBG and MOF the worst devices.
-* The pfet junction forward bias is met: 0.040-0.068 V before layout and 0.089-0.099 V after, worst of 45 (ff
-  1.62 V 125 C before, fs 1.95 V 125 C after; datasheet), against the kit's 0.1 V. The edge order and sizes of
-  13.4 met it. The margins after layout are thin: 0.8 mV on this row, 0.43 dB on SFDR (66.43 dB) and 0.45 %
-  on Ron variation (9.55 %), both at the hot 1.62 V points. A larger boost capacitor or MCP buys margin here and
-  spends it on the oxide rows and on Ron variation (the last table below).
+* The pfet junction forward bias is met: 0.040-0.068 V before layout and 0.048-0.083 V after (read at the
+  extracted devices' own terminals, with the wells' diodes in the benches after layout too), worst ff 1.62 V
+  125 C before, sf 1.95 V -40 C after (datasheet), against the kit's 0.1 V. Read at the extracted terminals the
+  isolated p-wells' row reads 0.072-0.141 V after layout (worst at tt: MPR's body in n1 against its source on
+  n1's metal, the kind of junction the 3.3 V blocks fail by, section 10.2), within the 0.3 V limit. The edge
+  order and sizes of 13.4 met the pfet row. After layout it keeps 17 mV of margin, while SFDR and Ron variation
+  fail at the hot 1.62 V points (65.45 dB and 11.06 %, spec/unmet.yaml). A larger boost capacitor or MCP buys
+  margin there and spends it on the oxide rows and on Ron variation (the last table below).
   It was 0.17-0.25 V before layout and 0.26-0.38 V after, for a few tenths of a ns at the start of hold. How
   the cause was found, in the order it was understood. Mechanism as first written: in track the boost capacitor
   shares its charge with the gate node, so Vcb falls short of VDD by g = Cp (VDD - Vg0 + Vin)/(Cb + Cp), Cp
