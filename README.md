@@ -212,9 +212,9 @@ cores**, 450 tests (1592 s on 8 cores, another 45-point sign-off running beside 
 second stage at each of its 12 conditions, before and after layout) is most of the growth: lab9_layout's short
 form took 929 s of the two-core run, lab 9's 284 s (1751 s and 376 tests before it). Those times are from before the
 suite gained its gate-edge, LVS-damage, independent-bench and patched-copy tests. Since then, one clean-clone run
-(727 tests, every device terminal written after layout): **3161 s on 8 cores**, with a 45-point sign-off of block
-thinox18 running beside it on the same cores (lab9_layout's short form 922 s of it); the two-core time has not
-been measured again and may be past the specification's 60 minutes.
+(727 tests, every device terminal written after layout): **2340 s on 8 cores** with nothing else running (3161 s
+with a 45-point sign-off of block thinox18 beside it, lab9_layout's short form 922 s of that); the two-core time
+has not been measured again and may be past the specification's 60 minutes.
 
 Regrade after a limit change (`lodge.regrade`, the last table of `make bench`): 30 lab-2 students at tt, ss,
 ff (short form) graded once in 159 s (90 ngspice runs), then regraded with a limit moved and no ngspice run
