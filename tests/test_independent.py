@@ -112,6 +112,18 @@ def _named(tmp: Path, data: np.ndarray) -> dict:
     return {n.lower(): data[:, k] for k, n in enumerate(names)}
 
 
+def _staircase(periods: list) -> str:
+    """PWL points of a level per period, each from 0.5 ns after its period starts (late in this bench's hold)."""
+    return " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+
+
+def _sfdr_db(held, m: int) -> float:
+    """This file's spectrum of coherently held samples: the signal bin m over the largest other bin, DC left out."""
+    spectrum = np.abs(np.fft.rfft(held)) ** 2
+    spectrum[0] = 0.0
+    return float(10 * np.log10(spectrum[m] / np.max(np.delete(spectrum, m))))
+
+
 def _at(data, t_ns):
     return float(np.interp(t_ns * 1e-9, data[:, 0], data[:, 2]))
 
@@ -128,7 +140,7 @@ def case(request, tmp_path_factory):
     # well that runs ahead of the held value at the start of track), then the levels
     periods = [levels[0]] * 2 + [levels[-1], levels[0]] + [v for v in levels for _ in range(PERIODS_PER_LEVEL)]
     # each period's level from 0.5 ns after its start (late in this bench's hold) to its end
-    vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+    vin = _staircase(periods)
     last = [4 + j * PERIODS_PER_LEVEL + PERIODS_PER_LEVEL - 1 for j in range(len(levels))]
     probe = ["0n 0"]
     for k in last:  # the probe current drawn from the hold node late in track
@@ -182,9 +194,7 @@ def test_sfdr_against_its_own_bench(case, sine):
     t, out = sine["time"], sine["v(out)"]
     held = np.interp([(k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) * 1e-9 for k in range(SFDR_SKIP, SFDR_SKIP + SFDR_N)],
                      t, out)
-    spectrum = np.abs(np.fft.rfft(held)) ** 2
-    spectrum[0] = 0.0
-    sfdr = 10 * np.log10(spectrum[SFDR_M] / np.max(np.delete(spectrum, SFDR_M)))
+    sfdr = _sfdr_db(held, SFDR_M)
     assert graded["sfdr_db"] == pytest.approx(sfdr, abs=1.0), (lab_id, sfdr, graded["sfdr_db"])
 
 
@@ -265,7 +275,7 @@ def test_lab4_settling_against_its_own_bench(tmp_path):
     graded = {r.figure: r for r in grade("lab4", path, ["tt"], True, tmp_path / "grade").rows}["settling_error_mv"]
     params = load_params(lab.param_schema(), path)
     periods = [0.5, 0.5, 2.5, 0.5, 0.5]
-    vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+    vin = _staircase(periods)
     data = _run(tmp_path / "bench", _deck(lab, params, lab.sampler_text(params), f"Vin in 0 PWL({vin})",
                                           len(periods) * T_NS, 3.3))
     edge = TRACK_FROM_NS + TRACK_NS - params["clk_fall_ns"] / 2
@@ -288,7 +298,7 @@ def test_pedestal_monte_carlo_against_its_own_bench(case, tmp_path_factory):
     lab_id, lab, params, sampler, b, graded, *_ = case
     levels = (b["levels"][0], b["levels"][2], b["levels"][-1])
     periods = [levels[0]] * 2 + list(levels)
-    vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+    vin = _staircase(periods)
     tmp = tmp_path_factory.mktemp(f"{lab_id}_mc")
     stop_ns = len(periods) * T_NS + 10
     runs = [line for seed in MC_SEEDS for line in (f"setseed {seed}", "mc_source", f"tran 0.1n {stop_ns}n 0 0.2n",
@@ -386,9 +396,7 @@ def test_lab2_sfdr_against_its_own_bench(lab2_case, tmp_path):
                       _hold_cap("C", "b", p["c_hold_pf"])])
     data = _run(tmp_path, _lab2_deck(body, f"tran 0.1n {(skip + n + 1) * T_NS}n 0 0.2n", "v(a) v(b)"))
     held = np.array([_at(data, k * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) for k in range(skip, skip + n)])
-    spectrum = np.abs(np.fft.rfft(held)) ** 2
-    spectrum[0] = 0.0
-    sfdr = 10 * np.log10(spectrum[m] / np.max(np.delete(spectrum, m)))
+    sfdr = _sfdr_db(held, m)
     assert graded["sfdr_db"] == pytest.approx(sfdr, abs=1.0), (sfdr, graded["sfdr_db"])
 
 
@@ -455,7 +463,7 @@ def test_lab3_pedestal_against_its_own_bench(name, tmp_path):
     graded = {r.figure: r for r in grade_case("lab3", name).rows if r.corner == "tt"}["pedestal_mv"]
     levels = (0.5, 1.0, 1.5, 2.0, 2.5)
     periods = [v for v in levels for _ in range(2)]
-    vin = " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(periods))
+    vin = _staircase(periods)
     lines = _lab3_clocks(p) + [f"Vin a 0 PWL({vin})"] + _lab3_half("", "a", "b", p)
     data = _run(tmp_path, _lab2_deck("\n".join(lines), f"tran 0.1n {len(periods) * T_NS + 10}n 0 0.2n", "v(a) v(b)"))
     ped = np.array([_at(data, (2 * j + 1) * T_NS + TRACK_FROM_NS + TRACK_NS + 40.0) - v for j, v in enumerate(levels)])
@@ -517,8 +525,7 @@ def _held_diff(w: dict, k: int) -> float:
 def _lab8_static_inputs(periods: list) -> str:
     """PWL sources of both sides, (in_p, in_m) per period, each period's level from 0.5 ns after its start."""
     def pwl(side):
-        return " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v[side]} {(k + 1) * T_NS}n {v[side]}"
-                        for k, v in enumerate(periods))
+        return _staircase([v[side] for v in periods])
     return f"Vinp inp 0 PWL({pwl(0)})\nVinm inm 0 PWL({pwl(1)})"
 
 
@@ -562,9 +569,7 @@ def test_lab8_differential_sfdr_against_its_own_bench(lab8_case, lab8_sine):
     (1 dB)."""
     _, _, graded = lab8_case
     held = np.array([_held_diff(lab8_sine, k) for k in range(SFDR_SKIP, SFDR_SKIP + SFDR_N)])
-    spectrum = np.abs(np.fft.rfft(held)) ** 2
-    spectrum[0] = 0.0
-    sfdr = 10 * np.log10(spectrum[SFDR_M] / np.max(np.delete(spectrum, SFDR_M)))
+    sfdr = _sfdr_db(held, SFDR_M)
     assert graded["sfdr_diff_db"] == pytest.approx(sfdr, abs=1.0), (sfdr, graded["sfdr_diff_db"])
 
 
@@ -675,7 +680,7 @@ def test_lab3_monte_carlo_against_its_own_bench(name, tmp_path):
     periods = [levels[0]] + list(levels)
 
     def pwl(vs):
-        return " ".join(f"{k * T_NS + (0.5 if k else 0)}n {v} {(k + 1) * T_NS}n {v}" for k, v in enumerate(vs))
+        return _staircase(vs)
     stop_ns = len(periods) * T_NS + 10
     body = "\n".join(_lab3_clocks(p) + [f"Vp ap 0 PWL({pwl(periods)})", f"Vm am 0 PWL({pwl([3.0 - v for v in periods])})",
                                         ".param mc_mm_switch=1"] + _lab3_half("P", "ap", "bp", p)
