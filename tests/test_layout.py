@@ -235,7 +235,7 @@ def test_lvs_schematic_is_lab4_text_unless_an_aspect_changes_a_mim():
 
 
 def test_impossible_sizes_are_clean_errors():
-    with pytest.raises(LodgeError, match="finger width"):
+    with pytest.raises(LodgeError, match=r"^reference.yaml: key 'switch_fingers': 5 fingers .* at most 2 at this width"):
         BLOCK.build(params(w_switch_um=1.0, switch_fingers=5))
     with pytest.raises(LodgeError, match="c_hold_pf"):
         BLOCK.build(params(c_hold_pf=0.005))
@@ -299,14 +299,17 @@ def test_each_term_of_the_lvs_verdict_fails_it_alone():
 
 
 def _ext_node(kind, net, areas):
-    """A Magic .ext node record: name, R, C, x, y, type, then area and perimeter for each resistance class."""
+    """A Magic .ext node record: name, R, C, x, y, type, then area and perimeter for each resistance class (the
+    first ones given, the rest 0)."""
+    areas = list(areas) + [0] * (len(lvs.resist_classes()) - len(areas))
     return f'{kind} "{net}" 10 20 0 0 m1 ' + " ".join(f"{a} {4 * int(a ** 0.5)}" for a in areas)
 
 
 def test_each_well_on_another_net_fails_lvs_alone():
     """The well check reads the nets of the extracted wells (.ext areas by resistance class: pwell, dnwell,
     nwell): the deep n-well on the junctions' net, each n-well on a pfet's bulk (or the deep n-well's net),
-    each p-well on an nfet's bulk or ground. One well on a wrong net, each kind alone, is one error."""
+    each p-well on an nfet's bulk or ground, and every well the block draws found: one well on a wrong net is
+    two errors (there, and missing where it is drawn); one drawn well not found at all is one."""
     classes = lvs.well_classes()
     assert classes == {"pwell": 0, "dnwell": 1, "nwell": 2}
     sch = (".subckt sampler in out vdd vss\nXM1 out g in pb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
@@ -318,9 +321,30 @@ def test_each_well_on_another_net_fails_lvs_alone():
     wrong = {"dnwell": {**good, "vdd": [0, 0, 3e6], "vss": [0, 4e6, 0]},  # the deep n-well on vss
              "nwell": {**good, "bt": [0, 0, 0], "x": [0, 0, 7e5]},  # a pfet's n-well on a net no pfet has
              "pwell": {**good, "pb": [0, 0, 0], "in": [9e5, 0, 0]}}  # the isolated p-well on another net
-    for kind, nets in wrong.items():
+    for kind, nets in wrong.items():  # on a wrong net, and so missing from the net the block draws it on
         errors = lvs.well_tie_errors(lvs.well_nets(ext(nets), classes), sch, "sampler", "vdd", "vss")
-        assert len(errors) == 1 and errors[0].startswith(kind + " on "), (kind, errors)
+        assert len(errors) == 2 and errors[0].startswith(kind + " on ") and \
+            errors[1].startswith(f"no {kind} found on "), (kind, errors)
+    for kind, net in (("pwell", "pb"), ("dnwell", "vdd"), ("nwell", "bt")):  # one drawn well not found at all
+        nets = {n: [0 if k == classes[kind] and n == net else a for k, a in enumerate(areas)]
+                for n, areas in good.items()}
+        errors = lvs.well_tie_errors(lvs.well_nets(ext(nets), classes), sch, "sampler", "vdd", "vss")
+        assert errors == [f"no {kind} found on {net} (the block draws one there)"], (kind, errors)
+
+
+def test_an_ext_without_its_node_records_or_with_short_ones_is_unreadable():
+    """The well check's input garbled: no node records (nothing found is not a pass), a record cut after the
+    first class (an .ext of fewer resistance classes than the technology's), an area that is no number."""
+    classes = lvs.well_classes()
+    good = "\n".join([_ext_node("node", "pb", [9e5]), _ext_node("substrate", "vss", [])])
+    assert lvs.well_nets(good, classes)["pwell"] == {"pb"}
+    with pytest.raises(LodgeError, match="no node or substrate record"):
+        lvs.well_nets("timestamp 1\nversion 8.3\ntech sky130A\n", classes)
+    cut = "\n".join(" ".join(line.split()[:9]) for line in good.splitlines())
+    with pytest.raises(LodgeError, match="record of 9 fields"):
+        lvs.well_nets(cut, classes)
+    with pytest.raises(LodgeError, match="no number"):
+        lvs.well_nets(good.replace(" 900000.0 ", " x "), classes)
 
 
 def test_pex_merge_takes_resistors_from_one_run_and_capacitors_from_the_other():
@@ -341,13 +365,50 @@ def test_pex_merge_takes_resistors_from_one_run_and_capacitors_from_the_other():
 
 def test_lyrdb_parsing(tmp_path):
     f = tmp_path / "r.lyrdb"
-    f.write_text("<report-database><items><item><category>'poly.2'</category></item>"
-                 "<item><category>'poly.2'</category></item><item><category>'m1.1'</category></item></items>"
-                 "</report-database>")
+    whole = ("<report-database><categories><category><name>poly.2</name></category></categories><items>"
+             "<item><category>'poly.2'</category></item><item><category>'poly.2'</category></item>"
+             "<item><category>'m1.1'</category></item></items></report-database>")
+    f.write_text(whole)
     r = drc.parse_lyrdb(f)
     assert r.count == 3 and r.by_rule == {"poly.2": 2, "m1.1": 1}
-    f.write_text("<report-database><items/></report-database>")
-    assert drc.parse_lyrdb(f).count == 0
+    f.write_text("<report-database><categories/><items/></report-database>")
+    assert drc.parse_lyrdb(f).count == 0  # a clean run
+    # garbled: never a count of 0
+    for text, why in ((whole.replace("<items>", "").replace("</items>", ""), "no <items>"),
+                      (whole.replace("<categories><category><name>poly.2</name></category></categories>", ""),
+                       "no <categories>"),
+                      (whole[:len(whole) // 2], "unreadable"), ("", "unreadable"),
+                      (whole.replace("<category>'m1.1'</category>", ""), "without a category"),
+                      (whole.replace("report-database", "rdb"), "not <report-database>")):
+        f.write_text(text)
+        with pytest.raises(LodgeError, match=why):
+            drc.parse_lyrdb(f)
+
+
+def test_the_specification_garbled_drc_report_is_an_error():
+    """The specification's case (../shared/cases/c-garbled-drc-report): lab 7's KLayout report without its
+    <items> element is unreadable (an ERROR of the row), not 0 errors."""
+    case = REPO.parent / "shared" / "cases" / "c-garbled-drc-report" / "no_items.lyrdb"
+    assert case.exists(), f"{case}: the specification's case is missing beside the repository"
+    with pytest.raises(LodgeError, match="no <items> section"):
+        drc.parse_lyrdb(case)
+
+
+def test_magic_drc_output_garbled_is_an_error(tmp_path, monkeypatch):
+    """Magic's DRC summary without its total, or with a line that is not a count and a rule, is an error."""
+    monkeypatch.setattr(drc.tools, "magic", lambda *a, **k: None)
+    mag = tmp_path / "sampler.mag"
+    mag.write_text("magic\n")
+    out = tmp_path / "w" / "drc.txt"
+    out.parent.mkdir()
+    for text, ok in (("total 2\n1\tpoly.2\n1\tm1.1\n", 2), ("total 0\n", 0), ("", None), ("total two\n", None),
+                     ("total 1\none\tpoly.2\n", None), ("total 1\n1\n", None)):
+        out.write_text(text)
+        if ok is None:
+            with pytest.raises(LodgeError):
+                drc.magic_drc(mag, out.parent)
+        else:
+            assert drc.magic_drc(mag, out.parent).count == ok
 
 
 # ---------------------------------------------------------------- the checkers on planted geometry

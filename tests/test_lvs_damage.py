@@ -4,13 +4,15 @@ reference layout against a copy of its LVS schematic with one device's W 1.2 % w
 subcircuit line (it must fail: the benches instantiate the block by position). Each damage is a patch this test
 applies to a copy of the schematic text, never a parameter of the product."""
 import re
+from pathlib import Path
 
 import pytest
 
 from lodge import blocks
+from lodge.errors import LodgeError
 from lodge.layout import flow, lvs
 from lodge.params import load_params
-from lodge.paths import CASES
+from lodge.paths import CASES, REPO
 
 LAYOUT_LABS = ("lab7", "lab8", "lab9_layout")  # blocks bootstrap33, bottomplate33, thinox18
 
@@ -89,3 +91,47 @@ def test_port_order_difference_reads_the_subcircuit_lines():
     assert lvs.port_order_difference(lay, sch, "sampler") is None  # continuation lines joined
     assert "port order differs" in lvs.port_order_difference(lay, swapped_ports(sch, "sampler"), "sampler")
     assert "no subcircuit" in lvs.port_order_difference(lay, sch, "other")
+
+
+def _no_node_records(ext: str) -> str:
+    return "\n".join(line for line in ext.splitlines() if line.split()[:1] not in (["node"], ["substrate"])) + "\n"
+
+
+def _records_cut_after_the_first_class(ext: str) -> str:
+    return "\n".join(" ".join(line.split()[:9]) if line.split()[:1] in (["node"], ["substrate"]) else line
+                     for line in ext.splitlines()) + "\n"
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("garble", [_no_node_records, _records_cut_after_the_first_class])
+def test_lvs_with_a_garbled_ext_is_an_error_not_a_pass(laid_out, garble, monkeypatch):
+    """The well check's input garbled after Magic wrote it (each node record removed, or cut after its first
+    resistance class): run_lvs, as the flow calls it, raises (an ERROR of the row), never a pass."""
+    block, mag, schematic, work = laid_out
+    real_extract = lvs.extract
+
+    def extract_then_garble(mag_, work_):
+        out = real_extract(mag_, work_)
+        ext = work_ / f"{mag_.stem}.ext"
+        ext.write_text(garble(ext.read_text()))
+        return out
+
+    monkeypatch.setattr(lvs, "extract", extract_then_garble)
+    with pytest.raises(LodgeError, match="unreadable Magic .ext"):
+        lvs.run_lvs(mag, schematic, block.SUBCKT, work / f"garbled_{garble.__name__}", block.DNWELL_NET,
+                    block.CHECKS["ground"])
+
+
+@pytest.mark.layout
+def test_the_garbled_klayout_report_is_an_error_through_the_drc_gate(laid_out, tmp_path, monkeypatch):
+    """The specification's case (../shared/cases/c-garbled-drc-report) as the KLayout run's report: the gate
+    raises (an ERROR of the row), never 0 errors. Then the same report cut short."""
+    from lodge.layout import drc
+    block, mag, schematic, work = laid_out
+    case = REPO.parent / "shared" / "cases" / "c-garbled-drc-report" / "no_items.lyrdb"
+    assert case.exists(), f"{case}: the specification's case is missing beside the repository"
+    for text in (case.read_text(), case.read_text()[:len(case.read_text()) // 2]):
+        monkeypatch.setattr(drc.tools, "klayout",
+                            lambda deck, wdir, stem, what, args, _t=text: Path(args["report"]).write_text(_t))
+        with pytest.raises(LodgeError, match="unreadable KLayout report"):
+            drc.klayout_drc(mag.with_suffix(".gds"), block.SUBCKT, tmp_path)

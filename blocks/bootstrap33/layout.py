@@ -49,6 +49,7 @@ CHECKS = {
 BAND_LOW, BAND_HOLE, BAND_HIGH = 500, 800, 0  # vss band under the gate track: strip, island row, strip
 GATE_W = 300  # gate track (metal 3, minimum width: every fF to vss on the gate divides the boost)
 RING_GAP = 600  # hold capacitor's bottom plate to its guard ring
+HUGE_M3 = 3000  # metal 3 this wide (and tall) is "huge" to the kit's deck: 0.4 spacing to other metal 3 (m3.3c/d)
 
 
 @dataclass
@@ -85,8 +86,14 @@ def schematic(p: dict) -> str:
 
 
 def devices(p: dict) -> list:
-    """The schematic's transistors as drawn: the switch with the parameter file's finger count, booster
-    devices in fingers of at most BOOSTER_FINGER_UM."""
+    """The schematic's transistors as drawn: the switch with the parameter file's finger count (refused, naming
+    the file and the key, when its fingers would be narrower than the kit allows), booster devices in fingers
+    of at most BOOSTER_FINGER_UM."""
+    n, w = p["switch_fingers"], p["w_switch_um"]
+    if draw.most_fingers(w, n) < n:
+        raise LodgeError(f"{p.get('_source', 'parameters')}: key 'switch_fingers': {n} fingers of a {w:g} um "
+                         f"switch (w_switch_um) are {w / n:.3g} um wide, below the kit's "
+                         f"{draw.FINGER_MIN_NM / 1000:g} um: at most {draw.most_fingers(w, n)} at this width")
     devs = draw.devices_from_schematic(circuit_text(p), SUBCKT, {"MSW": p["switch_fingers"]}, BOOSTER_FINGER_UM)
     out = []
     for d in devs:
@@ -102,8 +109,9 @@ def _ordered(devs, order):
 
 
 class _Floorplan:
-    def __init__(self, p: dict):
+    def __init__(self, p: dict, junctions_only: bool = False):
         self.p, self.c = p, Cell(SUBCKT)
+        self.junctions_only = junctions_only  # for a circuit lab's junction areas: no rule-check refusal
         self.gate_taps = []  # x of every gate-net metal-1 strap that ends on an island under the gate track
         self.gate_plates = []  # (x0, y0, x1) of vss metal-2 plates over gate-net heads and columns
         self.vss_taps = []  # x of every vss strap ending on the band
@@ -220,6 +228,9 @@ class _Floorplan:
             self.route_fet(drawn[d.name], down=("out",) if d.name == "MSW" else ())
             x += d.width_nm() + DEV_GAP
         msw_f = drawn["MSW"]
+        if not self.junctions_only:
+            draw.check_tap_reach(p["_source"], "'switch_fingers', 'l_switch_um'", ", ".join(drawn), tap_x0 + TAP_W,
+                                 max(f.x1 for f in drawn.values()))
         iso_in_x1 = msw_f.x1 + NDIFF_NWELL
         iso = draw.deep_nwell(c, iso_in_x0, iso_in_y0, iso_in_x1, iso_in_y1, metal_sides=("bottom", "left", "right"))
         wells = _junctions(iso)
@@ -258,20 +269,19 @@ class _Floorplan:
         ring3_x0 = bar_x0 + 600 + M3_SPACE
         plate_x0 = ring3_x0 + TAP_W + RING_GAP
         band_vy = self.band_y0 + BAND_LOW // 2
-        ch = draw.mim(c, ch_w, ch_l, plate_x0, yc, band_vy, extension="left")
-        if not ch.bottom.y0 + 300 <= band_vy <= ch.bottom.y1 - 300:
-            raise LodgeError(f"hold capacitor {ch_w} x {ch_l} um does not reach the vss band: a smaller "
-                                 "ch_aspect (a taller capacitor)")
-        draw.plate_link(c, bar_x0, y_bus, ch.top, yc)
+        # centred on the cell unless that leaves the vss band off its plate (a small or low capacitor, a
+        # cell made tall by a wide switch)
+        ch_yc = draw.mim_centre_reaching(yc, ch_l, band_vy)
+        ch = draw.mim(c, ch_w, ch_l, plate_x0, ch_yc, band_vy, extension="left")
+        draw.plate_link(c, bar_x0, y_bus, ch.top, ch_yc)
         r3 = (ring3_x0, ch.bottom.y0 - RING_GAP - TAP_W, ch.bottom.x1 + RING_GAP + TAP_W,
               ch.bottom.y1 + RING_GAP + TAP_W)
         draw.ring(c, "p", *r3)
         self._via1(r3[0] + TAP_W // 2, band_vy)  # the ring's tie to the vss band
-        cb = draw.mim(c, cb_w, cb_l, 0, yc, self.ch.track_c("bb"), extension="right")
-        if not cb.bottom.y0 + 300 <= self.ch.track_c("bb") <= cb.bottom.y1 - 300:
-            raise LodgeError(f"boost capacitor {cb_w} x {cb_l} um does not reach the bb track: a larger cb_aspect")
+        cb_yc = draw.mim_centre_reaching(yc, cb_l, self.ch.track_c("bb"))  # likewise onto the bb track
+        cb = draw.mim(c, cb_w, cb_l, 0, cb_yc, self.ch.track_c("bb"), extension="right")
         self.ch.reach("bb", cb.via_x)
-        draw.plate_link(c, bt_bar_x0, self.ch.track_c("bt"), cb.top, yc, toward="left")
+        draw.plate_link(c, bt_bar_x0, self.ch.track_c("bt"), cb.top, cb_yc, toward="left")
         self.ch.reach("bt", bt_bar_x0 + 300)
 
         # ---- the gate track (metal 3) on islands, the vss band under it, the shields over it ----
@@ -301,12 +311,17 @@ class _Floorplan:
                 if b2 - a2 >= 200:
                     c.add("metal2", a2, by0, b2, hole_y1)
         # metal-3 plates over the gate-net heads and columns, each down on the band by a via2
+        # A plate 3 um wide or more (many gate heads side by side) is "huge" metal 3 (m3.3c/d): it keeps 0.4 from
+        # the islands, so it stops 0.1 lower and its via2 sits lower on a metal-2 tab below the band.
         spans = draw.merged_spans([(a, b) for a, _, b in self.gate_plates], M3_SPACE)
         for a, b in spans:
             y0 = min(y for x0, y, x1 in self.gate_plates if x0 >= a and x1 <= b)
-            c.add("metal3", a, y0, b, by0 + 400)  # 0.3 below the gate islands' metal-3 pads
-            xv, yv = (a + b) // 2, by0 + 190  # via2 0.07 inside the plate's top (met3.4: 0.065)
+            huge = b - a >= HUGE_M3
+            c.add("metal3", a, y0, b, by0 + (300 if huge else 400))  # 0.4 (huge) or 0.3 below the islands
+            xv, yv = (a + b) // 2, by0 + (130 if huge else 190)  # via2 0.07 inside the plate's top (met3.4: 0.065)
             c.add("via2", xv - VIA2 // 2, yv - VIA2 // 2, xv + VIA2 // 2, yv + VIA2 // 2)
+            if huge:
+                c.add("metal2", xv - ISLAND // 2, by0 - 100, xv + ISLAND // 2, by0)
         # metal-5 plate over the gate track (nothing on metal 4 between), tied to the band by a via stack
         draw.via_stack(c, tie_x, self.gate_c, "metal2", "metal5")
         c.add("metal5", tie_x - 800, self.gate_c - 800, gx1 + SHIELD_MARGIN, self.gate_c + 800)
@@ -343,18 +358,21 @@ def _junctions(iso: draw.Isolation) -> dict:
 
 @functools.lru_cache(maxsize=64)
 def _well_geometry(items: tuple) -> dict:
-    return build(dict(items)).wells
+    return _Floorplan(dict(items), junctions_only=True).build().wells
 
 
 def well_geometry(circuit_params: dict) -> dict:
     """The isolation's junctions for a lab-4 parameter file, from the layout this writer draws for it (its
     layout parameters at their defaults): pre- and post-layout benches model the same drawn junctions without
-    running Magic. The capacitors are drawn at the reference 0.5 pF: they lie outside the isolation and do not
-    change it, and a capacitor this floorplan cannot place must not stop a lab-4 grade."""
+    running Magic. A lab-4 file has no layout key, so nothing in it may be refused here: the switch gets the
+    default finger count or, for a switch too narrow for that, the most fingers the kit allows (one at
+    0.42 um); the capacitors are drawn at the reference 0.5 pF (they lie outside the isolation and do not
+    change it, and one too small for the kit's MIM is still a lab-4 design)."""
     from lodge.labs import lab7
     p = {k: v.get("default") for k, v in lab7.LAB.spec["params"].items()}
     p.update({k: v for k, v in circuit_params.items() if not k.startswith("_")})
-    p.update(c_boost_pf=0.5, c_hold_pf=0.5, cb_aspect=1, ch_aspect=1, _source="well_geometry")
+    p.update(switch_fingers=draw.most_fingers(p["w_switch_um"], p["switch_fingers"]), c_boost_pf=0.5, c_hold_pf=0.5,
+             cb_aspect=1, ch_aspect=1, _source="well_geometry")
     return dict(_well_geometry(tuple(sorted(p.items()))))
 
 

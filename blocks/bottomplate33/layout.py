@@ -24,6 +24,7 @@ Why so:
   * Closed p-tap guard rings on vss: around each bt n-well, each isolated switch well, and each side's
     capacitors with S2 and S3.
 """
+import math
 from dataclasses import dataclass
 
 from lodge.errors import LodgeError
@@ -54,6 +55,8 @@ CHECKS = {
 CB_ASPECT = 0.36  # CB's L/W: 0.5 pF as 26 x 9.3 um, under the booster rows (their width, half a CH's height)
 RING_GAP = 600  # a capacitor's metal-3 plate to its guard ring
 AXIS_GAP = 700  # side p's last ring to the axis
+M4_SPACE = 300  # metal-4 spacing (met4.2)
+CAPM_PLATE_SPACE = 1200  # a MIM's metal-3 plate to unrelated metal 3 (capm.2b)
 
 
 @dataclass
@@ -77,16 +80,23 @@ def circuit_text(p: dict) -> str:
     return lab8.schematic_text(lab8.LAB.circuit_params(p))
 
 
-def cb_sides(p: dict) -> tuple:
-    """CB as drawn: the schematic's capacitance, CB_ASPECT (L/W) low and wide, to lie under the rows."""
-    return draw.checked_mim_sides(p["c_boost_pf"], CB_ASPECT, p.get("_source", "parameters"), "c_boost_pf", "CB_ASPECT")
+def cb_sides(p: dict, room_um: float) -> tuple:
+    """CB as drawn: the schematic's capacitance, CB_ASPECT (L/W) low and wide, to lie under the rows; a CB
+    that would be wider than the rows (room_um for its capacitor) takes their width and grows down instead."""
+    w, l_ = draw.mim_sides_um(p["c_boost_pf"], CB_ASPECT)
+    if w > room_um:
+        w = math.floor(room_um * 100) / 100
+        l_ = math.ceil(round((p["c_boost_pf"] * 1000 / draw.MIM_FF_PER_UM2 / (w + 0.15) - 0.15) * 100, 6)) / 100
+        return w, l_
+    return draw.checked_mim_sides(p["c_boost_pf"], CB_ASPECT, p.get("_source", "parameters"), "c_boost_pf")
 
 
 def schematic(p: dict) -> str:
     """The LVS schematic: lab 8's block subcircuit without bench lines, its CB lines with the drawn W and L
-    (the same capacitance as the square the benches simulate: lodge.layout.draw.mim_sides_um)."""
+    (the same capacitance as the square the benches simulate: lodge.layout.draw.mim_sides_um; the rows set
+    CB's width, so the sides are the drawn ones)."""
     import re
-    w, l_ = cb_sides(p)
+    w, l_ = build({"_source": "parameters", **p}).mims["CB"]
     out = []
     for line in circuit_text(p).splitlines():
         if re.match(r"^XCB_[pm] ", line):
@@ -211,6 +221,8 @@ class _Side:
             self.route_fet(drawn[name], down=("top_p",))
             x += d.width_nm() + DEV_GAP
         msw = drawn["MSW"]
+        draw.check_tap_reach(p["_source"], "'w_switch_um', 'l_switch_um'", ", ".join(drawn), tap_x0 + TAP_W,
+                             max(f.x1 for f in drawn.values()))
         iso_in_x1 = msw.x1 + NDIFF_NWELL
         iso = draw.deep_nwell(c, iso_in_x0, iso_in_y0, iso_in_x1, iso_in_y1, metal_sides=("bottom", "left", "right"))
         ring2 = (ring2_x0, iso.outer[1] - PTAP_NWELL - TAP_W, iso.outer[2] + PTAP_NWELL + TAP_W, ring_top)
@@ -231,21 +243,21 @@ class _Side:
         # ---- ring 3: CT, CH (plates on the top bus), then MHT and MBP at the axis ----
         ring3_x0 = ring2[2] + 600
         ct_w = ct_l = 0
-        ch_w, ch_l = draw.checked_mim_sides(p["c_hold_p_pf"], 1, p["_source"], "c_hold_p_pf", "1")
+        ch_w, ch_l = draw.checked_mim_sides(p["c_hold_p_pf"], 1, p["_source"], "c_hold_p_pf")
         cap_top = ring_top - TAP_W - RING_GAP - draw.MIM_M3_ENC  # capm top edge
         x = ring3_x0 + TAP_W + RING_GAP
         mims = {}
         ct = None
         if p["c_top_pf"] > 0:
-            ct_w, ct_l = draw.checked_mim_sides(p["c_top_pf"], 1, p["_source"], "c_top_pf", "1")
-            ct = draw.mim(c, ct_w, ct_l, x, cap_top - um(ct_l) // 2, y_bus, extension="left")
+            ct_w, ct_l = draw.checked_mim_sides(p["c_top_pf"], 1, p["_source"], "c_top_pf")
+            # hung from the ring's top unless that leaves the top bus off its plate (a small capacitor)
+            ct = draw.mim(c, ct_w, ct_l, x, draw.mim_centre_reaching(cap_top - um(ct_l) // 2, ct_l, y_bus), y_bus,
+                          extension="left")
             mims["CT"] = (ct.w_um, ct.l_um)
             x = ct.bottom.x1 + draw.CAPM_SPACE
-        ch = draw.mim(c, ch_w, ch_l, x, cap_top - um(ch_l) // 2, y_bus, extension="left")
+        ch = draw.mim(c, ch_w, ch_l, x, draw.mim_centre_reaching(cap_top - um(ch_l) // 2, ch_l, y_bus), y_bus,
+                      extension="left")
         mims["CH"] = (ch.w_um, ch.l_um)
-        for m in ([ct] if ct else []) + [ch]:
-            if not m.bottom.y0 + 300 <= y_bus <= m.bottom.y1 - 300:
-                raise LodgeError(f"{m.w_um} x {m.l_um} um capacitor does not reach the top bus")
         x = ch.bottom.x1 + TAP_GAP + 400
         s_drawn = {}
         for name in ("MHT", "MBP"):
@@ -267,10 +279,16 @@ class _Side:
         for cx in out_cols:
             c.add("metal1", cx - STRAP // 2, y_out, cx + STRAP // 2, mbp.y_bot + 30)
             draw.via_stack(c, cx, y_out, "metal1", "metal4")
+        pad4 = draw.PADS["metal4"] // 2
+        for a, b in zip(out_cols, out_cols[1:]):  # pads of a many-finger S2 closer than met4.2 (0.3): one strip
+            if b - a - 2 * pad4 < M4_SPACE:
+                c.add("metal4", a, y_out - pad4, b, y_out + pad4)
         c.add("metal4", ch.top.x0, y_out - 300, max(out_cols) + 300, y_out + 300)
         ring3_x1 = x - DEV_GAP + TAP_GAP + TAP_W
         cap_bottom = min(m.bottom.y0 for m in ([ct] if ct else []) + [ch])
-        ring3 = (ring3_x0, min(cap_bottom - RING_GAP - TAP_W, y_bus - 1500), ring3_x1, ring_top)
+        # the ring's bottom side also holds CT's vss via stack, 1.2 um from CT's metal-3 plate (capm.2b)
+        ct_stack = [ct.bottom.y0 - CAPM_PLATE_SPACE - 300 - TAP_W // 2] if ct else []  # its pads are under 0.6
+        ring3 = (ring3_x0, min([cap_bottom - RING_GAP - TAP_W, y_bus - 1500] + ct_stack), ring3_x1, ring_top)
         draw.ring(c, "p", *ring3, metal_sides=("bottom", "left", "right"))
         self.vss_tie_x = ring3[2] - TAP_W // 2
         self.strap_up(GROUND, self.vss_tie_x, ring3[3] - TAP_W)
@@ -282,12 +300,10 @@ class _Side:
 
         # ---- CB under the rows, wide and low (CB_ASPECT); its metal-3 plate (bb) reaches the bb track by the
         # metal-2 riser from its extension, its top plate (bt) the bt track by the bt bar at the outer edge
-        cb_w, cb_l = cb_sides(p)
+        cb_w, cb_l = cb_sides(p, (ring3_x0 - 600 - cb_x0 - draw.MIM_EXT - 2 * draw.MIM_M3_ENC) / 1000)
         cb_top = min(ring1[1], ring2[1], strip_y0) - 600
         yc = cb_top - draw.MIM_M3_ENC - um(cb_l) // 2
         cb = draw.mim(c, cb_w, cb_l, cb_x0, yc, yc, extension="left")
-        if cb.bottom.x1 > ring3_x0 - 600:
-            raise LodgeError(f"boost capacitor {cb_w} x {cb_l} um is wider than the rows above it")
         yb = self.ch.track_c("bb")
         c.add("metal2", bb_riser_x0, yc - 200, cb.via_x + 200, yc + 200)
         c.add("metal2", bb_riser_x0, yc - 200, bb_riser_x0 + 400, yb)
@@ -337,7 +353,12 @@ def _side_m(name: str) -> str:
 
 
 def build(params: dict) -> Built:
-    """params: the validated lab-8 parameters with the layout keys (and '_source', the file name)."""
+    """params: the validated lab-8 parameters with the layout keys (and '_source', the file name). Side m is
+    side p mirrored, so a file whose two hold capacitors differ is refused, naming the file and the key."""
+    if params["c_hold_m_pf"] != params["c_hold_p_pf"]:
+        raise LodgeError(f"{params.get('_source', 'parameters')}: key 'c_hold_m_pf': {params['c_hold_m_pf']:g} pF "
+                         f"against c_hold_p_pf {params['c_hold_p_pf']:g} pF: the layout draws side m as the mirror "
+                         "image of side p, so both hold capacitors must be equal")
     side = _Side(params)
     built = side.build()
     c, axis = built.cell, side.axis

@@ -98,7 +98,8 @@ def devices(p: dict) -> list:
         raise LodgeError("the thin-oxide layout draws nfet/pfet_01v8 only")
     msw = next(d for d in out if d.name == "MSW")
     if msw.b != "pb":
-        raise LodgeError("the layout draws the switch in its switched isolated well pb (bulk_mode 0)")
+        raise LodgeError(f"{p.get('_source', 'parameters')}: key 'bulk_mode': {p.get('bulk_mode')}: the layout "
+                         "draws the switch in its switched isolated well pb (bulk_mode 0 only)")
     return out
 
 
@@ -168,8 +169,8 @@ class _Floorplan:
         yc = (cell_y0 + cell_y1) // 2
 
         # ---- x: CB, its bt bar, the channel links ----
-        cb_w, cb_l = draw.checked_mim_sides(p["c_boost_pf"], 1.0, p["_source"], "c_boost_pf", "-")
-        ch_w, ch_l = draw.checked_mim_sides(p["c_hold_pf"], 1.0, p["_source"], "c_hold_pf", "-")
+        cb_w, cb_l = draw.checked_mim_sides(p["c_boost_pf"], 1.0, p["_source"], "c_boost_pf")
+        ch_w, ch_l = draw.checked_mim_sides(p["c_hold_pf"], 1.0, p["_source"], "c_hold_pf")
         cb_x1 = um(cb_w) + 2 * draw.MIM_M3_ENC + draw.MIM_EXT
         bt_bar_x0 = cb_x1 + M3_SPACE
         links = [n for n in UPPER if n in LOWER and not n.startswith("-")]
@@ -251,11 +252,12 @@ class _Floorplan:
         # ---- hold capacitor in its guard ring ----
         ring_x0 = bar_x0 + 600 + M3_SPACE
         plate_x0 = ring_x0 + TAP_W + RING_GAP
-        ch = draw.mim(c, ch_w, ch_l, plate_x0, yc, self.up.track_c(GROUND), extension="left")
-        if not ch.bottom.y0 + 300 <= self.up.track_c(GROUND) <= ch.bottom.y1 - 300:
-            raise LodgeError(f"hold capacitor {ch_w} x {ch_l} um does not reach the vss track")
+        # centred on the cell unless that leaves the vss track off its plate (a small capacitor, a cell made
+        # tall by a wide switch)
+        ch_yc = draw.mim_centre_reaching(yc, ch_l, self.up.track_c(GROUND))
+        ch = draw.mim(c, ch_w, ch_l, plate_x0, ch_yc, self.up.track_c(GROUND), extension="left")
         self.up.reach(GROUND, ch.via_x)
-        draw.plate_link(c, bar_x0, y_bus, ch.top, yc)
+        draw.plate_link(c, bar_x0, y_bus, ch.top, ch_yc)
         r = (ring_x0, ch.bottom.y0 - RING_GAP - TAP_W, ch.bottom.x1 + RING_GAP + TAP_W, ch.bottom.y1 + RING_GAP + TAP_W)
         draw.ring(c, "p", *r, thick=False)
         self._via1(r[0] + TAP_W // 2, self.up.track_c(GROUND))
@@ -264,10 +266,8 @@ class _Floorplan:
         # ---- boost capacitor at the left ----
         # centred on the cell unless that leaves the bb track off its plate
         yb = self.up.track_c("bb")
-        cb_yc = max(yc, yb - um(cb_l) // 2 - draw.MIM_M3_ENC + 600)
+        cb_yc = draw.mim_centre_reaching(yc, cb_l, yb, inside=600)
         cb = draw.mim(c, cb_w, cb_l, 0, cb_yc, yb, extension="right")
-        if not cb.bottom.y0 + 300 <= self.up.track_c("bb") <= cb.bottom.y1 - 300:
-            raise LodgeError(f"boost capacitor {cb_w} x {cb_l} um does not reach the bb track")
         self.up.reach("bb", cb.via_x)
         draw.plate_link(c, bt_bar_x0, self.up.track_c("bt"), cb.top, cb_yc, toward="left")
         self.up.reach("bt", bt_bar_x0 + 300)

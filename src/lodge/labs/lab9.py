@@ -40,7 +40,7 @@ from .timing import PERIOD_NS, RISE_AT_NS, TRACK_NS
 K_BOLTZMANN = 1.380649e-23
 MIM_FF_PER_UM2 = 2.0  # cap_mim_m3_1: C = 2.0 fF/um2 (W + 0.15)(L + 0.15) (kit model, pdk-facts)
 
-HOLD_CAP_WELLS_PF = 0.1  # the wells of a hold capacitor too small for the layout writer (Lab9.well_junctions)
+WELLS_CAP_PF = 0.5  # both capacitors as the wells are drawn for a lab-9 file (Lab9.well_junctions)
 
 # ---- the kT/C noise bench (stage 2; hand analysis section 13.11 has each number's measurement)
 NOISE_TEMPLATE = "noise.sp.j2"  # labs/lab9_thinox/: rendered through bench.sp.j2 for the bench "ktc_noise"
@@ -309,11 +309,11 @@ class Lab9(Lab4):
     probe_a = 50e-6  # its ron_variation_pct row's 50 uA: lab 4's 100 uA scaled with the span (1 V against 2 V)
 
     def well_junctions(self, params: dict) -> list[dict]:
-        """The junctions of the wells as blocks/thinox18/layout.py draws them for these parameters. The wells do
-        not depend on the hold capacitor (the same junctions from 0.09 to 2 pF), and the writer draws no hold
-        capacitor below 0.09 pF (it no longer reaches the vss track): a smaller one, which hold_cap_ktc_ff must
-        be able to measure and fail, gets the wells drawn with HOLD_CAP_WELLS_PF."""
-        p = {**params, "c_hold_pf": max(params["c_hold_pf"], HOLD_CAP_WELLS_PF)}
+        """The junctions of the wells as blocks/thinox18/layout.py draws them for these parameters. The
+        capacitors lie outside the wells and do not change them (tests/test_layout_range.py), and a capacitor
+        below the kit's MIM minimum (2 um a side, 9.2 fF), which lab 9 may still simulate and must grade, has no
+        layout: the wells are drawn with both capacitors at WELLS_CAP_PF."""
+        p = {**params, "c_boost_pf": WELLS_CAP_PF, "c_hold_pf": WELLS_CAP_PF}
         return blocks.layout_module(self.block_name).well_junctions(p)
 
     def well_geometry(self, params: dict) -> list[dict]:

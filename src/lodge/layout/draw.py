@@ -11,7 +11,7 @@ import math
 from dataclasses import dataclass, field
 
 from ..errors import LodgeError
-from .geometry import Cell, Rect, um
+from .geometry import GRID_NM, Cell, Rect, um
 
 # ---- rules used to draw (nm) ----
 SD = 290          # diffusion from a gate edge to the next gate or to the diffusion end (contact 170 + 2 x 60)
@@ -44,7 +44,9 @@ MIM_EXT = 1000    # bottom-plate extension beside the MIM holding the via2 that 
 M3_SPACE = 400    # metal-3 spacing kept between plates and pads (rule 0.3)
 CAPM_SPACE = 1400  # MIM top plate to unrelated metal 3 (capm.11: 1.34)
 SHIELD_MARGIN = 300  # a shield past the shielded metal on every side
+MIM_FF_PER_UM2 = 2.0  # cap_mim_m3_1: C = 2.0 fF/um2 (W + 0.15)(L + 0.15), the kit model
 MIM_MIN_SIDE_UM = 2.0  # the kit's cap_mim_m3_1 generator minimum (wmin, lmin); below it no via3 fits either
+FINGER_MIN_NM = 420  # least finger width: a transistor's diffusion at least 0.42 um wide (difftap.2)
 
 
 # Magic types by (kind, thick oxide): diffusion and its contact; taps likewise by (tap kind, thick oxide).
@@ -96,6 +98,12 @@ def devices_from_schematic(subckt_text: str, subckt: str, fingers: dict, finger_
     return out
 
 
+def most_fingers(w_um: float, at_most: int) -> int:
+    """The most fingers, up to at_most, that a device w_um wide can be cut into with each at least
+    FINGER_MIN_NM wide as drawn (0: not even one)."""
+    return max((n for n in range(1, at_most + 1) if um(w_um / n) >= FINGER_MIN_NM), default=0)
+
+
 @dataclass
 class FetDrawn:
     """Where a drawn FET's terminals are, for the floorplan to route them."""
@@ -117,8 +125,9 @@ def fet(c: Cell, dev: Device, x0: int, y_top: int, source_first: bool = True, fi
     down past its bottom, between the contact columns: tied to a quiet net by the floorplan, it keeps the
     source and drain columns from facing each other (a switch's input-to-output coupling in hold)."""
     w, lg = dev.w_finger_nm, um(dev.l_um)
-    if w < 420:
-        raise LodgeError(f"{dev.name}: finger width {w / 1000:g} um below 0.42 um (fewer fingers or a wider device)")
+    if w < FINGER_MIN_NM:
+        raise LodgeError(f"{dev.name}: finger width {w / 1000:g} um below {FINGER_MIN_NM / 1000:g} um (fewer fingers "
+                         "or a wider device)")
     diff, cont = DIFF[(dev.kind, dev.thick)]
     yb = y_top - w
     x1 = x0 + dev.width_nm()
@@ -334,18 +343,51 @@ class Channel:
 def mim_sides_um(c_pf: float, aspect: float) -> tuple[float, float]:
     """(W, L) of a cap_mim_m3_1 of capacitance c_pf with L/W = aspect, on a 10 nm grid. The kit model is
     C = 2.0 fF/um2 (W+0.15)(L+0.15) (lodge.labs.timing.mim_side_um for the square)."""
-    a = (c_pf * 1000.0 / 2.0) ** 0.5  # side + 0.15 of the square
+    a = (c_pf * 1000.0 / MIM_FF_PER_UM2) ** 0.5  # side + 0.15 of the square
     w = round(a / math.sqrt(aspect) - 0.15, 2)
     l_ = round(a * math.sqrt(aspect) - 0.15, 2)
     return w, l_
 
 
-def checked_mim_sides(c_pf: float, aspect: float, source: str, cap_key: str, aspect_key: str) -> tuple:
+def checked_mim_sides(c_pf: float, aspect: float, source: str, cap_key: str, aspect_key: str | None = None) -> tuple:
+    """mim_sides_um, or the one-line error naming the file and the key(s) when a side is below the kit's
+    minimum. aspect_key: the parameter file's key that set the aspect (None: the writer draws it at `aspect`)."""
     w, l_ = mim_sides_um(c_pf, aspect)
     if min(w, l_) < MIM_MIN_SIDE_UM:
-        raise LodgeError(f"{source}: key '{cap_key}': {c_pf} pF at {aspect_key} {aspect} gives a {w} x {l_} um "
-                         f"MIM, below the kit's {MIM_MIN_SIDE_UM} um minimum side")
+        shape = f"at {aspect_key} {aspect:g}" if aspect_key else ("drawn square" if aspect == 1 else
+                                                                   f"drawn at L/W {aspect:g}")
+        raise LodgeError(f"{source}: key '{cap_key}': {c_pf:g} pF {shape} gives a {w} x {l_} um "
+                         f"MIM, below the kit's {MIM_MIN_SIDE_UM:g} um minimum side")
     return w, l_
+
+
+LU_REACH_NM = 14500  # n diffusion in a deep-n-well p-well within 15 um of a p-tap (LU.2.1), 0.5 um kept
+
+
+def check_tap_reach(source: str, keys: str, row: str, tap_x1: int, far_x1: int) -> None:
+    """The one-line refusal of a layout whose isolated well's row (p-tap at its left end) leaves n diffusion
+    farther than LU_REACH_NM from that tap: the writer draws no second tap, so such a row cannot pass DRC."""
+    if far_x1 - tap_x1 > LU_REACH_NM:
+        raise LodgeError(f"{source}: keys {keys}: the isolated well's row ({row}) runs {(far_x1 - tap_x1) / 1000:.1f} um "
+                         f"past its p-tap, beyond the {LU_REACH_NM / 1000:g} um this layout keeps every n diffusion "
+                         "of the well within (latch-up rule LU.2.1: 15 um): a shorter switch or fewer fingers")
+
+
+MIM_REACH = 300  # a via2 landing on a MIM's metal-3 plate lies at least this far inside the plate's edge
+
+
+def mim_centre_reaching(yc: int, l_um: float, y_reach: int, inside: int = MIM_REACH) -> int:
+    """The centre nearest yc at which the metal-3 plate of a MIM of side l_um along y (as mim() draws it: the
+    capacitor plus MIM_M3_ENC above and below) holds y_reach at least `inside` (nm) inside its edges: a track
+    or bus at y_reach then lands on the plate whatever the capacitor's size or the cell's height."""
+    l_ = um(l_um)
+    lo = y_reach + inside - MIM_M3_ENC - (l_ - l_ // 2)
+    hi = y_reach - inside + MIM_M3_ENC + l_ // 2
+    if yc < lo:
+        return -((-lo) // GRID_NM) * GRID_NM  # up onto the grid
+    if yc > hi:
+        return (hi // GRID_NM) * GRID_NM
+    return yc
 
 
 @dataclass(frozen=True)
@@ -436,8 +478,9 @@ def fet_bar(c: Cell, dev: Device, x0: int, y_bot: int, source_first: bool = True
     finger and moves the last column to its far end: that column further from the one before it (the
     drawn ad/pd grow; LVS compares W and L)."""
     w, lg = dev.w_finger_nm, um(dev.l_um)
-    if w < 420:
-        raise LodgeError(f"{dev.name}: finger width {w / 1000:g} um below 0.42 um (fewer fingers or a wider device)")
+    if w < FINGER_MIN_NM:
+        raise LodgeError(f"{dev.name}: finger width {w / 1000:g} um below {FINGER_MIN_NM / 1000:g} um (fewer fingers "
+                         "or a wider device)")
     diff, cont = DIFF[(dev.kind, dev.thick)]
     y_top = y_bot + w
     x1 = x0 + dev.width_nm() + last_ext

@@ -3,6 +3,7 @@
 
 Each returns the error count and the count per rule, for the report. Magic runs its DRC in a process of
 its own: DRC and extraction in one Magic process dropped the nfets from the netlist (pdk-facts)."""
+import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
@@ -45,11 +46,13 @@ def magic_drc(mag: Path, work: Path) -> DrcResult:
     tools.magic(MAGIC_DRC.format(cell=mag.stem), work, "drc_magic", "Magic DRC")
     out = tools.require(work / "drc.txt", work / "drc_magic.log", "Magic DRC")
     lines = out.read_text().splitlines()
-    if not lines or not lines[0].startswith("total "):
+    if not lines or not re.fullmatch(r"total \d+", lines[0].strip()):
         raise LodgeError(f"{out}: no total count from Magic DRC")
     by_rule = {}
     for line in lines[1:]:
         n, _, why = line.partition("\t")
+        if not n.strip().isdigit() or not why.strip():
+            raise LodgeError(f"{out}: unparsed line from Magic DRC: {line!r}")
         by_rule[why.strip()] = by_rule.get(why.strip(), 0) + int(n)
     # `drc list count total` counts error areas; the per-rule lists count boxes (one area may hold
     # several). The row takes the larger, so that neither can hide an error the other sees.
@@ -73,12 +76,22 @@ def klayout_drc(gds: Path, top: str, work: Path, threads: int = 2) -> DrcResult:
 
 
 def parse_lyrdb(report: Path) -> DrcResult:
+    """The items of a KLayout report database, counted per category. A report that is not one whole database
+    (unparsable, cut short, emptied), or lacks the categories or items section, or holds an item without a
+    category, is unreadable: an error, never a count of 0 (an empty <items/> is a clean run)."""
     try:
         root = ET.parse(report).getroot()
     except ET.ParseError as exc:
         raise LodgeError(f"{report}: unreadable KLayout report ({exc})") from None
-    items = root.find("items")
+    if root.tag != "report-database":
+        raise LodgeError(f"{report}: unreadable KLayout report (root <{root.tag}>, not <report-database>)")
+    missing = [s for s in ("categories", "items") if root.find(s) is None]
+    if missing:
+        raise LodgeError(f"{report}: unreadable KLayout report (no <{'> or <'.join(missing)}> section)")
     cats = Counter()
-    for item in (items if items is not None else []):
-        cats[(item.findtext("category") or "?").strip("'")] += 1
+    for item in root.find("items"):
+        category = (item.findtext("category") or "").strip().strip("'")
+        if item.tag != "item" or not category:
+            raise LodgeError(f"{report}: unreadable KLayout report (an <{item.tag}> without a category in <items>)")
+        cats[category] += 1
     return DrcResult(sum(cats.values()), dict(cats))

@@ -72,12 +72,22 @@ def run_lvs(mag: Path, schematic_text: str, top: str, work: Path, dnwell_net: st
     return result
 
 
-def well_classes() -> dict:
-    """{well kind: index of its resistance class in Magic's .ext node records}, read from the kit's Magic
-    technology (the extract section's first style): pwell (with isosub), dnwell, nwell."""
+def resist_classes() -> list[str]:
+    """The resistance classes of Magic's .ext node records, in order, read from the kit's Magic technology:
+    the extract section's first style, its first variant block (the default one; each variant block lists the
+    same classes again with other values)."""
     text = kit_file("magic/sky130A.tech", "Magic technology file").read_text()
     section = text[text.index("\nextract\n"):]
     classes = re.findall(r"^\s*resist\s+(\S+)/\S+\s+[\d.]+", section.split("\n style ", 2)[1], re.M)
+    if not classes:
+        raise LodgeError("the Magic technology's extract section names no resistance class")
+    return classes[:classes.index(classes[0], 1)] if classes.count(classes[0]) > 1 else classes
+
+
+def well_classes() -> dict:
+    """{well kind: index of its resistance class in Magic's .ext node records} (resist_classes): pwell (with
+    isosub), dnwell, nwell."""
+    classes = resist_classes()
     found = {}
     for k, types in enumerate(classes):
         names = set(types.strip("()").split(","))
@@ -90,18 +100,34 @@ def well_classes() -> dict:
     return found
 
 
-def well_nets(ext_text: str, classes: dict) -> dict:
+def well_nets(ext_text: str, classes: dict, n_classes: int | None = None) -> dict:
     """{well kind: nets whose extracted node holds that well's area} from a Magic .ext file (node and substrate
-    records: name, R, C, x, y, type, then an area and a perimeter per resistance class)."""
+    records: name, R, C, x, y, type, then an area and a perimeter per resistance class: n_classes of them,
+    resist_classes() by default). A file without node records, or a record of another length or with a
+    value that is not a number, is unreadable: an error, never "no well found"."""
+    n_classes = len(resist_classes()) if n_classes is None else n_classes
     out = {kind: set() for kind in classes}
+    records = 0
     for line in ext_text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("node", "substrate") or len(words) < 7:
+        if not words or words[0] not in ("node", "substrate"):
             continue
+        records += 1
+        if len(words) != 7 + 2 * n_classes:
+            raise LodgeError(f"unreadable Magic .ext: a {words[0]} record of {len(words)} fields, not "
+                             f"{7 + 2 * n_classes} (name, R, C, x, y, type and {n_classes} resistance classes' "
+                             f"area and perimeter): {line[:80]}")
         net, areas = words[1].strip('"'), words[7::2]
+        try:
+            values = [float(a) for a in areas]
+        except ValueError:
+            raise LodgeError(f"unreadable Magic .ext: a {words[0]} record with an area that is no number: "
+                             f"{line[:80]}") from None
         for kind, k in classes.items():
-            if k < len(areas) and float(areas[k]) > 0:
+            if values[k] > 0:
                 out[kind].add(net)
+    if not records:
+        raise LodgeError("unreadable Magic .ext: no node or substrate record")
     return out
 
 
@@ -114,12 +140,18 @@ def well_tie_errors(nets: dict, schematic_text: str, top: str, dnwell_net: str, 
     _, devices = subckt_devices(schematic_text, top)
     bulks = {kind: {d.pins[3] for d in devices if is_fet(d) and kind in d.model} for kind in ("nfet", "pfet")}
     allowed = {"dnwell": {dnwell_net}, "nwell": bulks["pfet"] | {dnwell_net}, "pwell": bulks["nfet"] | {ground}}
+    # What the block draws, so what the extraction must hold: the deep n-well on its net, an n-well under
+    # every pfet's bulk, an isolated p-well for every nfet bulk other than the ground. Not found is not a pass.
+    required = {"dnwell": {dnwell_net}, "nwell": bulks["pfet"], "pwell": bulks["nfet"] - {ground}}
     errors = []
     for kind in ("dnwell", "nwell", "pwell"):
         wrong = sorted(nets.get(kind, set()) - allowed[kind])
         if wrong:
             errors.append(f"{kind} on {', '.join(wrong)} (the schematic and its junctions put it on "
                           f"{' or '.join(sorted(allowed[kind]))})")
+        missing = sorted(required[kind] - nets.get(kind, set()))
+        if missing:
+            errors.append(f"no {kind} found on {', '.join(missing)} (the block draws one there)")
     return errors
 
 

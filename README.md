@@ -62,8 +62,11 @@ Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8. Process kit: `$PDK_ROOT/sky130A` 
 
 Exit status: 0 every row passes; 1 a row fails; 2 bad input (one line naming the file and key, nothing
 written) or a tool failure. A tool failure (ngspice timed out, killed or not converging, a measurement
-that could not read its waveforms) is never a grade: the report's status is ERROR (`report.json`
-`"status": "ERROR"`, `"pass": false`), the class summary says ERROR, and the next run simulates it again.
+that could not read its waveforms, a layout check whose report or extraction lacks the section it reads:
+a KLayout report without its items, Magic's DRC summary without its total, a .ext without node records or
+with records shorter than the technology's resistance classes) is never a grade: the report's status is
+ERROR (`report.json` `"status": "ERROR"`, `"pass": false`), the class summary says ERROR, and the next run
+simulates it again. A well the block draws that its extraction does not hold fails `lvs_match`.
 `--corners` takes any kit corner (tt ss ff sf fs) or `corner_VDDV_TEMPC` where the lab grades PVT.
 
 **Operating conditions are data** (`lodge.conditions`, each lab's `spec.yaml` `conditions:`): a condition is
@@ -95,7 +98,17 @@ its traceback to `build/crashes/crash-<time>-<pid>-<random>.txt` in this reposit
 Parameter files are data: validated against the lab's schema (plain decimal numbers only, units, ranges,
 no unknown or repeated keys) before anything is rendered, in a sandboxed Jinja2 environment. YAML 1.1
 forms that would silently become other numbers (`012`, `0xA`, `1:30`, `1_000`), integers of more than 30
-digits, nesting and folders are refused by name.
+digits, nesting and folders are refused by name. Every in-range file of a circuit lab is graded: labs 4
+and 9 take their well junctions from the block's layout writer, which draws them for any in-range file (a
+switch too narrow for the default fingers gets fewer; the capacitors lie outside the wells and are drawn at
+0.5 pF). A layout lab (`lodge layout`) draws what the kit allows and refuses the rest, before anything is
+built, in one line naming the file and the key: a finger under 0.42 um (`switch_fingers`, lab 7); a MIM
+under 2 um a side (9.3 fF drawn square, less at another aspect); an isolated well whose row of devices runs
+more than 14.5 um past its one p-tap (latch-up LU.2.1: lab 7 `switch_fingers` x (`l_switch_um` + 0.3 um)
+up to about 9 um, so no switch longer than about 5 um; lab 8 `w_switch_um` up to 20, 12, 6 and 2 um at
+`l_switch_um` 0.5, 1, 2 and 5 um); lab 8's
+`c_hold_m_pf` other than `c_hold_p_pf` (side m is drawn as side p's mirror image); lab 9's `bulk_mode` 1.
+Each lab's handout says the same (tests/test_layout_range.py sweeps every key's range through the writers).
 
 **Regrading when the spec moves.** Each condition's measurements are kept under `build/cache/sim/`, keyed
 by the rendered bench decks, the text of every model file they load, the tool versions, the lab's

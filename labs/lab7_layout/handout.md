@@ -20,8 +20,18 @@ A YAML file of numbers (any other key, or a string, is refused with a message na
 | `switch_fingers` | - | 1-20 (default 2) | fingers of the main switch; each is `w_switch_um / switch_fingers` wide, at least 0.42 um |
 | `cb_aspect`, `ch_aspect` | - | 0.25-4 (default 1) | height over width of each capacitor, at the same capacitance |
 
-The first six are lab 4's keys with lab 4's meaning: your lab-4 file is a valid start. Each MIM must come
-out at least 2 um on a side (the kit's minimum). Any other key is refused.
+The first six are lab 4's keys with lab 4's meaning: your lab-4 file is a valid start. Any other key is
+refused. What the writer can draw, within those ranges (anything else is refused in one line naming your
+file and the key, before anything is built):
+
+* each switch finger at least 0.42 um wide (`w_switch_um / switch_fingers`);
+* each MIM at least 2 um on a side (the kit's minimum): 9.3 fF drawn square, more at another aspect;
+* the isolated p-well's row (MBI, MIN, then the switch's fingers) within 14.5 um of the well's one p-tap
+  (latch-up rule LU.2.1 wants 15 um): about `switch_fingers` x (`l_switch_um` + 0.3 um) <= 9 um, e.g. at
+  most 11 fingers at L 0.5 um, 3 at L 2 um, one up to L 5 um.
+
+A capacitor is centred on the cell unless that leaves its track off its plate; then it moves up or down
+until the track lands on it, so any capacitance and aspect in range is placed.
 
 ## What is checked
 

@@ -105,6 +105,13 @@ extraction, as `post_<figure>`, beside the pre-layout figure. The layout's own r
 `spec.yaml` under `layout_rows` (DRC, LVS, area, guard rings, label conflicts). The `fault_*` keys of the
 layout are the grader's planted faults: leave them out.
 
+The layout draws what the kit allows and refuses the rest in one line naming your file and the key, before
+anything is built: `c_hold_m_pf` must equal `c_hold_p_pf` (side m is side p's mirror image); each MIM at
+least 2 um a side (CT and CH 9.3 fF or more, drawn square); the isolated p-well's row (MBI, MIN, S1 in
+fingers of at most 2 um) within 14.5 um of the well's one p-tap (latch-up rule LU.2.1 wants 15 um):
+`w_switch_um` up to 20, 12, 6 and 2 um at `l_switch_um` 0.5, 1, 2 and 5 um. A boost capacitor wider than the
+rows above it takes their width and grows down instead. `lodge grade lab8` grades every in-range file.
+
 ## Questions
 1. Why does the sampling instant (clke's edge) not depend on the input, when S1's turn-off instant does?
 2. Where does the gain error come from, and why does the layout put CH's metal-3 plate on top and its capm
