@@ -199,3 +199,54 @@ def test_every_lab_has_a_reference_report_the_summary_expects():
     from lodge.labs import LAB_IDS
     assert {lab for lab, _ in ci_summary.REFERENCES} == set(LAB_IDS)
     assert ("lab8", "layout_reference") in ci_summary.REFERENCES
+
+
+def _orders(rows):
+    """The rows in every order (each pick must not depend on which comes first)."""
+    import itertools
+    return [list(p) for p in itertools.permutations(rows)]
+
+
+def test_the_least_relative_margin_is_the_least_in_every_order():
+    """The reference line's "least relative margin": unequal margins against upper and lower limits, relative
+    to each limit (a small absolute margin on a large limit is not the least), in every order."""
+    far_upper = row("pedestal_mv", 0.5, 1.0)  # 50 % inside
+    near_lower = row("sfdr_db", 70.0, 66.0, ">=")  # 6 % inside: the least
+    small_abs = row("settling_error_mv", 0.7, 1.0)  # 30 % inside
+    for rows in _orders([far_upper, near_lower, small_abs]):
+        assert ci_summary.least_relative_margin(rows) is near_lower
+    past = row("gain_pct", 1.2, 1.0)  # 20 % past its limit: less than any row inside
+    for rows in _orders([far_upper, past, near_lower]):
+        assert ci_summary.least_relative_margin(rows) is past
+    unmeasured = row("noise_ff", None, 26.0, ">=")
+    for rows in _orders([past, unmeasured]):
+        assert ci_summary.least_relative_margin(rows) is unmeasured
+    zero = row("drc_errors", 0.0, 0.0)  # a zero limit is left to the rows that have one
+    for rows in _orders([zero, far_upper]):
+        assert ci_summary.least_relative_margin(rows) is far_upper
+
+
+def test_the_worst_condition_of_each_figure_is_its_least_margin_in_every_order():
+    """The summary's "(worst condition)" rows: per figure, the condition of least margin, against an upper and a
+    lower limit, whatever order the conditions come in."""
+    upper = [row("pedestal_mv", v, 1.953, corner=c) for v, c in ((0.4, "tt"), (1.5, "ss"), (0.9, "ff"))]
+    lower = [row("sfdr_db", v, 66.0, ">=", corner=c) for v, c in ((74.0, "tt"), (80.0, "ss"), (68.5, "ff"))]
+    for ups in _orders(upper):
+        for lows in (lower, lower[::-1]):
+            picked = {r["figure"]: r["corner"] for r, _ in
+                      ci_summary.worst_condition_per_figure([(r, "PASS") for r in ups + lows])}
+            assert picked == {"pedestal_mv": "ss", "sfdr_db": "ff"}
+    lost = row("pedestal_mv", None, 1.953, corner="sf")
+    for rows in _orders(upper[:2] + [lost]):
+        (r, _), = ci_summary.worst_condition_per_figure([(r, "ERROR" if r is lost else "PASS") for r in rows])
+        assert r is lost
+
+
+def test_the_summary_prints_each_figure_at_its_worst_condition(world):
+    """Through the printed summary: labA's sfdr at 70 / 67 / 75 dB prints ss (67 dB), its least relative margin
+    line names the same row."""
+    write(world, "labA", "reference", at_every_condition(row("sfdr_db", 70.0, 66.0, ">="), row("pedestal_mv", 30.0, 1.953),
+                                                         override={("sfdr_db", "ss"): 67.0, ("sfdr_db", "ff"): 75.0}))
+    ok, text = verdict()
+    line = next(x for x in text.splitlines() if x.strip().startswith("sfdr_db"))
+    assert line.split()[1] == "ss" and float(line.split()[2]) == 67.0, line

@@ -75,6 +75,19 @@ def failed(report) -> set:
 
 
 # ---------------------------------------------------------------- measurement functions, known answers
+def test_the_graded_cmrr_is_the_least_of_nominal_and_monte_carlo_in_either_order():
+    """pedestal_cmrr_db picks the worst (least) CMRR over every level of both benches: the nominal deck's
+    139-165 dB against the Monte Carlo's 37-43 dB (the reference's values) gives the Monte Carlo's least, and a
+    nominal level below the Monte Carlo's gives that level, whatever the order of levels."""
+    nominal, mc = [165.2, 139.4, 150.0], [43.1, 37.6, 40.45]
+    for a, b in ((nominal, mc), (nominal[::-1], mc[::-1])):
+        assert lab8.worst_cmrr_db(a, b) == 37.6
+    for a, b in (([25.0, 139.4], mc), ([139.4, 25.0], mc[::-1])):
+        assert lab8.worst_cmrr_db(a, b) == 25.0
+    assert lab8.worst_cmrr_db(nominal, []) == 139.4 and lab8.worst_cmrr_db([], mc) == 37.6
+    assert lab8.worst_cmrr_db([math.inf, 50.0], [60.0]) == 50.0  # a perfectly symmetric level is the best
+
+
 def test_pedestal_cmrr_is_common_over_differential_in_db():
     assert lab8.pedestal_cmrr_db(-12e-3, 0.1e-3) == pytest.approx(20 * math.log10(120))
     assert lab8.pedestal_cmrr_db(12e-3, -1.2e-3) == pytest.approx(20.0)
@@ -267,6 +280,9 @@ def test_reference_passes_every_row_at_every_condition_of_the_short_form():
     assert all(r.value is not None for r in report.rows)
     mc = next(r for r in report.rows if r.figure == "pedestal_mc_mean_3sigma_mv")
     assert mc.extra["seeds"] == len(lab8.SEEDS_SHORT) and mc.extra["sigma_mv"] > 0  # mismatch is on
+    for r in (r for r in report.rows if r.figure == "pedestal_cmrr_db"):  # the least of both benches, graded
+        nominal, monte_carlo = r.extra["nominal_db"], r.extra["mc_db"]
+        assert monte_carlo < nominal - 50 and r.value == pytest.approx(min(nominal, monte_carlo), abs=0.01), r
 
 
 @pytest.mark.sim

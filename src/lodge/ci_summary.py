@@ -73,6 +73,22 @@ def _margin(r) -> float:
     return r["limit"] - r["value"] if r["op"] == "<=" else r["value"] - r["limit"]
 
 
+def least_relative_margin(rows: list) -> dict:
+    """The row nearest its limit (or furthest past it) relative to the limit: margin / |limit| (rows with a
+    zero limit only when every row has one); an unmeasured row first."""
+    return min([r for r in rows if r["limit"]] or rows, key=lambda r: _margin(r) / (abs(r["limit"]) or 1.0))
+
+
+def worst_condition_per_figure(rows_states: list) -> list:
+    """[(row, state)] one per figure, in the order figures first appear: the condition of least margin (an
+    unmeasured row first; of equal margins, the first)."""
+    worst = {}
+    for r, state in rows_states:
+        if r["figure"] not in worst or _margin(r) < _margin(worst[r["figure"]][0]):
+            worst[r["figure"]] = (r, state)
+    return list(worst.values())
+
+
 def planted_state(report: dict | None, row: str) -> tuple[str, dict | None]:
     """('caught' | why not, the first named row): caught only when the report exists without a tool error and
     the named row is measured and failing at every condition it was graded at."""
@@ -120,16 +136,13 @@ def _reference(lab: str, case: str, stream) -> bool:
     states = [row_state(lab, r["figure"], r["corner"], r["value"], r["pass"]) for r in rows]
     bad = [s for s in states if s not in ("PASS", "UNMET")]
     counts = ", ".join(f"{states.count(s)} {s}" for s in ("PASS", "UNMET", "FAIL", "ERROR", "STALE") if s in states)
-    least = min([r for r in rows if r["limit"]] or rows, key=lambda r: _margin(r) / (abs(r["limit"]) or 1.0))
+    least = least_relative_margin(rows)
     print(f"{name:<22} {'FAIL' if bad else 'PASS'} {len(rows)} rows ({counts}) in {_cell(wall)} s; least relative "
           f"margin {least['figure']} {least['corner']} {_cell(least['value'])} {least['op']} {_cell(least['limit'])} "
           f"{least['unit']}", file=stream)
-    worst = {}
-    for r, state in zip(rows, states):
-        if r["brief"] or state != "PASS" or r["figure"].startswith(("drc", "lvs", "area")):
-            if r["figure"] not in worst or _margin(r) < _margin(worst[r["figure"]][0]):
-                worst[r["figure"]] = (r, state)
-    for r, state in worst.values():
+    shown = [(r, state) for r, state in zip(rows, states)
+             if r["brief"] or state != "PASS" or r["figure"].startswith(("drc", "lvs", "area"))]
+    for r, state in worst_condition_per_figure(shown):
         print(f"      {r['figure'][:30]:<30} {r['corner']:<14} {_cell(r['value']):>10} {r['op']} "
               f"{_cell(r['limit']):<8} {r['unit']:<6} specification: {(r['brief'] or '-')[:30]:<30} {state}",
               file=stream)

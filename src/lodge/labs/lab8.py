@@ -155,6 +155,12 @@ def noise_band_top(freq, psd) -> float:
     return top
 
 
+def worst_cmrr_db(nominal_db: list, mc_db: list) -> float:
+    """The graded pedestal CMRR: the least over every level, of the nominal deck and of the Monte Carlo (the
+    worst case is the one nearest its lower limit)."""
+    return min(list(nominal_db) + list(mc_db))
+
+
 def pedestal_cmrr_db(ped_cm: float, ped_dm: float) -> float:
     """20 log10(|common-mode pedestal| / |differential pedestal|): how little of each side's pedestal reaches
     the differential output. A differential pedestal of exactly 0 gives +inf."""
@@ -340,9 +346,9 @@ class Lab8(SamplerLab):
         res.extras["pedestal_mc_mean_3sigma_mv"] = {"seeds": len(seeds), "mean_mv": round(1e3 * stats[j][1], 4),
                                                     "sigma_mv": round(1e3 * stats[j][2], 4)}
         mc_cmrr = [pedestal_cmrr_db(float(cm[:, k].mean()), stats[k][0]) for k in range(dm.shape[1])]
-        worst = min(cmrr_nominal + mc_cmrr)
-        res.figures["pedestal_cmrr_db"] = worst
-        res.extras["pedestal_cmrr_db"] = {"nominal_db": round(min(cmrr_nominal), 2), "mc_db": round(min(mc_cmrr), 2),
+        res.figures["pedestal_cmrr_db"] = worst_cmrr_db(cmrr_nominal, mc_cmrr)
+        res.extras["pedestal_cmrr_db"] = {"nominal_db": round(worst_cmrr_db(cmrr_nominal, []), 2),
+                                          "mc_db": round(worst_cmrr_db([], mc_cmrr), 2),
                                           "ped_cm_mv": round(1e3 * float(cm[:, 1].mean()), 3)}
         res.data.update(mc_dm=dm, mc_cm=cm)
 
