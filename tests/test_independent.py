@@ -4,14 +4,16 @@ and Ron extraction, on the same models and the same netlist (the block's subcirc
 It reads ngspice's own text output (wrdata), not the grader's waveform reader or measurements. Tolerances are
 tight enough to catch a factor of 2, the wrong clock edge, a probe of the wrong sense and min for max.
 
-Covered so far: the bootstrapped samplers of labs 4 and 9 (blocks bootstrap33 and thinox18, tt) before layout and
-after it (labs 7 and 9_layout: the reference's extracted netlist): pedestal, Ron variation, SFDR, hold feedthrough,
-oxide stress and junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its
-own terminal nodes), and the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds); lab 4's settling
-on a slow switch; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling on the reference and on
-the planted narrow switch; lab 3's pedestal and Monte Carlo (its reference and planted gates) at tt; lab 8's gain
-error, differential SFDR, hold feedthrough, oxide stress, well forward bias, common-mode pedestal, Monte Carlo and
-settling (its reference and its planted late bottom-plate switch) at tt."""
+Covered (README names the two figures compared only where they are large, and why): the bootstrapped samplers of
+labs 4 and 9 (blocks bootstrap33 and thinox18, tt) before layout and after it (labs 7 and 9_layout: the reference's
+extracted netlist): pedestal and its nonlinearity, Ron variation, SFDR, hold feedthrough, oxide stress and
+junction forward bias (every FET line of the simulated subcircuit parsed here, each read at its own terminal
+nodes), the pair's Monte Carlo pedestal of labs 4 and 7 (this file's own seeds), lab 9's hold capacitance (by
+charge); lab 4's settling on a slow switch; lab 2's transmission gate at tt: Ron max, bandwidth, SFDR, and settling
+on the reference and on the planted narrow switch; lab 3's pedestal and Monte Carlo (its reference and planted
+gates) at tt; lab 8 before and after layout: gain error, differential SFDR, hold feedthrough, oxide stress, well
+forward bias, Monte Carlo, pedestal CMRR, noise and settling, and its differential pedestal and CMRR on the planted
+hold-capacitor mismatch, its settling on the planted late bottom-plate switch, at tt."""
 import re
 import subprocess
 from pathlib import Path
@@ -181,6 +183,20 @@ def test_pedestal_against_its_own_bench(case):
 
 
 @pytest.mark.sim
+def test_pedestal_nonlinearity_against_its_own_bench(case):
+    """The same static bench's pedestals: the largest deviation from the straight line through the end levels'
+    (the grader's short-form levels are this bench's), against the grader's (10 %, and 0.02 mV); the least
+    inner deviation is well below it (the figure is the largest, not the least)."""
+    lab_id, _, _, _, b, graded, ped, *_ = case
+    levels = np.array(b["levels"])
+    line = ped[0] + (ped[-1] - ped[0]) * (levels - levels[0]) / (levels[-1] - levels[0])
+    deviation = 1e3 * np.abs(ped - line)
+    figure = graded["pedestal_nonlinearity_mv"]
+    assert figure == pytest.approx(float(deviation.max()), rel=0.1, abs=0.02), (lab_id, deviation, figure)
+    assert float(deviation[1:-1].min()) < 0.8 * figure, (lab_id, deviation, figure)
+
+
+@pytest.mark.sim
 def test_ron_variation_against_its_own_bench(case):
     lab_id, _, _, _, _, graded, _, ron, *_ = case
     assert np.all(ron > 50) and np.all(ron < 5000), (lab_id, ron)  # a probe of the wrong sense reads negative
@@ -218,6 +234,24 @@ def test_hold_feedthrough_against_its_own_bench(case, tmp_path_factory):
     rest = out - basis[:, :2] @ coef[:2]
     pp_mv = 1e3 * float(rest.max() - rest.min())
     assert graded["hold_feedthrough_mv"] == pytest.approx(pp_mv, rel=0.1, abs=0.002), (lab_id, pp_mv, graded["hold_feedthrough_mv"])
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("case", ["lab9", "lab9_layout"], indirect=True)  # the labs that grade hold_cap_ktc_ff
+def test_hold_capacitance_against_its_own_bench(case, tmp_path_factory):
+    """The capacitance kT/C refers to, measured by charge instead of noise: the switch held in hold from t = 0,
+    the input at the middle of the span, a 2 uA step drawn from the hold node at 10 ns; C = I dt / dV over 15 to
+    35 ns (about 80 mV on 0.5 pF). Against the grader's hold_cap_ktc_ff (its sampled noise, 4.5 % standard error in
+    the short form; the hold node's capacitance is the one its noise sees through the switch, to within its
+    share of the channel): 15 %. Labs that grade it: 9, and 9 after layout."""
+    lab_id, lab, params, sampler, b, graded, *_ = case
+    i_a = 2e-6
+    tmp = tmp_path_factory.mktemp(f"{lab_id}_hold_cap")
+    w = _named(tmp, _run(tmp, _deck(lab, params, sampler, f"Vin in 0 {b['sine'][0]}\n"
+                                    f"Iinj out 0 PWL(0 0 10n 0 10.1n {i_a})", 40.0, b["vdd"], clocked=False)))
+    v15, v35 = (float(np.interp(t * 1e-9, w["time"], w["v(out)"])) for t in (15.0, 35.0))
+    c_ff = 1e15 * i_a * 20e-9 / (v15 - v35)
+    assert graded["hold_cap_ktc_ff"] == pytest.approx(c_ff, rel=0.15), (lab_id, c_ff, graded["hold_cap_ktc_ff"])
 
 
 def _net(node: str) -> str:
@@ -479,37 +513,51 @@ L8_RISE_NS = 15.0  # this bench's clk rises at 15 ns of each period (the grader'
 L8_PORTS = ("inp", "inm", "outp", "outm", "clk", "clkb", "clke", "clkh", "vcmb", "vcmt", "vdd", "vss")
 
 
-@pytest.fixture(scope="module")
-def lab8_case():
+LAB8_FORMS = ("pre", "post")  # the block's schematic (lab 8's reference), and its extraction (lab 8's layout reference)
+
+
+@pytest.fixture(scope="module", params=LAB8_FORMS)
+def lab8_case(request):
+    """(lab, reference parameters, the grader's figures at tt, the block text to simulate, form): before layout
+    the schematic with its bench-only lines; after it the reference layout's extraction as lab 8's benches
+    simulate it (wire resistors shorted) with the junction lines, and the post_ figures of the layout tests' own
+    run."""
+    from lodge.labs import lab8
     lab = labs.get("lab8")
     params = load_params(lab.param_schema(), CASES / "lab8" / "reference.yaml")
-    rows = {r.figure: r for r in grade_case("lab8", "reference").rows if r.corner == "tt"}
-    graded = {f: r.value for f, r in rows.items()} | {(f, "extra"): r.extra or {} for f, r in rows.items()}
-    return lab, params, graded
+    if request.param == "pre":
+        rows = {r.figure: r for r in grade_case("lab8", "reference").rows if r.corner == "tt"}
+        text = lab8.schematic_text(params, lab8.pre_layout_extra(params))
+    else:
+        import test_lab8
+        report = test_lab8.laid_out("reference")
+        rows = {r.figure[len("post_"):]: r for r in report.rows if r.corner == "tt" and r.figure.startswith("post_")}
+        extracted = (test_lab8.OUT / "layout_reference" / "pex" / "bpsampler_simulated.spice").read_text()
+        text = extracted.replace(".ends bpsampler", lab8.junction_lines() + "\n.ends bpsampler")
+    graded = ({f: r.value for f, r in rows.items()} | {(f, "extra"): r.extra or {} for f, r in rows.items()}
+              | {(f, "limit"): r.limit for f, r in rows.items()})
+    return lab, params, graded, text, request.param
 
 
-def _lab8_text(p) -> str:
-    """The block's subcircuit with its bench-only lines (junctions, plate estimate): lab 8's schematic text."""
-    from lodge.labs import lab8
-    return lab8.schematic_text(p, lab8.pre_layout_extra(p))
-
-
-def _lab8_deck(lab, p, inputs: str, stop_ns: float, period_ns: float = T_NS, control: list | None = None) -> str:
-    """The block with the specification's four phases at this bench's own phase: clk high L8_RISE_NS to +50 ns,
-    clke falling advance_ns earlier, clkh high in between, nonoverlap_ns clear of clk (50 % points), every
-    period_ns (a long one: one track phase, then hold). Writes outp, outm, inp, inm, then every FET terminal
-    (control: the analyses and writes in place of that)."""
+def _lab8_deck(text: str, p, inputs: str, stop_ns: float, period_ns: float = T_NS, control: list | None = None,
+               clocks: list | None = None) -> str:
+    """The block (text: its subcircuit) with the specification's four phases at this bench's own phase: clk high
+    L8_RISE_NS to +50 ns, clke falling advance_ns earlier, clkh high in between, nonoverlap_ns clear of clk (50 %
+    points), every period_ns (a long one: one track phase, then hold); clocks: other clock sources in their place
+    (DC states). Writes outp, outm, inp, inm, then every FET terminal (control: the analyses and writes in place
+    of that)."""
     tr, tf, adv, no = p["clk_rise_ns"], p["clk_fall_ns"], p["advance_ns"], p["nonoverlap_ns"]
-    t0, text = L8_RISE_NS, _lab8_text(p)
-    nodes = sorted({_top(n, L8_PORTS) for fet in _fets(text) for n in fet[1:]} - {"outp", "outm", "inp", "inm", "vss"})
+    t0 = L8_RISE_NS
+    nodes = sorted(({_top(n, L8_PORTS) for fet in _fets(text) for n in fet[1:]} | {"x1.top_p", "x1.top_m"})
+                   - {"outp", "outm", "inp", "inm", "vss"})  # the top plates by name (labelled in the layout)
     return "\n".join([
         "* independent bench, lab 8", f".lib {library(tnoimod0=True)} tt", ".option temp=27",
         ".option reltol=1e-5 method=gear", text,
-        "Vdd vdd 0 3.3", "Vss vss 0 0", "Vcmb vcmb 0 1.5", "Vcmt vcmt 0 1.5",
+        "Vdd vdd 0 3.3", "Vss vss 0 0", "Vcmb vcmb 0 1.5", "Vcmt vcmt 0 DC 1.5 AC 1"] + (clocks or [
         f"Vclk clk 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {period_ns}n)",
         f"Vclkb clkb 0 PULSE(3.3 0 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - (tr + tf) / 2}n {period_ns}n)",
         f"Vclke clke 0 PULSE(0 3.3 {t0 - tr / 2}n {tr}n {tf}n {TRACK_NS - adv - (tr + tf) / 2}n {period_ns}n)",
-        f"Vclkh clkh 0 PULSE(3.3 0 {t0 - no - tf / 2}n {tf}n {tr}n {TRACK_NS + 2 * no - (tr + tf) / 2}n {period_ns}n)",
+        f"Vclkh clkh 0 PULSE(3.3 0 {t0 - no - tf / 2}n {tf}n {tr}n {TRACK_NS + 2 * no - (tr + tf) / 2}n {period_ns}n)"]) + [
         inputs, "X1 " + " ".join(L8_PORTS) + " bpsampler",
         ".control", "set wr_singlescale", "set wr_vecnames"] + (control or [
             f"tran 0.1n {stop_ns}n 0 0.2n", "wrdata out.txt v(outp) v(outm) v(inp) v(inm) "
@@ -520,6 +568,13 @@ def _held_diff(w: dict, k: int) -> float:
     """outp - outm 40 ns into this bench's hold of period k."""
     t = (k * T_NS + L8_RISE_NS + TRACK_NS + 40.0) * 1e-9
     return float(np.interp(t, w["time"], w["v(outp)"] - w["v(outm)"]))
+
+
+def _held_common(w: dict, k: int, level: float) -> float:
+    """The common-mode pedestal 40 ns into this bench's hold of period k, both inputs at `level`: (outp + outm) / 2
+    against what bottom-plate sampling holds, vcmt + vcmb - level."""
+    t = (k * T_NS + L8_RISE_NS + TRACK_NS + 40.0) * 1e-9
+    return float(np.interp(t, w["time"], (w["v(outp)"] + w["v(outm)"]) / 2)) - (1.5 + 1.5 - level)
 
 
 def _lab8_static_inputs(periods: list) -> str:
@@ -533,30 +588,55 @@ L8_DIFFS = (-1.0, -0.5, 0.0, 0.5, 1.0)  # differential DC inputs, two periods ea
 # then full-scale steps per side, both ways and in both modes: the junctions' and the oxide's worst events
 L8_STATIC = ([(1.5, 1.5)] * 2 + [(1.5 + d / 2, 1.5 - d / 2) for d in L8_DIFFS for _ in range(2)]
              + [(2.0, 1.0), (1.0, 2.0), (1.0, 1.0), (2.0, 2.0), (1.0, 1.0), (1.5, 1.5)])
+L8_LEVELS = (1.0, 1.5, 2.0)  # both inputs at one level: the pedestal rows' zero differential input
 
 
 @pytest.fixture(scope="module")
 def lab8_static(lab8_case, tmp_path_factory):
-    lab, p, _ = lab8_case
-    tmp = tmp_path_factory.mktemp("lab8_static")
-    return _named(tmp, _run(tmp, _lab8_deck(lab, p, _lab8_static_inputs(L8_STATIC), len(L8_STATIC) * T_NS + 10)))
+    _, p, _, text, form = lab8_case
+    tmp = tmp_path_factory.mktemp(f"lab8_static_{form}")
+    return _named(tmp, _run(tmp, _lab8_deck(text, p, _lab8_static_inputs(L8_STATIC), len(L8_STATIC) * T_NS + 10)))
 
 
 @pytest.fixture(scope="module")
 def lab8_sine(lab8_case, tmp_path_factory):
     """The sides in antiphase, 1 V peak to peak each about 1.5 V, coherent (N 64, M 31)."""
-    lab, p, _ = lab8_case
+    _, p, _, text, form = lab8_case
     fin = SFDR_M / SFDR_N * 1e9 / T_NS
-    tmp = tmp_path_factory.mktemp("lab8_sine")
-    return _named(tmp, _run(tmp, _lab8_deck(lab, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
+    tmp = tmp_path_factory.mktemp(f"lab8_sine_{form}")
+    return _named(tmp, _run(tmp, _lab8_deck(text, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
                                             (SFDR_SKIP + SFDR_N + 1) * T_NS)))
+
+
+def _lab8_levels(text: str, p, tmp: Path, seeds: tuple = ()) -> tuple:
+    """Both inputs at each of L8_LEVELS (after two priming periods at 1.5 V), the nominal deck (seeds empty) or
+    mismatch on with this file's seeds: (differential, common-mode) pedestals in volts, one row per run."""
+    periods = [(1.5, 1.5)] * 2 + [(v, v) for v in L8_LEVELS]
+    stop_ns = len(periods) * T_NS + 10
+    names = [f"mc_{s}" for s in seeds] or ["nominal"]
+    runs = [line for seed, name in zip(seeds or (None,), names)
+            for line in ([f"setseed {seed}", "mc_source"] if seed else [])
+            + [f"tran 0.1n {stop_ns}n 0 0.2n", f"wrdata {name}.txt v(outp) v(outm)"]]
+    _run(tmp, _lab8_deck(text, p, _lab8_static_inputs(periods) + ("\n.param mc_mm_switch=1" if seeds else ""),
+                         stop_ns, control=runs), table=None)
+    dm, cm = [], []
+    for name in names:
+        d = np.loadtxt(tmp / f"{name}.txt", skiprows=1)
+        w = {"time": d[:, 0], "v(outp)": d[:, 1], "v(outm)": d[:, 2]}
+        dm.append([_held_diff(w, 2 + j) for j in range(len(L8_LEVELS))])
+        cm.append([_held_common(w, 2 + j, v) for j, v in enumerate(L8_LEVELS)])
+    return np.array(dm), np.array(cm)
+
+
+def _cmrr_db(cm: float, dm: float) -> float:
+    return float(20 * np.log10(abs(cm) / abs(dm)))
 
 
 @pytest.mark.sim
 def test_lab8_gain_error_against_its_own_bench(lab8_case, lab8_static):
     """Differential DC inputs -1, -0.5, 0, 0.5, 1 V about 1.5 V, two periods each: the slope of the held
     differential output (second period) against the input, 100 (1 - |slope|), against the grader's (10 %)."""
-    _, _, graded = lab8_case
+    graded = lab8_case[2]
     held = [_held_diff(lab8_static, 3 + 2 * j) for j in range(len(L8_DIFFS))]
     slope = np.polyfit(L8_DIFFS, held, 1)[0]
     gain_error = 100.0 * abs(1.0 - abs(slope))
@@ -567,7 +647,7 @@ def test_lab8_gain_error_against_its_own_bench(lab8_case, lab8_static):
 def test_lab8_differential_sfdr_against_its_own_bench(lab8_case, lab8_sine):
     """The held differential read 40 ns into this bench's hold, its own spectrum: SFDR against the grader's
     (1 dB)."""
-    _, _, graded = lab8_case
+    graded = lab8_case[2]
     held = np.array([_held_diff(lab8_sine, k) for k in range(SFDR_SKIP, SFDR_SKIP + SFDR_N)])
     sfdr = _sfdr_db(held, SFDR_M)
     assert graded["sfdr_diff_db"] == pytest.approx(sfdr, abs=1.0), (sfdr, graded["sfdr_diff_db"])
@@ -575,10 +655,11 @@ def test_lab8_differential_sfdr_against_its_own_bench(lab8_case, lab8_sine):
 
 @pytest.mark.sim
 def test_lab8_oxide_stress_and_well_against_its_own_bench(lab8_case, lab8_static, lab8_sine):
-    """Every FET of the block at its own terminals over this file's static and sine benches: the largest |Vgs|,
-    |Vgd| or |Vgb| (3 %) and the isolated wells' forward bias after two periods (0.03 V), against the grader's."""
-    _, p, graded = lab8_case
-    got = _stress_and_junctions(_lab8_text(p), [lab8_static, lab8_sine], 2 * T_NS * 1e-9, L8_PORTS)
+    """Every FET of the block at its own terminals (after layout the extracted ones) over this file's static and
+    sine benches: the largest |Vgs|, |Vgd| or |Vgb| (3 %) and the isolated wells' forward bias after two periods
+    (0.03 V), against the grader's."""
+    graded, text = lab8_case[2], lab8_case[3]
+    got = _stress_and_junctions(text, [lab8_static, lab8_sine], 2 * T_NS * 1e-9, L8_PORTS)
     assert graded["gate_stress_v"] == pytest.approx(max(got["vgs"], got["vgd"], got["vgb"]), rel=0.03), got
     assert graded["well_forward_bias_v"] == pytest.approx(got["well"], abs=0.03), got
 
@@ -588,35 +669,26 @@ def test_lab8_common_mode_pedestal_against_its_own_bench(lab8_case, lab8_static)
     """The pedestal CMRR's numerator: both inputs at 1.5 V, the common mode of the held outputs against what
     bottom-plate sampling holds, (outp + outm) / 2 - (vcmt + vcmb - 1.5 V), against the mean the grader's Monte
     Carlo reports for it (mismatch moves the common mode little): 5 %, and its sign."""
-    _, _, graded = lab8_case
-    k = len(L8_STATIC) - 1
-    t = (k * T_NS + L8_RISE_NS + TRACK_NS + 40.0) * 1e-9
-    cm_mv = 1e3 * (float(np.interp(t, lab8_static["time"], (lab8_static["v(outp)"] + lab8_static["v(outm)"]) / 2))
-                   - (1.5 + 1.5 - 1.5))
+    graded = lab8_case[2]
+    cm_mv = 1e3 * _held_common(lab8_static, len(L8_STATIC) - 1, 1.5)
     reported = graded[("pedestal_cmrr_db", "extra")]["ped_cm_mv"]
     assert reported == pytest.approx(cm_mv, rel=0.05, abs=0.05), (cm_mv, reported)
 
 
+@pytest.fixture(scope="module")
+def lab8_mc(lab8_case, tmp_path_factory):
+    """This file's Monte Carlo of the case: (differential, common-mode) pedestals, seeds x L8_LEVELS, in volts."""
+    _, p, _, text, form = lab8_case
+    return _lab8_levels(text, p, tmp_path_factory.mktemp(f"lab8_mc_{form}"), MC_SEEDS)
+
+
 @pytest.mark.sim
-def test_lab8_monte_carlo_against_its_own_bench(lab8_case, tmp_path):
+def test_lab8_monte_carlo_against_its_own_bench(lab8_case, lab8_mc):
     """Both inputs at 1.0, 1.5 and 2.0 V, mismatch on, this deck's own eight seeds: |mean| + 3 sigma of the
     held differential output, the largest of the levels, against the grader's (its first six seeds): 0.6 to
-    1.6 times (the spread of a six- and an eight-seed estimate), and its sigma likewise; with the common-mode
-    pedestal of the test above, both parts of the pedestal CMRR."""
-    lab, p, graded = lab8_case
-    levels = (1.0, 1.5, 2.0)
-    periods = [(1.5, 1.5)] * 2 + [(v, v) for v in levels]
-    stop_ns = len(periods) * T_NS + 10
-    runs = [line for seed in MC_SEEDS for line in (f"setseed {seed}", "mc_source", f"tran 0.1n {stop_ns}n 0 0.2n",
-                                                    f"wrdata mc_{seed}.txt v(outp) v(outm)")]
-    _run(tmp_path, _lab8_deck(lab, p, _lab8_static_inputs(periods) + "\n.param mc_mm_switch=1", stop_ns,
-                              control=runs), table=None)
-    diff = []
-    for seed in MC_SEEDS:
-        d = np.loadtxt(tmp_path / f"mc_{seed}.txt", skiprows=1)
-        w = {"time": d[:, 0], "v(outp)": d[:, 1], "v(outm)": d[:, 2]}
-        diff.append([_held_diff(w, k) for k in (2, 3, 4)])
-    diff = 1e3 * np.array(diff)
+    1.6 times (the spread of a six- and an eight-seed estimate), and its sigma likewise."""
+    graded = lab8_case[2]
+    diff = 1e3 * lab8_mc[0]
     sigma = diff.std(axis=0, ddof=1)
     figure = np.abs(diff.mean(axis=0)) + 3 * sigma
     extra = graded[("pedestal_mc_mean_3sigma_mv", "extra")]
@@ -625,15 +697,88 @@ def test_lab8_monte_carlo_against_its_own_bench(lab8_case, tmp_path):
 
 
 @pytest.mark.sim
+def test_lab8_pedestal_cmrr_against_its_own_bench(lab8_case, lab8_mc, tmp_path):
+    """20 log10(|ped_cm| / |ped_dm|), the least over the levels of this file's nominal deck and of its own Monte
+    Carlo (|mean ped_cm| over |mean| + 3 sigma of ped_dm), against the grader's. On the reference the Monte Carlo
+    sets it (the nominal deck's differential pedestal is nanovolts before layout, 100 dB and more above it; after
+    layout the extraction's asymmetry leaves 74-82 dB, still 35 dB above), so the two estimates differ as a six-
+    and an eight-seed 3 sigma do: 4 dB (a factor of 2 is 6 dB; the nominal deck's least would be 35 dB off)."""
+    _, p, graded, text, _ = lab8_case
+    dm_nominal, cm_nominal = _lab8_levels(text, p, tmp_path)
+    dm, cm = lab8_mc
+    nominal = [_cmrr_db(c, d) for c, d in zip(cm_nominal[0], dm_nominal[0])]
+    mc = [_cmrr_db(c, abs(d) + 3 * s) for c, d, s in zip(cm.mean(axis=0), dm.mean(axis=0), dm.std(axis=0, ddof=1))]
+    assert min(nominal) > min(mc) + 20, (nominal, mc)
+    assert graded["pedestal_cmrr_db"] == pytest.approx(min(nominal + mc), abs=4.0), (nominal, mc, graded)
+
+
+@pytest.mark.sim
+def test_lab8_differential_pedestal_and_cmrr_on_a_mismatched_pair(tmp_path):
+    """pedestal_diff_mv (largest |outp - outm| 40 ns into hold, both inputs at one level, nominal deck) where it is
+    large: the planted hold-capacitor mismatch (on the reference it is nanovolts, below any bench's numerical
+    noise). This file's nominal deck against the grader's (5 %), and the pedestal CMRR, where the nominal deck's
+    least level and the Monte Carlo's are within a few dB, against the grader's (1.5 dB)."""
+    import test_lab8
+    lab = labs.get("lab8")
+    p = load_params(lab.param_schema(), CASES / "lab8" / "wrong_cap_mismatch.yaml")
+    rows = {r.figure: r for r in test_lab8.graded("wrong_cap_mismatch", ("tt",)).rows}
+    from lodge.labs import lab8
+    text = lab8.schematic_text(p, lab8.pre_layout_extra(p))
+    dm_nominal, cm_nominal = _lab8_levels(text, p, tmp_path / "nominal")
+    dm, cm = _lab8_levels(text, p, tmp_path / "mc", MC_SEEDS)
+    largest = 1e3 * float(np.max(np.abs(dm_nominal[0])))
+    assert rows["pedestal_diff_mv"].value == pytest.approx(largest, rel=0.05), (dm_nominal, rows["pedestal_diff_mv"])
+    nominal = [_cmrr_db(c, d) for c, d in zip(cm_nominal[0], dm_nominal[0])]
+    mc = [_cmrr_db(c, abs(d) + 3 * s) for c, d, s in zip(cm.mean(axis=0), dm.mean(axis=0), dm.std(axis=0, ddof=1))]
+    assert rows["pedestal_cmrr_db"].value == pytest.approx(min(nominal + mc), abs=1.5), (nominal, mc, rows["pedestal_cmrr_db"])
+
+
+def _noise_v2(text: str, p, tmp: Path, state: str, out: str) -> float:
+    """This file's noise reading: ngspice .noise of the output `out` in a DC state of the clocks, 25 points a
+    decade, integrated here as the definition bounds it: from 1 kHz to 10 GHz, or to 20 times the frequency where
+    the spectrum falls to half its value at 1 MHz where that is higher (trapezoids in f, the top point
+    log-interpolated)."""
+    level = {"hold": ("0", "0", "3.3"), "tied": ("0", "3.3", "3.3")}[state]  # clk, clke, clkh
+    clocks = [f"Vclk clk 0 {level[0]}", f"Vclkb clkb 0 {3.3 - float(level[0])}", f"Vclke clke 0 {level[1]}",
+              f"Vclkh clkh 0 {level[2]}"]
+    control = [f"noise v({out}) Vcmt dec 25 1e3 1e13", "setplot previous", "wrdata noise.txt onoise_spectrum"]
+    _run(tmp, _lab8_deck(text, p, "Vinp inp 0 1.5\nVinm inm 0 1.5", 0, control=control, clocks=clocks), table=None)
+    d = np.loadtxt(tmp / "noise.txt", skiprows=1)
+    f, s = d[:, 0], d[:, 1] ** 2
+    lf, ls = np.log10(f), np.log10(s)
+    half = np.log10(np.interp(6.0, lf, s) / 2)
+    k = int(np.nonzero((lf > 6.0) & (ls < half))[0][0])
+    f_half = 10 ** (lf[k - 1] + (ls[k - 1] - half) / (ls[k - 1] - ls[k]) * (lf[k] - lf[k - 1]))
+    top = max(1e10, 20 * f_half)
+    assert top < f[-1], (state, out, f_half)
+    keep = f < top
+    f_in = np.append(f[keep], top)
+    s_in = np.append(s[keep], 10 ** np.interp(np.log10(top), lf, ls))
+    return float(np.trapezoid(s_in, f_in))
+
+
+@pytest.mark.sim
+def test_lab8_noise_against_its_own_bench(lab8_case, tmp_path):
+    """noise_c_equiv_ff = 2 kT / v_n^2 at 300 K: v_n^2 the charge noise across each side's hold capacitor with both
+    plates tied (out - top, S2 and S3 on, S1 off), summed over the sides, plus the hold phase's differential noise
+    (S3 on); this file's own states, sweep and integral, against the grader's (5 %)."""
+    _, p, graded, text, form = lab8_case
+    v2 = (_noise_v2(text, p, tmp_path / "hold", "hold", "outp,outm")
+          + sum(_noise_v2(text, p, tmp_path / f"tied_{s}", "tied", f"out{s},x1.top_{s}") for s in "pm"))
+    c_ff = 1e15 * 2 * 1.380649e-23 * 300.0 / v2
+    assert graded["noise_c_equiv_ff"] == pytest.approx(c_ff, rel=0.05), (form, c_ff, graded["noise_c_equiv_ff"])
+
+
+@pytest.mark.sim
 def test_lab8_hold_feedthrough_against_its_own_bench(lab8_case, tmp_path):
     """One track phase, then hold (the clocks' period 1 ms), the differential sine: peak-to-peak of the
     differential output over the last three of five input periods after the track phase, against the grader's
     (10 %, and 2 uV)."""
-    lab, p, graded = lab8_case
+    _, p, graded, text, _ = lab8_case
     fin = SFDR_M / SFDR_N * 1e9 / T_NS
     stop_ns = T_NS + 5e9 / fin
     tmp = tmp_path / "bench"
-    w = _named(tmp, _run(tmp, _lab8_deck(lab, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
+    w = _named(tmp, _run(tmp, _lab8_deck(text, p, f"Vinp inp 0 SIN(1.5 0.5 {fin})\nVinm inm 0 SIN(1.5 -0.5 {fin})",
                                          stop_ns, period_ns=1e6)))
     last = w["time"] >= (stop_ns - 3e9 / fin) * 1e-9
     diff = (w["v(outp)"] - w["v(outm)"])[last]
@@ -641,30 +786,41 @@ def test_lab8_hold_feedthrough_against_its_own_bench(lab8_case, tmp_path):
     assert graded["hold_feedthrough_mv"] == pytest.approx(pp_mv, rel=0.1, abs=0.002), (pp_mv, graded)
 
 
-@pytest.mark.sim
-@pytest.mark.parametrize("name", ["reference", "wrong_late_bottom_plate"])
-def test_lab8_settling_against_its_own_bench(name, tmp_path):
-    """Per side, what the hold capacitor holds against the input when clke starts to fall,
-    |(top - out) - (in - vcmb)|, worst of both sides over full-scale steps per side (1.0 <-> 2.0 V) and a
-    differential step, against the grader's at tt: the planted late bottom-plate switch (S1's charge lands
-    while out is still tied) within 10 % and past the limit; the reference, both under 5 % of the limit."""
-    lab = labs.get("lab8")
-    p = load_params(lab.param_schema(), CASES / "lab8" / f"{name}.yaml")
-    graded = {r.figure: r for r in grade_case("lab8", name).rows if r.corner == "tt"}["settling_error_mv"]
+def _lab8_settling_mv(text: str, p, tmp: Path) -> float:
+    """Per side, what the hold capacitor holds against the input when clke starts to fall, |(top - out) - (in -
+    vcmb)|, worst of both sides over full-scale steps per side (1.0 <-> 2.0 V) and a differential step."""
     periods = [(1.5, 1.5)] * 2 + [(2.0, 2.0), (1.0, 1.0), (2.0, 1.0), (1.0, 2.0), (1.5, 1.5)]
-    tmp = tmp_path / "bench"
-    w = _named(tmp, _run(tmp, _lab8_deck(lab, p, _lab8_static_inputs(periods), len(periods) * T_NS + 10)))
+    w = _named(tmp, _run(tmp, _lab8_deck(text, p, _lab8_static_inputs(periods), len(periods) * T_NS + 10)))
     err = 0.0
     for k in range(2, len(periods)):
         t = (k * T_NS + L8_RISE_NS + TRACK_NS - p["advance_ns"] - p["clk_fall_ns"] / 2) * 1e-9
         for side in ("p", "m"):
             held = np.interp(t, w["time"], w[f"v(x1.top_{side})"] - w[f"v(out{side})"])
             err = max(err, abs(float(held) - (float(np.interp(t, w["time"], w[f"v(in{side})"])) - 1.5)))
-    if name == "reference":
-        assert 1e3 * err < 0.05 * graded.limit and graded.value < 0.05 * graded.limit, (1e3 * err, graded.value)
-    else:
-        assert 1e3 * err > graded.limit
-        assert graded.value == pytest.approx(1e3 * err, rel=0.1), (1e3 * err, graded.value)
+    return 1e3 * err
+
+
+@pytest.mark.sim
+def test_lab8_settling_of_the_reference_against_its_own_bench(lab8_case, tmp_path):
+    """The reference before and after layout: this bench's settling error and the grader's both under 5 % of the
+    limit (the planted late bottom-plate switch below compares the figure where it is large)."""
+    _, p, graded, text, _ = lab8_case
+    limit = graded[("settling_error_mv", "limit")]
+    err = _lab8_settling_mv(text, p, tmp_path / "bench")
+    assert err < 0.05 * limit and graded["settling_error_mv"] < 0.05 * limit, (err, graded["settling_error_mv"])
+
+
+@pytest.mark.sim
+def test_lab8_settling_of_a_late_bottom_plate_against_its_own_bench(tmp_path):
+    """The planted late bottom-plate switch (S1's charge lands while out is still tied): this bench's settling
+    error past the limit and the grader's within 10 % of it, at tt."""
+    from lodge.labs import lab8
+    lab = labs.get("lab8")
+    p = load_params(lab.param_schema(), CASES / "lab8" / "wrong_late_bottom_plate.yaml")
+    graded = {r.figure: r for r in grade_case("lab8", "wrong_late_bottom_plate").rows if r.corner == "tt"}["settling_error_mv"]
+    err = _lab8_settling_mv(lab8.schematic_text(p, lab8.pre_layout_extra(p)), p, tmp_path / "bench")
+    assert err > graded.limit
+    assert graded.value == pytest.approx(err, rel=0.1), (err, graded.value)
 
 
 @pytest.mark.sim

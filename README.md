@@ -28,19 +28,24 @@ measured (a tool failure is never a pass, never UNMET and never a caught fault),
 by a measured row at every condition. `tests/test_gates.py` grades every row of every lab just past its limit
 (it must fail), at it and as far inside (they must pass), and each condition alone just past (only it fails);
 it also runs the specification's lab-1 edge cases (`../shared/cases/c-lab1-edge`) through `lodge grade`. `tests/test_independent.py`
-compares graded figures with benches of its own (its own clock phase, stimulus, probe, read-out instants and
-spectrum, on the same models and netlist): so far the pedestal, Ron variation, SFDR, hold feedthrough, oxide
-stress (and the 1.8 V block's drain stress) and junction forward bias of labs 4 and 9 at tt, before layout and on
-the extracted netlists of labs 7 and 9_layout (every FET line of the simulated netlist read at its own terminal
-nodes) and the pair's Monte Carlo pedestal of labs 4 and 7 (this bench's own seeds and draws: within the spread
-of two eight-seed estimates, and at the same level); lab 2's Ron max, bandwidth, SFDR and settling (its
-reference and its planted narrow switch); lab 3's pedestal and Monte Carlo (its reference, its gate without dummies, its early dummy);
-lab 8's gain error, differential SFDR, hold feedthrough, oxide stress, well forward bias, the common-mode pedestal
-of its CMRR, and settling (its reference and its late bottom-plate switch); and lab 4's settling on a slow switch
-(a narrow, long switch onto 2 pF: the reference's is a few nV, nothing a second bench can compare); all at tt.
-Lab 8's Monte Carlo too (the CMRR's denominator; its own seeds, within the spread of a six- and an eight-seed
-estimate). Not yet: lab 8's noise and its differential pedestal at zero input (microvolts on the nominal deck),
-and lab 8 after layout. The oxide-stress
+compares every graded figure with a bench of its own (its own clock phase, stimulus, probe, read-out instants,
+spectrum, noise states and integral, arithmetic; the same models and netlist), at tt: labs 4 and 9 before
+layout and on the extracted netlists of labs 7 and 9_layout: pedestal and its nonlinearity, Ron variation,
+SFDR, hold feedthrough, oxide stress (and the 1.8 V block's drain stress), junction forward bias (every FET line
+of the simulated netlist read at its own terminal nodes), the pair's Monte Carlo pedestal (labs 4 and 7: this
+bench's own seeds, within the spread of two eight-seed estimates, at the same level) and lab 9's hold
+capacitance (by charge, a current step drawn from the held node, against the sampled-noise figure); lab 2's Ron
+max, bandwidth, SFDR and settling (its reference and its planted narrow switch); lab 3's pedestal and Monte Carlo
+(its reference, its gate without dummies, its early dummy); lab 8 before and after layout (its layout
+reference's extraction): gain error, differential SFDR, hold feedthrough, oxide stress, well forward bias, the
+Monte Carlo pedestal (its own seeds, within the spread of a six- and an eight-seed estimate), the pedestal CMRR
+(its own nominal deck and Monte Carlo), the noise (its own .noise states and integral over the definition's band)
+and settling, and its planted late bottom-plate switch; lab 4's settling on a slow switch. Two figures are
+compared only where they are large, because on the references they are below any bench's numerical noise:
+the settling errors (nanovolts: there both benches must read under 5 % of the limit), and lab 8's differential
+pedestal at zero input (nanovolts on the symmetric deck), compared with the CMRR on the planted hold-capacitor
+mismatch instead; after layout that mismatch cannot be drawn (side m is side p's mirror image), so
+`post_pedestal_diff_mv` is compared nowhere (its definition and code are the pre-layout row's). The oxide-stress
 and junction rows read each device at its own terminals: after layout the extracted devices' (net.tN), so a
 junction the schematic draws on one net (MBI's well and its source) is read across the well's extracted
 resistance.
