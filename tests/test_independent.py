@@ -721,16 +721,16 @@ def test_lab8_differential_pedestal_and_cmrr_on_a_mismatched_pair(tmp_path):
     import test_lab8
     lab = labs.get("lab8")
     p = load_params(lab.param_schema(), CASES / "lab8" / "wrong_cap_mismatch.yaml")
-    rows = {r.figure: r for r in test_lab8.graded("wrong_cap_mismatch", ("tt",)).rows}
+    graded = {r.figure: r.value for r in test_lab8.graded("wrong_cap_mismatch", ("tt",)).rows}
     from lodge.labs import lab8
     text = lab8.schematic_text(p, lab8.pre_layout_extra(p))
     dm_nominal, cm_nominal = _lab8_levels(text, p, tmp_path / "nominal")
     dm, cm = _lab8_levels(text, p, tmp_path / "mc", MC_SEEDS)
     largest = 1e3 * float(np.max(np.abs(dm_nominal[0])))
-    assert rows["pedestal_diff_mv"].value == pytest.approx(largest, rel=0.05), (dm_nominal, rows["pedestal_diff_mv"])
+    assert graded["pedestal_diff_mv"] == pytest.approx(largest, rel=0.05), (dm_nominal, graded["pedestal_diff_mv"])
     nominal = [_cmrr_db(c, d) for c, d in zip(cm_nominal[0], dm_nominal[0])]
     mc = [_cmrr_db(c, abs(d) + 3 * s) for c, d, s in zip(cm.mean(axis=0), dm.mean(axis=0), dm.std(axis=0, ddof=1))]
-    assert rows["pedestal_cmrr_db"].value == pytest.approx(min(nominal + mc), abs=1.5), (nominal, mc, rows["pedestal_cmrr_db"])
+    assert graded["pedestal_cmrr_db"] == pytest.approx(min(nominal + mc), abs=1.5), (nominal, mc, graded["pedestal_cmrr_db"])
 
 
 def _noise_v2(text: str, p, tmp: Path, state: str, out: str) -> float:
