@@ -132,7 +132,7 @@ def build_parser() -> argparse.ArgumentParser:
                             "values, details and the lab's notes")
 
     g = sub.add_parser("grade", help="grade one parameter file")
-    g.add_argument("lab", help="lab1 ... lab7")
+    g.add_argument("lab", help="a circuit lab: lab1 ... lab6, lab8, lab9 (lab 7 and the layouts: lodge layout)")
     g.add_argument("params", help="student parameter file (YAML)")
     g.add_argument("--timeout", type=float, help="seconds allowed per ngspice process")
     common(g)
