@@ -699,3 +699,26 @@ def test_a_tool_failure_leaves_an_error_report_not_the_previous_one(tmp_path, mo
     assert data["status"] == "ERROR" and "Magic layout build" in data["error"]
     assert (out / "notes.txt").read_text() == "mine"
     assert not list(tmp_path.glob(".out.lodge-tmp-*"))  # the fresh folder is gone
+
+
+def test_garbled_check_results_and_lvs_reports_are_errors(tmp_path, monkeypatch):
+    """The other layout gates' inputs garbled: KLayout's rule-check results without a field, emptied or not
+    JSON, and a netgen report without its final result, are errors (the row an ERROR), never a pass or a zero."""
+    whole = {"guard_rings": 3, "guarded": ["a"], "shield_above_pct": 95.0, "shield_below_pct": 99.0,
+             "gate_wiring_um2": 10.0, "gate_by_layer": {}, "label_conflicts": [], "area_um2": 900.0,
+             "bbox_um": [0, 0, 30, 30], "notes": []}
+    for name, text in (("whole", json.dumps(whole)),
+                       ("no_rings", json.dumps({k: v for k, v in whole.items() if k != "guard_rings"})),
+                       ("no_area", json.dumps({k: v for k, v in whole.items() if k != "area_um2"})),
+                       ("cut", json.dumps(whole)[:40]), ("empty", "")):
+        monkeypatch.setattr(checks.tools, "klayout",
+                            lambda script, wdir, stem, what, args, _t=text: Path(args["out_json"]).write_text(_t))
+        if name == "whole":
+            assert checks.run_checks(tmp_path / "x.gds", tmp_path / name, PORTS, GUARD).guard_rings == 3
+        else:
+            with pytest.raises(LodgeError):
+                checks.run_checks(tmp_path / "x.gds", tmp_path / name, PORTS, GUARD)
+    report = "Circuit 1 contains 3 devices.\nCircuits match uniquely.\n"
+    with pytest.raises(LodgeError, match="no final result"):
+        lvs.parse_report(report, Path("lvs.out"))
+    assert lvs.parse_report(report + "Final result: Circuits match uniquely.\n", Path("lvs.out")).passed
