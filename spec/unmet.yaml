@@ -157,3 +157,15 @@
   graded:
     labs: [lab7, lab8]
     figures: [post_well_forward_bias_v]
+- figure: ci_wall_time_min (two cores)
+  block: .ci/run (the whole CI, short form)
+  specification: "CI ... ends within 60 minutes"
+  limit: {op: "<=", value: 60, unit: min}
+  measured: >-
+    69.0 min (4140 s, 800 tests, CI: PASS) on two cores: `taskset -c 6,7 bash .ci/run` on a fresh clone of
+    4e745f7 with an empty HOME, 2026-12-18 (a six-core run beside it on the other cores). On six cores 42.4 min
+    (2545 s, 801 tests, 5fcdf84); on eight cores, before lab 8's independent benches, 39.0 min (2340 s, 727 tests). The
+    growth is the post-layout benches of labs 7, 8 and 9_layout and the independent benches run on their
+    extractions.
+  issue: the open work on CI time on two cores (no attempt yet)
+  built: false  # not a graded row: timed by hand (README, the CI times)

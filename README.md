@@ -174,7 +174,8 @@ single-ended pedestal of both blocks, met only differentially by the bottom-plat
 area against 2500 um2 for the whole block; the 3.3 V booster's n-well forward bias; the isolated p-well's forward
 bias of both 3.3 V blocks after layout, read at the extracted devices' own terminals (MBI's body a kilohm of well
 from its source on the well's metal); the 1.8 V block at its 1.95 V supply, and its Ron variation and SFDR after
-layout at the hot 1.62 V corners), and so is what is not built yet (the gate-shield check of the layouts of labs 8 and 9). A listed figure that fails in a reference's report is printed as UNMET by CI; any
+layout at the hot 1.62 V corners), and so is what is not built yet (the gate-shield check of the layouts of labs 8 and 9), and CI's 69 minutes on
+two cores against the specification's 60. A listed figure that fails in a reference's report is printed as UNMET by CI; any
 other failing row fails the build.
 
 The frozen reference specification (brief's table, frozen limits, reasons) is `spec/reference.yaml`,
@@ -231,8 +232,11 @@ second stage at each of its 12 conditions, before and after layout) is most of t
 form took 929 s of the two-core run, lab 9's 284 s (1751 s and 376 tests before it). Those times are from before the
 suite gained its gate-edge, LVS-damage, independent-bench and patched-copy tests. Since then, one clean-clone run
 (727 tests, every device terminal written after layout): **2340 s on 8 cores** with nothing else running (3161 s
-with a 45-point sign-off of block thinox18 beside it, lab9_layout's short form 922 s of that); the two-core time
-has not been measured again and may be past the specification's 60 minutes.
+with a 45-point sign-off of block thinox18 beside it, lab9_layout's short form 922 s of that). With the
+independent benches of lab 8 before and after layout, the layout-range sweeps and the garbled-input gates (801
+tests): **2545 s on 6 cores** (`taskset -c 0-5`, a two-core run beside it on the other two) and **4140 s (69 min)
+on two cores** (`taskset -c 6,7`, 800 tests, the commit before the last test-only one): past the specification's
+60 minutes, inside CI's 120.
 
 Regrade after a limit change (`lodge.regrade`, the last table of `make bench`): 30 lab-2 students at tt, ss,
 ff (short form) graded once in 159 s (90 ngspice runs), then regraded with a limit moved and no ngspice run
