@@ -32,13 +32,13 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import blocks, measure, netlist, noise, waves
+from ..layout.draw import MIM_FF_PER_UM2
 from ..paths import LABS
 from . import BenchError, Deck
 from .lab4 import PRIME_PERIODS, PROBE_FROM_NS, PROBE_TO_NS, Lab4, static_plan
 from .timing import PERIOD_NS, RISE_AT_NS, TRACK_NS
 
 K_BOLTZMANN = 1.380649e-23
-MIM_FF_PER_UM2 = 2.0  # cap_mim_m3_1: C = 2.0 fF/um2 (W + 0.15)(L + 0.15) (kit model, pdk-facts)
 
 WELLS_CAP_PF = 0.5  # both capacitors as the wells are drawn for a lab-9 file (Lab9.well_junctions)
 

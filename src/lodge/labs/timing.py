@@ -6,6 +6,7 @@ next track phase starts.
 """
 from dataclasses import dataclass
 
+from ..layout.draw import MIM_FF_PER_UM2
 from ..measure import coherent_tone
 
 PERIOD_NS = 100.0
@@ -56,7 +57,7 @@ def clock_context(rise_ns: float, fall_ns: float) -> dict:
 
 def mim_side_um(c_pf: float) -> float:
     """Side of a square cap_mim_m3_1 of capacitance c_pf: C = 2.0 fF/um2 (W+0.15)(L+0.15) (kit model)."""
-    return round((c_pf * 1000.0 / 2.0) ** 0.5 - 0.15, 3)
+    return round((c_pf * 1000.0 / MIM_FF_PER_UM2) ** 0.5 - 0.15, 3)
 
 
 def staircase_pwl(periods: list) -> list:

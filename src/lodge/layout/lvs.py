@@ -100,12 +100,12 @@ def well_classes() -> dict:
     return found
 
 
-def well_nets(ext_text: str, classes: dict, n_classes: int | None = None) -> dict:
+def well_nets(ext_text: str, classes: dict) -> dict:
     """{well kind: nets whose extracted node holds that well's area} from a Magic .ext file (node and substrate
-    records: name, R, C, x, y, type, then an area and a perimeter per resistance class: n_classes of them,
-    resist_classes() by default). A file without node records, or a record of another length or with a
+    records: name, R, C, x, y, type, then an area and a perimeter per resistance class of resist_classes()).
+    A file without node records, or a record of another length or with a
     value that is not a number, is unreadable: an error, never "no well found"."""
-    n_classes = len(resist_classes()) if n_classes is None else n_classes
+    n_classes = len(resist_classes())
     out = {kind: set() for kind in classes}
     records = 0
     for line in ext_text.splitlines():
